@@ -1,0 +1,250 @@
+Design review
+=============
+
+This table holds one row per failing case of the detector and its flow. A row
+is added when a review or a run finds a case, and rows are never deleted, so a
+fixed case keeps its row. When you find a case, add it under the next number
+with the test or run that will cover it. The status column reads "exists" once
+that test or run is in the repository and "to come" until then. Rows 1 to 12
+are the findings of the design review of the first release. Rows 13 to 15 come
+from a second review of the plan, which worked from reading alone and
+simulated nothing. Rows 16 on were found while the first cells were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 18 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - 1
+     - With single-stage OTA-C followers a missing filter capacitor only moves
+       a real pole up, so settling gets faster and the settling row cannot
+       fail. At tt the block settled in 1.14 to 1.27 us when clean and in 0.85
+       to 1.03 us with a capacitor of the OUTP chain missing.
+     - blocks sign-off (faults check)
+     - Each section is a two-stage Miller follower whose filter capacitor is
+       its only compensation, so the section rings or oscillates without it.
+       The step bench prints its window length when the output never settles.
+     - The four single-capacitor cases at three corners, recorded under Runs,
+       and the fault entry ``missing_filter_cap``.
+     - to come
+   * - 2
+     - The hand-analysis slope was about 40 % above ngspice (6.64 against
+       4.73 /V at tt). It left out the Cc divider (0.85 to 0.87), the RF
+       reaching the source through Cgs (0.93 to 0.94) and moderate inversion
+       (about 0.9).
+     - breaks the slope test
+     - n_e is taken as g_ms/(V_T I_GG) with I_GG from operating points at
+       V_G +/- 5 mV. The slope is scaled by the squared magnitude of
+       V_gs/V_in from an AC run at 2.4 GHz.
+     - The slope test against ngspice, within 10 %.
+     - to come
+   * - 3
+     - At ngspice's default reltol of 1e-3 the gate node, held only by Cc and
+       Rb, drifts by about 0.5 mV. The law bench then reads 370 to 388 uV at
+       -40 dBm where the circuit gives 47 uV, and ``law_error_db`` comes to
+       2.5 to 9 dB.
+     - blocks the law row
+     - Every run uses reltol = 1e-5 and a 40 ps step at 2.4 GHz.
+     - The law bench's comparison with a run at reltol 1e-6 and a 10 ps step,
+       within 0.05 dB at -40 dBm.
+     - to come
+   * - 4
+     - CI did not fit in 60 minutes on 2 cores. With a 20 ps step a simulated
+       microsecond cost 58 to 65 s of one core, and the benches and nested
+       fault runs came to 81 minutes.
+     - blocks CI (time-out)
+     - A 40 ps step (about 29 s per microsecond), law as one staircase, the
+       stretch benches at tt only and four units per capacitor. CI prints the
+       time of each step.
+     - The step times that CI prints on every landing.
+     - to come
+   * - 5
+     - Cap arrays with dummy rings took 39,640 um2 for the capacitors alone,
+       with about 7,500 um2 more for the rest of the block, against the
+       40,000 um2 limit.
+     - risks the area row
+     - Four units per capacitor and no dummy ring, because no capacitor
+       carries a DC-matched quantity. The capacitors then take about
+       17,300 um2.
+     - The area row.
+     - to come
+   * - 6
+     - A pending row under the configuration's name with a check that signoff
+       does not know (``meyer_detector:study:crossings``) stops the run with
+       SIGNOFF ERROR. A row missing from the locked list fails the lock.
+     - blocks CI
+     - Rows of the project's own use other prefixes (``library:``,
+       ``study:``, ``release2:``) and are all on the locked list.
+     - The lock check of every CI run.
+     - exists
+   * - 7
+     - The crossings study cannot show a miss with ``dc`` alone. Without
+       mismatch the offset is zero and the current has a wide margin, while a
+       bias 25 % low at ss -40 C pushes settling to about 2.05 us.
+     - risks the settling row
+     - Each crossing runs ``dc`` with its 30-sample Monte Carlo and ``step``.
+     - The crossings study.
+     - to come
+   * - 8
+     - The kit's KLayout LVS deck was not in the flow. Signoff's LVS uses
+       Magic and Netgen, and the specification asks for the kit's KLayout
+       decks.
+     - misses a requirement
+     - ``make klayout-lvs`` runs the kit's ``run_lvs.py`` on every built cell
+       against its CDL view in CI.
+     - ``make klayout-lvs`` in CI, and its test in which a netlist with one
+       device size changed must fail.
+     - exists
+   * - 9
+     - At ss -40 C with high R and C, settling came to 1.69 to 1.78 us against
+       2 us. The gate-bias recovery (Rb Cc = 100 ns) alone took 0.93 us to
+       reach 1 %.
+     - risks the settling row
+     - Rb is 20 kohm (Rb Cc = 40 ns), and settling is aimed at 1.5 us at
+       ss_cold.
+     - The settling row at ss_cold.
+     - to come
+   * - 10
+     - No bench exercised the start-up circuit. A beta multiplier reached its
+       working point in the operating point at every corner even without one,
+       so a broken start-up would pass every row.
+     - risks a dead block at power-up
+     - A ``startup`` bench ramps the supply from 0 V at every corner, with a
+       row of the project's own. Row 14 tightens this bench.
+     - The startup bench and its row.
+     - to come
+   * - 11
+     - The sink needs a length of about 12.5 um, beyond the model's range of
+       10 um.
+     - risks wrong models and LVS
+     - The sinks are drawn as 4 units of 1/10 um each (W/L = 0.4, overdrive
+       near 0.17 V at tt), inside the model's range. The primitives refuse a
+       unit length over 10 um with a ValueError, so a longer device must be
+       drawn as series units in both views.
+     - The length tests in ``tests/test_primitives.py`` (10.0 um accepted,
+       10.005 um refused) and the operating point of ``meyer_core`` at the
+       three corners in ``tests/test_meyer_core_op.py``.
+     - exists
+   * - 12
+     - A 3 sigma limit would be too weak if each of the 30 samples had to lie
+       within 6 mV, and it would miss the half-width replica if the mean were
+       taken out.
+     - none
+     - Not a fault of the plan. Signoff's ``3sigma`` statistic holds mean
+       minus 3 sigma and mean plus 3 sigma within the limits (read in its
+       code), so the half-width replica (mean +33 to +42 mV) is caught.
+     - The offset row, and a 300-sample run with a new seed to be kept as a
+       score, because a 30-sample estimate has its own spread.
+     - to come
+   * - 13
+     - The settling row cannot fail, because the step bench's windows are
+       shorter than the 2 us limit. The 5 us run holds the first -30 dBm level
+       (1.1 to 1.5 us to settle) and then two steps of about 1.9 us each. With
+       the final value taken from the end of so short a window, two equal
+       poles of tau = 0.452 us (3.0 us to true 1 % settling) read 1.83 us, and
+       an output that never settles prints the window length of 1.9 us. Both
+       pass.
+     - blocks sign-off (faults check)
+     - Each level is held for at least 3 us after its step, and the final
+       value is taken from the end of that window. A slow output and the
+       never-settled figure then both read above 2 us.
+     - The step bench and the tests of the settling search, with a case just
+       past 2 us.
+     - to come
+   * - 14
+     - The startup bench's 1 us supply ramp can start a constant-gm reference
+       by itself (1.2 uA per pF of node capacitance against a 2 uA reference),
+       which hides a dead start-up circuit. The other benches start from
+       ngspice's operating point, which can be the live solution, so a
+       comparison with the operating point passes even when that point is the
+       dead one.
+     - risks a dead block at power-up
+     - The bench adds a 10 ms ramp and a start from the zero-current state at
+       full VDD, at every corner. The supply current must exceed a fixed
+       minimum taken from the designed bias current.
+     - The startup bench and the project's startup row.
+     - to come
+   * - 15
+     - The PSRR row is measured on two perfectly matched chains, so mismatch,
+       which sets the real limit, cannot be seen. A 3 % difference between the
+       chains' supply gains of 0.5 at 1 MHz gives 36 dB against the 40 dB
+       limit, while the nominal bench reads far above it.
+     - risks the PSRR row
+     - The locked row stays. A project row is added that runs the psrr bench
+       with 30 mismatch samples at each corner, and every sample must reach
+       at least 40 dB.
+     - That project row.
+     - to come
+   * - 16
+     - The kit's KLayout LVS failed on ``meyer_core`` with 12 shorted dummies
+       in the CDL. The deck purges devices whose terminals are all on one net
+       from the layout netlist only (in its RF MOS mapping step), so the
+       schematic kept dummies that the layout had lost.
+     - blocks the kit's LVS
+     - The CDL view leaves out every device with all four terminals on one
+       net and says how many in a comment. The SPICE view keeps them for
+       ngspice and for signoff's LVS.
+     - ``make klayout-lvs`` on ``meyer_core``, and the view test that the CDL
+       has no fully shorted device while the SPICE view has them.
+     - exists
+   * - 17
+     - Signoff asks for the locked row ``meyer_detector:faults`` to be
+       dropped while no fault entry is listed, so the pending list could not
+       name the three planted faults that are not built yet.
+     - none (bookkeeping)
+     - The locked row is dropped and a row of the project's own,
+       ``faults:planted``, whose reason starts with 'tool:', names the three
+       faults until their entries exist.
+     - The lock check of every CI run.
+     - exists
+   * - 18
+     - The first primitive tests found descriptions that were accepted with
+       a device name used twice, a non-finite size or a unit count of True,
+       and a guard ring of exactly the contact minimum (0.3 um) refused
+       because the rule sum missed by a rounding error. The LEF obstruction
+       boxes also covered whole merged metal pieces, so a lone guard ring's
+       pin lay under an obstruction.
+     - risks wrong netlists and abstracts
+     - Each field is checked as described (sizes compared in whole
+       nanometres). The LEF obstructions are the metal less the pins,
+       split into rectangles.
+     - ``tests/test_primitives.py`` and ``tests/test_views.py``.
+     - exists
+
+Runs
+----
+
+Runs are recorded here with the command that made them.
+
+Two-pole settling (row 13)
+    The step response of two equal real poles, 1 - (1 + t/tau) exp(-t/tau)
+    with tau = 0.452 us, was evaluated with numpy on a 10 ps grid. It stays
+    within 1 % of its true final value from 3.00 us on. At 1.9 us it is still
+    7.8 % short, and it stays within 1 % of that 1.9 us value from 1.84 us on,
+    so a window that ends at 1.9 us reads 1.84 us. This confirms the case by
+    calculation. No bench exists yet to run it on.
+
+Operating point of meyer_core
+    ``.venv/bin/python -m pytest -q tests/test_meyer_core_op.py`` simulates the
+    committed SPICE view with an ideal 0.5 uA reference into VB and the gates
+    tied to VB. The values below were printed by the test's
+    ``operating_point`` helper in the same setting.
+
+    ======== ====== ====== ====== ============
+    Corner   VB (V) OP (V) NR (V) drains (uA)
+    ======== ====== ====== ====== ============
+    tt 27 C  0.570  0.383  0.368  4.00
+    ss -40 C 0.717  0.430  0.420  4.00
+    ff 125 C 0.386  0.334  0.307  4.00
+    ======== ====== ====== ====== ============
+
+    The sinks carry four times the reference each, as drawn. The pair's
+    sources sit 10 to 27 mV above the sinks' gate, because M1 and the replica
+    work at different drain voltages.
+
+The four missing-capacitor cases of row 1 will be recorded here.

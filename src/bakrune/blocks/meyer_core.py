@@ -1,0 +1,50 @@
+"""Detector pair, replica branch and sinks."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from bakrune import wiring
+from bakrune.netlist import Port, Unit
+from bakrune.primitives import MatchedPair, Mirror, Output, Terminals, UnitArray
+from bakrune.primitives.base import Described
+
+PAIR_UNIT = Unit("sg13_lv_nmos", w=10.0, l=2.0)
+SINK_UNIT = Unit("sg13_lv_nmos", w=1.0, l=10.0)
+ARRAY_GAP = 1.0
+
+
+@dataclass(frozen=True)
+class MeyerCore(Described):
+    """Source followers M1 and M2 on matched sinks, biased by a replica stack fed into VB.
+
+    The replica is one pair unit on one sink unit, so it carries a quarter of each
+    side's current at the same current density.
+    """
+
+    name: str = "meyer_core"
+    pair: MatchedPair = field(default_factory=lambda: MatchedPair(
+        "pair", PAIR_UNIT, Terminals("M1", "VDD", "G1", "OP"), Terminals("M2", "VDD", "G2", "ON"),
+        units=4, pattern="ABBA/BAAB"))
+    replica: UnitArray = field(default_factory=lambda: UnitArray(
+        "replica", PAIR_UNIT, ("DRD",), (("R", Terminals("MR", "VB", "VB", "NR")),), "VSS", "VSS"))
+    sinks: Mirror = field(default_factory=lambda: Mirror(
+        "sinks", SINK_UNIT, reference="MS", gate="NR",
+        outputs=(Output("MB1", "OP", 4), Output("MB2", "ON", 4)), pattern="ABA/BRB/ABA"))
+
+    def ports(self) -> tuple[Port, ...]:
+        return (Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"),
+                Port("G1", "input"), Port("G2", "input"), Port("VB", "inout"),
+                Port("OP", "output"), Port("ON", "output"))
+
+    def devices(self):
+        return self.pair.devices() + self.replica.devices() + self.sinks.devices()
+
+    def draw(self, cell: db.Cell) -> None:
+        tracks = []
+        y = 0.0
+        for array in (self.sinks.array(), self.replica, self.pair.array()):
+            drawn = array.draw(cell, 0, y)
+            tracks += drawn.tracks
+            y = drawn.outline.top + ARRAY_GAP
+        wiring.trunks(cell, tracks, self.ports(), 0)

@@ -1,0 +1,39 @@
+"""Write every cell's views under build/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from bakrune import views
+from bakrune.blocks.meyer_core import MeyerCore
+
+
+def cells():
+    return [MeyerCore()]
+
+
+def build(out: Path) -> None:
+    for folder in ("gds", "views"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for described in cells():
+        print(f"building {described.name}", flush=True)
+        layout = db.Layout()
+        cell = described.layout(layout)
+        views.write_gds(cell, out / "gds" / f"{described.name}.gds")
+        for form, suffix in (("spice", "spice"), ("cdl", "cdl")):
+            (out / "views" / f"{described.name}.{suffix}").write_text(described.subcircuit(form))
+        (out / "views" / f"{described.name}.lef").write_text(views.lef(cell, described.ports()))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    build(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

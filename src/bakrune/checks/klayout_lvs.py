@@ -1,0 +1,155 @@
+"""KLayout LVS of built cells."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+DECK = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
+OUTPUT = "run_lvs.out"
+MATCH = "PASS (netlists match)"
+
+
+@dataclass(frozen=True)
+class Verdict:
+    passed: bool
+    reason: str
+
+
+def summary_values(log_text: str, key: str) -> list[str | None]:
+    """Return the value of every summary row named key, or None where a row cannot be read."""
+    marker = re.compile(rf"\|\s*{key}\s*\|")
+    row = re.compile(rf".*?\|\s*{key}\s*\|\s*([^|]*?)\s*\|")
+    values = []
+    for line in log_text.splitlines():
+        if not marker.search(line):
+            continue
+        found = row.fullmatch(line.rstrip())
+        values.append(found.group(1) if found and found.group(1) else None)
+    return values
+
+
+def read_status(log_text: str) -> Verdict:
+    statuses = summary_values(log_text, "Status")
+    if not statuses:
+        return Verdict(False, "no Status line in the deck output")
+    if len(statuses) > 1:
+        return Verdict(False, f"{len(statuses)} Status lines in the deck output")
+    if statuses[0] is None:
+        return Verdict(False, "unreadable Status line in the deck output")
+    if statuses[0] != "PASS":
+        return Verdict(False, f"deck reports Status {statuses[0]}")
+
+    # Demand the match in the Outcome row too. The deck prints Status PASS for any
+    # outcome text that contains PASS, including its own "no explicit PASS/FAIL
+    # signature found" message.
+    outcomes = summary_values(log_text, "Outcome")
+    if len(outcomes) != 1 or outcomes[0] is None or MATCH not in outcomes[0]:
+        return Verdict(False, "deck reports Status PASS but no netlist match in its Outcome line")
+    return Verdict(True, "netlists match")
+
+
+def empty_folder(run_dir: Path) -> None:
+    if run_dir.is_dir() and not run_dir.is_symlink():
+        shutil.rmtree(run_dir)
+    elif run_dir.exists() or run_dir.is_symlink():
+        run_dir.unlink()
+    run_dir.mkdir(parents=True)
+
+
+def check_cell(cell: str, gds_dir: Path, netlist_dir: Path, runs_dir: Path, deck: Path) -> Verdict:
+    layout = gds_dir / f"{cell}.gds"
+    netlist = netlist_dir / f"{cell}.cdl"
+    run_dir = runs_dir / cell
+
+    # Empty the run folder
+    try:
+        empty_folder(run_dir)
+    except OSError as error:
+        return Verdict(False, f"cannot empty the run folder: {error}")
+
+    # Check the inputs
+    if not layout.is_file():
+        return Verdict(False, f"GDS {layout} not found")
+    if not netlist.is_file():
+        return Verdict(False, f"CDL {netlist} not found")
+
+    # Run the deck
+    command = [
+        sys.executable, str(deck),
+        f"--layout={layout.resolve()}",
+        f"--netlist={netlist.resolve()}",
+        f"--topcell={cell}",
+        f"--run_dir={run_dir.resolve()}",
+        "--run_mode=deep",
+    ]
+    output = run_dir / OUTPUT
+    try:
+        with output.open("w") as stream:
+            process = subprocess.run(command, cwd=run_dir, stdin=subprocess.DEVNULL,
+                                     stdout=stream, stderr=subprocess.STDOUT)
+        log_text = output.read_text(errors="replace")
+    except OSError as error:
+        return Verdict(False, f"deck could not be run: {error}")
+
+    # Judge the result
+    if process.returncode < 0:
+        return Verdict(False, f"deck killed by signal {-process.returncode}, see {OUTPUT}")
+    if process.returncode != 0:
+        return Verdict(False, f"deck exited with code {process.returncode}, see {OUTPUT}")
+    return read_status(log_text)
+
+
+def find_deck(pdk_root: str | None) -> Path:
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set and --pdk-root was not given")
+    deck = Path(pdk_root) / DECK
+    if not deck.is_file():
+        raise RuntimeError(f"LVS deck {deck} not found")
+    if shutil.which("klayout") is None:
+        raise RuntimeError("klayout binary not found on PATH")
+    return deck
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cell names (default: every GDS in --gds)")
+    parser.add_argument("--gds", type=Path, required=True, help="folder of CELL.gds")
+    parser.add_argument("--netlists", type=Path, required=True, help="folder of CELL.cdl")
+    parser.add_argument("--runs", type=Path, required=True, help="folder for the run folders")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    args = parser.parse_args(argv)
+
+    # Locate the deck and tools
+    try:
+        deck = find_deck(args.pdk_root)
+    except RuntimeError as error:
+        print(f"FAIL klayout-lvs: {error}", flush=True)
+        return 1
+
+    # Collect the cells
+    cells = args.cells or sorted(path.stem for path in args.gds.glob("*.gds"))
+    if not cells:
+        print(f"FAIL klayout-lvs: no cell given and no GDS found in {args.gds}", flush=True)
+        return 1
+
+    # Check each cell
+    failed = []
+    for cell in cells:
+        print(f"running KLayout LVS on {cell}", flush=True)
+        verdict = check_cell(cell, args.gds, args.netlists, args.runs, deck)
+        word = "PASS" if verdict.passed else "FAIL"
+        print(f"{word} {cell}: {verdict.reason} (run folder {args.runs / cell})", flush=True)
+        if not verdict.passed:
+            failed.append(cell)
+
+    print(f"klayout-lvs: {len(cells) - len(failed)} of {len(cells)} cells pass", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,170 @@
+"""Primitive description checks."""
+
+import re
+from collections import Counter
+
+import pytest
+
+from bakrune.blocks.meyer_core import MeyerCore
+from bakrune.netlist import Unit
+from bakrune.primitives import GuardRing, MatchedPair, Mirror, Output, Terminals
+from bakrune.primitives.array import check_common_centroid
+
+SIDE_A = Terminals("M1", "VDD", "G1", "OP")
+SIDE_B = Terminals("M2", "VDD", "G2", "ON")
+ONE_OUTPUT = (Output("MB1", "OP", 2),)
+
+
+def pair(unit=None, a=SIDE_A, b=SIDE_B, **fields):
+    return MatchedPair("pair", unit or Unit(), a, b, **fields)
+
+
+def mirror(unit=None, outputs=ONE_OUTPUT, **fields):
+    return Mirror("sinks", unit or Unit(), "MS", "NR", outputs, **fields)
+
+
+def instances(text):
+    """Return name, nets and sizes of every device line of a netlist."""
+    found = []
+    for line in text.splitlines():
+        if line[:1] in ("X", "M"):
+            words = line.split()
+            sizes = dict(word.split("=") for word in words[6:])
+            found.append((words[0][1:], tuple(words[1:5]), words[5], sizes))
+    return found
+
+
+def device_group(name):
+    return re.sub(r"_?\d+$", "", name)
+
+
+BAD = [
+    # unit
+    pytest.param(lambda: Unit(w=1.002), "w", id="unit-off-grid"),
+    pytest.param(lambda: Unit(w=0.255), "w", id="unit-uncontacted-finger"),
+    pytest.param(lambda: Unit(l=10.005), "l", id="unit-too-long"),
+    pytest.param(lambda: Unit(l=0.125), "l", id="unit-too-short"),
+    pytest.param(lambda: Unit("sg13_lv_nmoz"), "model", id="unit-misspelt-model"),
+    pytest.param(lambda: Unit("nokit_nmos"), "model", id="unit-foreign-model"),
+
+    # matched pair
+    pytest.param(lambda: pair(Unit(w=1.002)), "w", id="pair-off-grid"),
+    pytest.param(lambda: pair(Unit(w=0.255)), "w", id="pair-uncontacted-finger"),
+    pytest.param(lambda: pair(Unit(l=10.005)), "l", id="pair-too-long"),
+    pytest.param(lambda: pair(Unit("nokit_nmos")), "model", id="pair-foreign-model"),
+    pytest.param(lambda: pair("sg13_lv_nmos"), "unit", id="pair-unit-not-a-unit"),
+    pytest.param(lambda: pair(pattern="ABB/BAAB"), "pattern", id="pair-short-row"),
+    pytest.param(lambda: pair(pattern="AAAA"), "pattern", id="pair-b-left-out"),
+    pytest.param(lambda: pair(pattern="ABCA/BAAB"), "pattern", id="pair-unknown-letter"),
+    pytest.param(lambda: pair(pattern="AABB/AABB"), "pattern", id="pair-not-centroid"),
+    pytest.param(lambda: pair(units=0), "units", id="pair-no-units"),
+    pytest.param(lambda: pair(units=-4), "units", id="pair-negative-units"),
+    pytest.param(lambda: pair(b=Terminals("M2", "VDD", "2G", "ON")), "b", id="pair-bad-net"),
+
+    # mirror
+    pytest.param(lambda: mirror(Unit(w=1.002)), "w", id="mirror-off-grid"),
+    pytest.param(lambda: mirror(Unit(w=0.255)), "w", id="mirror-uncontacted-finger"),
+    pytest.param(lambda: mirror(Unit(l=10.005)), "l", id="mirror-too-long"),
+    pytest.param(lambda: mirror(Unit("sg13_lv_nmoz")), "model", id="mirror-misspelt-model"),
+    pytest.param(lambda: mirror(pattern="AA"), "pattern", id="mirror-r-left-out"),
+    pytest.param(lambda: mirror(pattern="ARB"), "pattern", id="mirror-unknown-letter"),
+    pytest.param(lambda: mirror(pattern="AAR"), "pattern", id="mirror-not-centroid"),
+    pytest.param(lambda: mirror(reference_units=0), "reference_units", id="mirror-no-units"),
+    pytest.param(lambda: mirror(outputs=()), "outputs", id="mirror-no-outputs"),
+    pytest.param(lambda: mirror(outputs=(Output("MB1", "OP", 0),)), "outputs", id="mirror-zero-ratio"),
+    pytest.param(lambda: mirror(outputs=(Output("MB1", "OP", 1.5),)), "outputs", id="mirror-fractional-ratio"),
+    pytest.param(lambda: mirror(outputs=(Output("MB1", "OP", 2.0),)), "outputs", id="mirror-float-ratio"),
+    pytest.param(lambda: mirror(outputs=(Output("MB1", "OP", 1), Output("MB2", "ON", 1))), "pattern",
+                 id="mirror-odd-counts"),
+
+    # guard ring
+    pytest.param(lambda: GuardRing("VSS", kind="nwell"), "kind", id="ring-unknown-kind"),
+    pytest.param(lambda: GuardRing("VSS", width=0.25), "width", id="ring-too-narrow"),
+    pytest.param(lambda: GuardRing("VSS", width=0.362), "width", id="ring-off-grid"),
+    pytest.param(lambda: GuardRing("VSS", inner_width=5.002), "inner_width", id="ring-inner-off-grid"),
+    pytest.param(lambda: GuardRing("1VSS"), "net", id="ring-bad-net"),
+]
+
+
+@pytest.mark.parametrize("build, field", BAD)
+def test_bad_description_is_refused(build, field, tmp_path, monkeypatch):
+    # build it in an empty folder
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ValueError, match=rf"^{field}: "):
+        build()
+
+    # check nothing was written
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("w, l", [(0.15, 0.13), (0.29, 1.0), (0.3, 1.0), (0.305, 1.0), (1.0, 10.0)])
+def test_unit_at_its_limits_is_accepted(w, l):
+    assert Unit(w=w, l=l).l == l
+
+
+def test_longest_unit_is_accepted_by_every_primitive():
+    unit = Unit(w=1.0, l=10.0)
+    assert pair(unit).unit == mirror(unit).unit == unit
+
+
+# 2 * Cnt_c + Cnt_a is 0.30000000000000004 in floating point
+def test_narrowest_ring_is_accepted():
+    assert GuardRing("VSS", width=0.3).width == 0.3
+
+
+@pytest.mark.parametrize("value", [float("inf"), float("nan")])
+def test_unit_refuses_a_non_finite_width(value):
+    with pytest.raises(ValueError, match="^w: "):
+        Unit(w=value)
+
+
+def test_pair_refuses_one_name_for_both_sides():
+    with pytest.raises(ValueError, match="^b: "):
+        pair(b=Terminals("M1", "VDD", "G2", "ON"))
+
+
+def test_mirror_refuses_repeated_output_names():
+    with pytest.raises(ValueError, match="^outputs: "):
+        mirror(outputs=(Output("MB1", "OP", 2), Output("MB1", "ON", 2)))
+
+
+def test_mirror_refuses_a_bool_unit_count():
+    with pytest.raises(ValueError, match="^reference_units: "):
+        mirror(reference_units=True)
+
+
+def test_default_pair_has_four_units_a_side_and_four_dummies():
+    groups = Counter(device_group(name) for name, *_ in instances(pair().subcircuit("spice")))
+    assert groups == {"M1": 4, "M2": 4, "pair_dummy": 4}
+
+
+@pytest.mark.parametrize("counts", [{"R": 1, "A": 2, "B": 2}, {"R": 2, "A": 4}, {"R": 1, "A": 4, "B": 6},
+                                    {"R": 3, "A": 6, "B": 6}])
+def test_default_mirror_pattern_is_symmetric_and_centred(counts):
+    pattern = Mirror.default_pattern(counts)
+    assert pattern == pattern[::-1]
+    assert Counter(pattern) == counts
+    check_common_centroid("pattern", (pattern,), list(counts))
+
+
+def test_default_mirror_pattern_refuses_two_odd_counts():
+    with pytest.raises(ValueError, match="^pattern: "):
+        Mirror.default_pattern({"R": 1, "A": 1, "B": 2})
+
+
+def test_meyer_core_devices():
+    found = instances(MeyerCore().subcircuit("spice"))
+    groups = Counter(device_group(name) for name, *_ in found)
+    sizes = {device_group(name): (size["w"], size["l"]) for name, _, _, size in found}
+    assert {name: groups[name] for name in ("M1", "M2", "MB1", "MB2", "MS", "MR")} == \
+        {"M1": 4, "M2": 4, "MB1": 4, "MB2": 4, "MS": 1, "MR": 1}
+    assert sizes["M1"] == sizes["M2"] == ("10u", "2u")
+    assert sizes["MB1"] == sizes["MB2"] == sizes["MS"] == ("1u", "10u")
+    assert {model for _, _, model, _ in found} == {"sg13_lv_nmos"}
+
+
+def test_shorted_dummies_are_only_in_spice():
+    core = MeyerCore()
+    shorted = [name for name, nets, _, _ in instances(core.subcircuit("spice")) if len(set(nets)) == 1]
+    assert shorted
+    assert all(len(set(nets)) > 1 for _, nets, _, _ in instances(core.subcircuit("cdl")))

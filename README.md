@@ -1,0 +1,73 @@
+# Bakrune
+
+Bakrune is a Python library of typed layout primitives for the IHP SG13G2 1.2 V process. You describe a primitive once, as a frozen dataclass, and the library writes its views from that description: a SPICE subcircuit for ngspice, a CDL netlist for the kit's KLayout LVS deck, a GDS cell drawn through klayout.db with the kit's own device PCells, and a LEF abstract. The first block built with it is the replica-biased Meyer power detector.
+
+## Requirements
+
+These must be installed on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS (Magic and Netgen), extraction, LEF, benches and faults |
+| KLayout and its Python module | drawing, and the kit's DRC and LVS decks |
+| Magic, Netgen, ngspice | called by `signoff` |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device PCells, layer table, rules and models |
+
+`signoff` is required. A block is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is still on the list of open items in `signoff/pending`.
+
+Set up Python 3.11 or newer once:
+
+    python3 -m venv .venv
+    .venv/bin/pip install -e '.[test]'
+
+## Building and checking
+
+Two commands cover the work:
+
+    make          # builds every view of every cell under build/
+    make check    # runs the tests, the kit's KLayout LVS and signoff run
+
+`make` writes `build/gds/CELL.gds` and `build/views/CELL.{spice,cdl,lef}`. The views committed under `views/` must equal the built ones, and signoff's `rebuilt` check compares them. After you change a description, run `make update-views` and commit the views with it. GDS files are never committed.
+
+`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every built cell against its CDL view. It fails on a mismatch, a missing file or a run that does not finish with a status line. `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs what is missing, runs `make check` with the time of each step, and prints `signoff/pending`.
+
+## Primitives
+
+| Primitive | Description |
+|---|---|
+| `Unit` | one kit transistor of a single finger (`sg13_lv_nmos` or `sg13_lv_pmos`), length at most 10 um |
+| `MatchedPair` | devices A and B split into units in a common-centroid pattern (`ABBA/BAAB` by default, rows split by `/`), dummies at the row ends, guard ring |
+| `Mirror` | a diode-connected reference R and outputs A, B, ... with integer ratios, common centroid, dummies, guard ring |
+| `GuardRing` | a closed ring of plain tap diffusion, ptap around NMOS or ntap in n-well around PMOS, tied to its net |
+
+Each primitive checks its fields when it is built. An off-grid size, a finger that the kit cannot contact, a length over 10 um, an unknown model or a pattern that leaves a device out or is not common-centroid raises a `ValueError` that names the field, and nothing is written.
+
+    from klayout import db
+    from bakrune.netlist import Unit
+    from bakrune.primitives import MatchedPair, Terminals
+
+    pair = MatchedPair("pair", Unit("sg13_lv_nmos", w=10.0, l=2.0),
+                       Terminals("M1", "VDD", "G1", "OP"), Terminals("M2", "VDD", "G2", "ON"))
+    print(pair.subcircuit("spice"))
+    cell = pair.layout(db.Layout())
+    print(pair.abstract())
+
+Every unit is a single-finger kit PCell, flattened into the cell. Its gate gets a contacted poly pad above the channel. Source and drain stripes drop on Metal1 to Metal2 tracks below each row, gates rise to Metal2 tracks above it, and Metal3 trunks on the left side of the cell join the tracks of each net and carry the pins. Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
+
+## Cells
+
+### meyer_core
+
+The detector core holds the source followers M1 and M2 (4 units of 10/2 um each, ABBA over BAAB, dummies at the row ends), the sinks MB1 and MB2 (4 units of 1/10 um each) mirrored from the reference MS (1 unit, pattern ABA/BRB/ABA), and the replica MR (one pair unit, diode-connected, stacked on MS). The reference current fed into VB flows through MR and MS, so it must be a quarter of each side's bias current, and the pair's sources then sit at the sinks' gate voltage. Each array has its own ptap guard ring on VSS.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.2 V, drains of M1 and M2 |
+| VSS | ground | sources of the sinks, substrate and guard rings |
+| G1, G2 | input | gates of M1 and M2 |
+| VB | inout | reference current in, gate bias out to the bias resistors |
+| OP, ON | output | sources of M1 and M2 |
+
+## Open items
+
+`signoff/pending` lists every row, cell, primitive, fault and study that is not built or not met yet, and CI prints it. Its rows may only drop or narrow the locked list, or add rows whose reason starts with `tool:`. The design review table is kept in `doc/design_review.rst`.
