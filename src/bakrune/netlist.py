@@ -85,12 +85,68 @@ class Mos:
             return f"M{self.name} {nets} {self.unit.model} {sizes}"
         raise ValueError(f"form: {form!r} is neither spice nor cdl")
 
+    def nets(self) -> tuple[str, ...]:
+        return (self.d, self.g, self.s, self.b)
 
-def shorted(device: Mos) -> bool:
-    return device.d == device.g == device.s == device.b
+
+@dataclass(frozen=True)
+class Rppd:
+    """One unsalicided p+ poly resistor of the kit; b is the substrate terminal."""
+
+    name: str
+    w: float
+    l: float
+    plus: str
+    minus: str
+    b: str
+
+    def __post_init__(self):
+        check_size("w", self.w, 0.5)
+        check_size("l", self.l, 0.5)
+
+    def line(self, form: str) -> str:
+        sizes = f"w={um(self.w)} l={um(self.l)}"
+        if form == "spice":
+            return f"X{self.name} {self.plus} {self.minus} {self.b} rppd {sizes} b=0"
+        if form == "cdl":
+            return f"R{self.name} {self.plus} {self.minus} {self.b} rppd {sizes} b=0"
+        raise ValueError(f"form: {form!r} is neither spice nor cdl")
+
+    def nets(self) -> tuple[str, ...]:
+        return (self.plus, self.minus, self.b)
 
 
-def subcircuit(name: str, ports: tuple[Port, ...], devices: list[Mos], form: str) -> str:
+@dataclass(frozen=True)
+class Cmim:
+    """One MIM capacitor of the kit; top is the TopMetal1 plate, bottom the Metal5 plate."""
+
+    name: str
+    w: float
+    l: float
+    top: str
+    bottom: str
+
+    def __post_init__(self):
+        check_size("w", self.w, 1.14)
+        check_size("l", self.l, 1.14)
+
+    def line(self, form: str) -> str:
+        sizes = f"w={um(self.w)} l={um(self.l)}"
+        if form == "spice":
+            return f"X{self.name} {self.top} {self.bottom} cap_cmim {sizes}"
+        if form == "cdl":
+            return f"C{self.name} {self.top} {self.bottom} cap_cmim {sizes}"
+        raise ValueError(f"form: {form!r} is neither spice nor cdl")
+
+    def nets(self) -> tuple[str, ...]:
+        return (self.top, self.bottom)
+
+
+def shorted(device) -> bool:
+    return len(set(device.nets())) == 1
+
+
+def subcircuit(name: str, ports: tuple[Port, ...], devices: list, form: str) -> str:
     lines = [HEADER, f".subckt {name} {' '.join(port.name for port in ports)}"]
     kept = devices
     if form == "cdl":

@@ -17,6 +17,8 @@ class Described:
         return netlist.subcircuit(self.name, self.ports(), self.devices(), form)
 
     def layout(self, layout: db.Layout) -> db.Cell:
+        if layout.cells() and abs(layout.dbu - tech.DBU) > 1e-12:
+            raise ValueError(f"layout: its database unit {layout.dbu} um is not {tech.DBU} um")
         layout.dbu = tech.DBU
         layout.technology_name = "sg13g2"
         cell = layout.create_cell(self.name)
