@@ -1,5 +1,7 @@
 # Bakrune build and checks
 
+export OMP_NUM_THREADS = 1
+
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 BUILD ?= build
 CONFIG = signoff/meyer_detector.toml

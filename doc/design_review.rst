@@ -215,6 +215,35 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        split into rectangles.
      - ``tests/test_primitives.py`` and ``tests/test_views.py``.
      - exists
+   * - 19
+     - The startup row is a row of the project's own, and signoff fails any
+       row whose cell has no layout. The locked pending list cannot take a new
+       row, so the row could not be held open until the top layout exists.
+     - none (bookkeeping)
+     - The row stands in ``signoff/pending`` with a reason that starts with
+       'tool:'. Its item ``startup/schematic`` is still held to the row and
+       must pass.
+     - The startup row in every CI run.
+     - exists
+   * - 20
+     - The half-width replica must fail the offset row, but the offset row
+       fails anyway while the top cell has no layout, so a fault entry on
+       ``spec:offset`` could not turn a passing item into a failing one.
+     - none (bookkeeping)
+     - The fault entry names the item ``spec:offset/schematic``. Its patch
+       halves M2 in the array's netlist and drawing alike, so it still
+       applies once the benches run on the extracted top cell.
+     - The fault ``half_width_replica`` in every CI run.
+     - exists
+   * - 21
+     - The startup bench spent 113 s of one core per corner, because ngspice
+       takes the print step of 100 ns as the largest time step when none is
+       given, over a 10 ms run.
+     - risks the CI time
+     - The bench gives a largest step of 1 us. It then takes 12 s per corner
+       and reads the same currents to 4 digits.
+     - CI's printed step times.
+     - exists
 
 Runs
 ----
@@ -246,5 +275,45 @@ Operating point of meyer_core
     The sinks carry four times the reference each, as drawn. The pair's
     sources sit 10 to 27 mV above the sinks' gate, because M1 and the replica
     work at different drain voltages.
+
+Schematic rows (rows 3, 10 and 14)
+    ``signoff run signoff/meyer_detector.toml`` holds the schematic of
+    ``meyer_detector`` to each row until its layout exists. The figures below
+    are from that run on the committed views, at the three corners.
+
+    ============ ============ ============== =========================
+    Corner       Current (uA) Law error (dB) Offset, 30 samples
+    ============ ============ ============== =========================
+    tt 27 C      8.62         0.126          within -1.82 to 1.66 mV
+    ss -40 C     6.06         0.258          (3 sigma about the mean,
+    ff 125 C     13.35        0.049          worst corner ss_cold)
+    ============ ============ ============== =========================
+
+    Every corner reports ``started = 1``. At tt the copy held in the
+    zero-current state draws 9 nA at t = 0 and 8.56 uA 10 us later. The
+    half-width replica moves the offset to 29.7 to 45.6 mV at the three
+    corners, so its fault entry is caught.
+
+Law bench tolerance (row 3)
+    The law bench's run at tt was repeated up to the end of its -40 dBm level
+    at reltol 1e-6 with a 10 ps step, against reltol 1e-5 with a 40 ps step.
+    The -40 dBm level, less the no-input level, read 48.2249 uV against
+    48.2114 uV, which is 0.0012 dB apart against the 0.05 dB allowed.
+
+Hand analysis against ngspice (row 2)
+    ``python -m bakrune.analysis.meyer --corner CORNER`` gives, on the
+    committed views:
+
+    ======== ====== ========== ========= ============= =================
+    Corner   n_e    K (1/V)    Vgs/Vin   Slope (1/V)   Square-law limit
+    ======== ====== ========== ========= ============= =================
+    tt       1.593  6.069      0.899     4.902         -11.8 dBm
+    ss_cold  1.519  8.192      0.915     6.855         -14.4 dBm
+    ff_hot   1.770  4.116      0.870     3.117         -8.6 dBm
+    ======== ====== ========== ========= ============= =================
+
+    ``tests/test_analysis.py`` compares the tt slope with ngspice between
+    -40 and -35 dBm and found 4.902 against 4.811 /V, 1.9 % high against the
+    10 % allowed.
 
 The four missing-capacitor cases of row 1 will be recorded here.

@@ -12,6 +12,7 @@ from bakrune.blocks.meyer_core import MeyerCore
 CASES = Path(__file__).parent / "cases"
 REFERENCE = 0.5e-6
 CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 
 def operating_point(tmp_path: Path, process: str, temp: int) -> dict[str, float]:
@@ -20,7 +21,7 @@ def operating_point(tmp_path: Path, process: str, temp: int) -> dict[str, float]
     netlist = tmp_path / "meyer_core.spice"
     netlist.write_text(MeyerCore().subcircuit("spice"))
     deck = tmp_path / "op.sp"
-    deck.write_text((CASES / "meyer_core_op.sp").read_text().format(process=process, temp=temp, netlist=netlist))
+    deck.write_text((CASES / "meyer_core_op.sp").read_text().format(process=process, passives=PASSIVES[process], temp=temp, netlist=netlist))
     shutil.copy(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env, capture_output=True, text=True)

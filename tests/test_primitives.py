@@ -27,10 +27,11 @@ def instances(text):
     """Return name, nets and sizes of every device line of a netlist."""
     found = []
     for line in text.splitlines():
-        if line[:1] in ("X", "M"):
+        if line[:1] in ("X", "M", "C", "R"):
             words = line.split()
-            sizes = dict(word.split("=") for word in words[6:])
-            found.append((words[0][1:], tuple(words[1:5]), words[5], sizes))
+            first = next(index for index, word in enumerate(words) if "=" in word)
+            sizes = dict(word.split("=") for word in words[first:])
+            found.append((words[0][1:], tuple(words[1:first - 1]), words[first - 1], sizes))
     return found
 
 
@@ -160,7 +161,9 @@ def test_meyer_core_devices():
         {"M1": 4, "M2": 4, "MB1": 4, "MB2": 4, "MS": 1, "MR": 1}
     assert sizes["M1"] == sizes["M2"] == ("10u", "2u")
     assert sizes["MB1"] == sizes["MB2"] == sizes["MS"] == ("1u", "10u")
-    assert {model for _, _, model, _ in found} == {"sg13_lv_nmos"}
+    assert {model for _, _, model, _ in found} == {"sg13_lv_nmos", "cap_cmim"}
+    holds = [(device_group(name), nets) for name, nets, model, _ in found if model == "cap_cmim"]
+    assert Counter(holds) == {("C1", ("OP", "VSS")): 4, ("C2", ("ON", "VSS")): 4}
 
 
 def test_shorted_dummies_are_only_in_spice():

@@ -110,7 +110,7 @@ def test_guard_ring_is_closed(array):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(array.name)
-    array.draw(cell, 0, 0)
+    array.place(cell, 0, 0)
     cell.flatten(-1, True)
 
     # take the outermost Activ polygon as the ring

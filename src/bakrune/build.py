@@ -7,11 +7,12 @@ from pathlib import Path
 import klayout.db as db
 
 from bakrune import views
-from bakrune.blocks.meyer_core import MeyerCore
+from bakrune.blocks.meyer_detector import MeyerDetector
 
 
 def cells():
-    return [MeyerCore()]
+    top = MeyerDetector()
+    return top.children() + [top]
 
 
 def build(out: Path) -> None:
@@ -19,11 +20,13 @@ def build(out: Path) -> None:
         (out / folder).mkdir(parents=True, exist_ok=True)
     for described in cells():
         print(f"building {described.name}", flush=True)
+        for form in ("spice", "cdl"):
+            (out / "views" / f"{described.name}.{form}").write_text(described.subcircuit(form))
+        if not getattr(described, "has_layout", True):
+            continue
         layout = db.Layout()
         cell = described.layout(layout)
         views.write_gds(cell, out / "gds" / f"{described.name}.gds")
-        for form, suffix in (("spice", "spice"), ("cdl", "cdl")):
-            (out / "views" / f"{described.name}.{suffix}").write_text(described.subcircuit(form))
         (out / "views" / f"{described.name}.lef").write_text(views.lef(cell, described.ports()))
 
 

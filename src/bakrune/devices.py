@@ -1,5 +1,6 @@
 """SG13_dev devices through klayout.db."""
 
+import math
 import sys
 from dataclasses import dataclass
 
@@ -160,3 +161,52 @@ def tap_ring(cell: db.Cell, inner: db.Box, ring_width: float, kind: str) -> db.B
             cx, cy = x1 + dx * step, y1 + dy * step
             cuts.insert(db.Box(cx - contact // 2, cy - contact // 2, cx + contact // 2, cy + contact // 2))
     return outer
+
+
+METAL_STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+CUT_STACK = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+
+
+def cut_rules(cut: str) -> tuple[float, float, float]:
+    """Return the side of one cut and the enclosures it needs from its lower and upper metal."""
+    if cut == "TopVia1":
+        return tech.rule("TV1_a"), tech.rule("TV1_c"), tech.rule("TV1_d")
+    if cut == "Via1":
+        return tech.rule("V1_a"), tech.rule("V1_c1"), tech.rule("Vn_c1")
+    return tech.rule("Vn_a"), tech.rule("Vn_c1"), tech.rule("Vn_c1")
+
+
+def pad_side(metal: str, least: float) -> float:
+    """Return the side of the smallest square pad of at least least um that meets the width and area rules of metal."""
+    if metal == "Metal1":
+        width, area = tech.rule("M1_a"), tech.rule("M1_d")
+    elif metal == "TopMetal1":
+        width, area = tech.rule("TM1_a"), 0.0
+    else:
+        width, area = tech.rule("Mn_a"), tech.rule("Mn_d")
+    side = max(least, width, math.sqrt(area))
+
+    # keep the half side on the grid, so that a pad centred on the grid stays on it
+    step = 2 * tech.rule("grid")
+    return math.ceil(side / step - 1e-9) * step
+
+
+def via_stack(cell: db.Cell, lower: str, upper: str, x: float, y: float) -> dict[str, float]:
+    """Stack one cut of every via from metal lower up to metal upper at (x, y) and return each pad's side."""
+    first, last = METAL_STACK.index(lower), METAL_STACK.index(upper)
+    if first >= last:
+        raise ValueError(f"upper: {upper} is not above {lower}")
+
+    # cuts, and the enclosure each metal needs
+    needed: dict[str, float] = {}
+    for index in range(first, last):
+        size, below, above = cut_rules(CUT_STACK[index])
+        rect(cell, CUT_STACK[index], centred(x, y, size, size))
+        for metal, enclosure in ((METAL_STACK[index], below), (METAL_STACK[index + 1], above)):
+            needed[metal] = max(needed.get(metal, 0.0), size + 2 * enclosure)
+
+    # square pads
+    sides = {metal: pad_side(metal, least) for metal, least in needed.items()}
+    for metal, side in sides.items():
+        rect(cell, metal, centred(x, y, side, side))
+    return sides

@@ -142,6 +142,23 @@ class Cmim:
         return (self.top, self.bottom)
 
 
+@dataclass(frozen=True)
+class Instance:
+    """A call of another cell of the library, with nets in the order of its ports."""
+
+    name: str
+    cell: str
+    connections: tuple[str, ...]
+
+    def line(self, form: str) -> str:
+        if form not in ("spice", "cdl"):
+            raise ValueError(f"form: {form!r} is neither spice nor cdl")
+        return f"X{self.name} {' '.join(self.connections)} {self.cell}"
+
+    def nets(self) -> tuple[str, ...]:
+        return self.connections
+
+
 def shorted(device) -> bool:
     return len(set(device.nets())) == 1
 
@@ -152,7 +169,7 @@ def subcircuit(name: str, ports: tuple[Port, ...], devices: list, form: str) -> 
     if form == "cdl":
         # The kit's KLayout deck purges fully shorted devices from the layout side only,
         # so dummies with every terminal on one net stay out of the CDL view.
-        kept = [device for device in devices if not shorted(device)]
+        kept = [device for device in devices if isinstance(device, Instance) or not shorted(device)]
         if len(kept) < len(devices):
             lines.append(f"* {len(devices) - len(kept)} shorted dummies left out")
     lines += [device.line(form) for device in kept]

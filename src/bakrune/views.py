@@ -5,7 +5,7 @@ import klayout.db as db
 from bakrune import tech
 from bakrune.netlist import HEADER, Port
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 LEF_USES = {"signal": "SIGNAL", "analog": "ANALOG", "power": "POWER", "ground": "GROUND"}
 

@@ -1,5 +1,6 @@
 * meyer_core operating point with an ideal reference current
 .lib cornerMOSlv.lib mos_{process}
+.lib cornerCAP.lib cap_{passives}
 .include {netlist}
 .param iref=0.5u
 .temp {temp}

@@ -6,11 +6,12 @@ import klayout.db as db
 
 from bakrune import wiring
 from bakrune.netlist import Port, Unit
-from bakrune.primitives import MatchedPair, Mirror, Output, Terminals, UnitArray
+from bakrune.primitives import CapArray, CapSpec, MatchedPair, Mirror, Output, Terminals, UnitArray
 from bakrune.primitives.base import Described
 
 PAIR_UNIT = Unit("sg13_lv_nmos", w=10.0, l=2.0)
 SINK_UNIT = Unit("sg13_lv_nmos", w=1.0, l=10.0)
+HOLD_SIDE = 18.25
 ARRAY_GAP = 1.0
 
 
@@ -19,7 +20,8 @@ class MeyerCore(Described):
     """Source followers M1 and M2 on matched sinks, biased by a replica stack fed into VB.
 
     The replica is one pair unit on one sink unit, so it carries a quarter of each
-    side's current at the same current density.
+    side's current at the same current density. C1 and C2 hold the sources at RF
+    ground, with their top plates on OP and ON.
     """
 
     name: str = "meyer_core"
@@ -31,6 +33,9 @@ class MeyerCore(Described):
     sinks: Mirror = field(default_factory=lambda: Mirror(
         "sinks", SINK_UNIT, reference="MS", gate="NR",
         outputs=(Output("MB1", "OP", 4), Output("MB2", "ON", 4)), pattern="ABA/BRB/ABA"))
+    hold: CapArray = field(default_factory=lambda: CapArray(
+        "hold", HOLD_SIDE, HOLD_SIDE, (CapSpec("C1", "OP", "VSS", 4), CapSpec("C2", "ON", "VSS", 4)),
+        pattern="ABBA/BAAB"))
 
     def ports(self) -> tuple[Port, ...]:
         return (Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"),
@@ -38,13 +43,13 @@ class MeyerCore(Described):
                 Port("OP", "output"), Port("ON", "output"))
 
     def devices(self):
-        return self.pair.devices() + self.replica.devices() + self.sinks.devices()
+        return self.pair.devices() + self.replica.devices() + self.sinks.devices() + self.hold.devices()
 
     def draw(self, cell: db.Cell) -> None:
         tracks = []
         y = 0.0
-        for array in (self.sinks.array(), self.replica, self.pair.array()):
-            drawn = array.draw(cell, 0, y)
+        for array in (self.sinks.array(), self.replica, self.pair.array(), self.hold):
+            drawn = array.place(cell, 0, y)
             tracks += drawn.tracks
             y = drawn.outline.top + ARRAY_GAP
         wiring.trunks(cell, tracks, self.ports(), 0)

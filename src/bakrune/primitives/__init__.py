@@ -1,6 +1,9 @@
 from bakrune.primitives.array import Terminals, UnitArray
+from bakrune.primitives.cap_array import CapArray, CapSpec
 from bakrune.primitives.guard_ring import GuardRing
 from bakrune.primitives.matched_pair import MatchedPair
 from bakrune.primitives.mirror import Mirror, Output
+from bakrune.primitives.resistor_array import ResistorArray
 
-__all__ = ["GuardRing", "MatchedPair", "Mirror", "Output", "Terminals", "UnitArray"]
+__all__ = ["CapArray", "CapSpec", "GuardRing", "MatchedPair", "Mirror", "Output", "ResistorArray", "Terminals",
+           "UnitArray"]

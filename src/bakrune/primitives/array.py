@@ -107,7 +107,7 @@ class UnitArray:
                     seen.append(net)
         return seen
 
-    def draw(self, cell: db.Cell, x0: float, y0: float) -> Drawn:
+    def place(self, cell: db.Cell, x0: float, y0: float) -> Drawn:
         """Draw the array with its lower left corner at (x0, y0) and return its tracks."""
         nets = dict(self.terminals)
         unit = self.unit

@@ -60,5 +60,5 @@ class MatchedPair(Described):
         return self.array().devices()
 
     def draw(self, cell: db.Cell) -> None:
-        drawn = self.array().draw(cell, 0, 0)
+        drawn = self.array().place(cell, 0, 0)
         wiring.trunks(cell, drawn.tracks, self.ports(), 0)

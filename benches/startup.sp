@@ -1,0 +1,67 @@
+Meyer detector start-up from a fast ramp, a slow ramp and the zero-current state
+* Three copies run side by side: xfast on a 1 us supply ramp, xslow on a 10 ms ramp,
+* and xdead at full supply from the zero-current state, which .ic holds during the
+* initial operating point (PB at VDD, NB at VSS) and then releases.
+* started = 1 when, 10 us after its supply is up, every copy draws at least imin
+* (the two sinks' designed 2 uA each), holds OUTP at least 0.2 V above VSS and
+* OUTP - OUTN within 1 mV of zero. xdead must draw under 1 uA at t = 0.
+.param imin = 4u
+.param ramp_fast = 1u
+.param ramp_slow = 10m
+.param settle = 10u
+Vss vss 0 0
+Vrf rfsrc 0 0
+Rsrc rfsrc rfin 50
+
+Vfast vdd_fast 0 pwl(0 0 {ramp_fast} {vdd})
+xfast rfin outp_fast outn_fast vdd_fast vss meyer_detector
+Cloadp_fast outp_fast vss 1p
+Cloadn_fast outn_fast vss 1p
+
+Vslow vdd_slow 0 pwl(0 0 {ramp_slow} {vdd})
+xslow rfin outp_slow outn_slow vdd_slow vss meyer_detector
+Cloadp_slow outp_slow vss 1p
+Cloadn_slow outn_slow vss 1p
+
+Vdead vdd_dead 0 {vdd}
+xdead rfin outp_dead outn_dead vdd_dead vss meyer_detector
+Cloadp_dead outp_dead vss 1p
+Cloadn_dead outn_dead vss 1p
+.ic v(xdead.xbias.pb)={vdd} v(xdead.xbias.nb)=0
+
+.control
+tran 100n 10.02m 0 1u
+let current_fast = -i(vfast)
+let current_slow = -i(vslow)
+let current_dead = -i(vdead)
+let out_fast = v(outp_fast) - v(outn_fast)
+let out_slow = v(outp_slow) - v(outn_slow)
+let out_dead = v(outp_dead) - v(outn_dead)
+meas tran dead_current find current_dead at=10u
+meas tran dead_out find out_dead at=10u
+meas tran dead_level find v(outp_dead) at=10u
+meas tran fast_current find current_fast at=11u
+meas tran fast_out find out_fast at=11u
+meas tran fast_level find v(outp_fast) at=11u
+meas tran slow_current find current_slow at=10.01m
+meas tran slow_out find out_slow at=10.01m
+meas tran slow_level find v(outp_slow) at=10.01m
+meas tran dead_start find current_dead at=0
+
+* a copy that is not dead at t = 0 would not exercise the start-up circuit
+let started = 1
+if dead_start > 1u
+  let started = 0
+end
+if dead_current < 4u or abs(dead_out) > 1m or dead_level < 0.2
+  let started = 0
+end
+if fast_current < 4u or abs(fast_out) > 1m or fast_level < 0.2
+  let started = 0
+end
+if slow_current < 4u or abs(slow_out) > 1m or slow_level < 0.2
+  let started = 0
+end
+echo "started = $&started"
+.endc
+.end

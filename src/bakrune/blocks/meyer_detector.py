@@ -1,0 +1,40 @@
+"""Top of the Meyer power detector."""
+
+from dataclasses import dataclass, field
+
+from bakrune.blocks.bias_gen import BiasGen
+from bakrune.blocks.meyer_core import MeyerCore
+from bakrune.blocks.rf_input import RfInput
+from bakrune.netlist import Instance, Port
+from bakrune.primitives.base import Described
+
+
+@dataclass(frozen=True)
+class MeyerDetector(Described):
+    """RF input network, detector core and bias; OUTP and OUTN are the core's sources until the filter exists."""
+
+    name: str = "meyer_detector"
+    rf_input: RfInput = field(default_factory=RfInput)
+    core: MeyerCore = field(default_factory=MeyerCore)
+    bias: BiasGen = field(default_factory=BiasGen)
+    has_layout = False
+
+    def ports(self) -> tuple[Port, ...]:
+        return (Port("RFIN", "input"), Port("OUTP", "output"), Port("OUTN", "output"),
+                Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"))
+
+    def children(self) -> list[Described]:
+        return [self.rf_input, self.core, self.bias]
+
+    def devices(self):
+        nets = {
+            self.rf_input.name: {"RFIN": "RFIN", "G1": "G1", "G2": "G2", "VB": "VB", "VSS": "VSS"},
+            self.core.name: {"VDD": "VDD", "VSS": "VSS", "G1": "G1", "G2": "G2", "VB": "VB",
+                             "OP": "OUTP", "ON": "OUTN"},
+            self.bias.name: {"VDD": "VDD", "VSS": "VSS", "IREF": "VB"},
+        }
+        instances = []
+        for tag, child in zip(("input", "core", "bias"), self.children()):
+            connections = tuple(nets[child.name][port.name] for port in child.ports())
+            instances.append(Instance(tag, child.name, connections))
+        return instances

@@ -1,0 +1,158 @@
+"""Rows of poly resistor units in series or in parallel."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from bakrune import devices, tech, wiring
+from bakrune.netlist import Port, Rppd, check_count, check_size
+from bakrune.primitives.array import CLEARANCE, TRACK_PITCH, TRACK_WIDTH, Drawn, Track
+from bakrune.primitives.base import Described, check_name
+from bakrune.primitives.guard_ring import GuardRing
+
+CONNECTIONS = ("series", "parallel")
+MAX_LENGTH = 50.0
+STUB_WIDTH = 0.29
+TRACK_END = 0.3
+
+
+@dataclass(frozen=True)
+class ResistorArray(Described):
+    """Units of the kit's rppd side by side, strapped at alternate ends in series or joined at both ends in parallel."""
+
+    name: str
+    w: float
+    l: float
+    units: int
+    connection: str
+    plus: str
+    minus: str
+    bulk: str = "VSS"
+    dummies: bool = True
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        check_size("w", self.w, tech.rule("Rppd_a"))
+        check_size("l", self.l, tech.rule("Rppd_e"), MAX_LENGTH)
+        check_count("units", self.units)
+        if self.connection not in CONNECTIONS:
+            raise ValueError(f"connection: {self.connection!r} is not one of {CONNECTIONS}")
+        for field_name in ("plus", "minus", "bulk"):
+            check_name(field_name, getattr(self, field_name))
+        if self.plus == self.minus:
+            raise ValueError(f"minus: {self.minus} is also the plus net")
+        if not isinstance(self.dummies, bool):
+            raise ValueError(f"dummies: {self.dummies!r} is not True or False")
+
+    def nodes(self) -> list[str]:
+        """Return the net at each end of every unit, left to right, plus first."""
+        if self.connection == "parallel":
+            return [self.plus, self.minus]
+        return [self.plus] + [f"{self.name}_n{index}" for index in range(1, self.units)] + [self.minus]
+
+    def devices(self) -> list[Rppd]:
+        nodes = self.nodes()
+        result = []
+        if self.dummies:
+            result.append(Rppd(f"{self.name}_dummy1", self.w, self.l, self.bulk, self.bulk, self.bulk))
+        for index in range(self.units):
+            if self.connection == "parallel":
+                plus, minus = nodes
+            else:
+                plus, minus = nodes[index], nodes[index + 1]
+            result.append(Rppd(f"{self.name}_{index + 1}", self.w, self.l, plus, minus, self.bulk))
+        if self.dummies:
+            result.append(Rppd(f"{self.name}_dummy2", self.w, self.l, self.bulk, self.bulk, self.bulk))
+        return result
+
+    def ports(self) -> tuple[Port, ...]:
+        unique = list(dict.fromkeys((self.plus, self.minus, self.bulk)))
+        return tuple(Port(net, "inout", "ground" if net == self.bulk else "analog") for net in unique)
+
+    def minus_below(self) -> bool:
+        """Tell whether the minus end is the lower head of its unit."""
+        return self.connection == "series" and self.units % 2 == 0
+
+    def place(self, cell: db.Cell, x0: float, y0: float) -> Drawn:
+        """Draw the row inside its ptap ring with the lower left corner at (x0, y0) and return its tracks."""
+        layout = cell.layout()
+        unit = devices.pcell(layout, "rppd", {"w": devices.um(self.w), "l": devices.um(self.l), "b": 0})
+        extent = box_um(unit.bbox())
+        heads = sorted(db.Region(unit.begin_shapes_rec(layout.layer(*tech.layer("Metal1")))).each(),
+                       key=lambda polygon: polygon.bbox().bottom)
+        if len(heads) != 2:
+            raise RuntimeError(f"the kit's rppd has {len(heads)} Metal1 heads, not 2")
+        lower_head, upper_head = (box_um(polygon.bbox()) for polygon in heads)
+        ring = GuardRing(net=self.bulk, kind="ptap")
+        inset = ring.width + CLEARANCE
+        pitch_x = extent.width() + tech.rule("Sal_b")
+
+        # place the tracks below and above the row
+        below = list(dict.fromkeys([self.bulk, self.plus] + ([self.minus] if self.minus_below() else [])))
+        above = [] if self.minus_below() else [self.minus]
+        below_y = {net: y0 + inset + index * TRACK_PITCH for index, net in enumerate(below)}
+        body_y = y0 + inset + (len(below) - 1) * TRACK_PITCH + CLEARANCE - extent.bottom
+        above_base = body_y + extent.top + CLEARANCE
+        above_y = {net: above_base + index * TRACK_PITCH for index, net in enumerate(above)}
+        top = (above_base + (len(above) - 1) * TRACK_PITCH if above else body_y + extent.top) + inset
+
+        # put a dummy at each end
+        dummy = [None] if self.dummies else []
+        columns = dummy + list(range(self.units)) + dummy
+        width = 2 * inset + extent.width() + (len(columns) - 1) * pitch_x
+
+        # draw the ring and tie it to the bulk track
+        inner = devices.box(x0 + ring.width, y0 + ring.width, x0 + width - ring.width, top - ring.width)
+        ring.draw(cell, inner)
+        spans: dict[float, list[float]] = {below_y[self.bulk]: [x0 + ring.width / 2]}
+        devices.via(cell, "Metal1", "Via1", "Metal2", x0 + ring.width / 2, below_y[self.bulk])
+
+        for column, index in enumerate(columns):
+            x = x0 + inset - extent.left + column * pitch_x
+            cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(tech.to_dbu(x), tech.to_dbu(body_y))))
+            lower = lower_head.moved(x, body_y)
+            upper = upper_head.moved(x, body_y)
+
+            # tie the dummy heads to the ring
+            if index is None:
+                ring_x = x0 + ring.width / 2 if column == 0 else x0 + width - ring.width / 2
+                for head in (lower, upper):
+                    devices.rect(cell, "Metal1", devices.box(ring_x, head.bottom, head.center().x, head.top))
+                continue
+
+            # strap neighbours at alternate ends
+            if self.connection == "series" and index + 1 < self.units:
+                head = upper if index % 2 == 0 else lower
+                devices.rect(cell, "Metal1", devices.box(head.left, head.bottom, head.right + pitch_x, head.top))
+
+            # bring the array ends to their tracks
+            ends = []
+            if self.connection == "parallel" or index == 0:
+                ends.append((lower, below_y[self.plus]))
+            if self.connection == "parallel" or index == self.units - 1:
+                ends.append((lower, below_y[self.minus]) if self.minus_below() else (upper, above_y[self.minus]))
+            for head, track_y in ends:
+                centre = head.center().x
+                devices.rect(cell, "Metal1", devices.box(centre - STUB_WIDTH / 2, track_y,
+                                                         centre + STUB_WIDTH / 2, head.center().y))
+                devices.via(cell, "Metal1", "Via1", "Metal2", centre, track_y)
+                spans.setdefault(track_y, []).append(centre)
+
+        # draw the tracks
+        cell.flatten(1, True)
+        drawn = Drawn()
+        for net, track_y in list(below_y.items()) + list(above_y.items()):
+            drawn.tracks.append(Track(net, track_y, x0, max(spans[track_y]) + TRACK_END))
+        for track in drawn.tracks:
+            devices.rect(cell, "Metal2", devices.box(track.left, track.y - TRACK_WIDTH / 2,
+                                                     track.right, track.y + TRACK_WIDTH / 2))
+        drawn.outline = db.DBox(x0, y0, x0 + width, top)
+        return drawn
+
+    def draw(self, cell: db.Cell) -> None:
+        drawn = self.place(cell, 0, 0)
+        wiring.trunks(cell, drawn.tracks, self.ports(), 0)
+
+
+def box_um(b: db.Box) -> db.DBox:
+    return db.DBox(b.left * tech.DBU, b.bottom * tech.DBU, b.right * tech.DBU, b.top * tech.DBU)

@@ -1,0 +1,117 @@
+"""Square-law error of the law bench."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bakrune.analysis import law
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "law"
+
+
+def error_of(name: str) -> float:
+    print(f"judging {name}")
+    return law.law_error_db(law.parse_levels((CASES / name).read_text()))
+
+
+def test_clean_law_reads_zero():
+    assert error_of("clean.txt") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_level_past_the_limit_fails_the_row():
+    # -35 dBm sits 1.01 dB above the fit
+    error = error_of("over_limit.txt")
+    assert error > 1.0
+    assert error == pytest.approx(1.01, abs=1e-6)
+
+
+def test_level_inside_the_limit_passes_the_row():
+    # -35 dBm sits 0.99 dB above the fit
+    error = error_of("under_limit.txt")
+    assert error < 1.0
+    assert error == pytest.approx(0.99, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["mixed_a.txt", "mixed_b.txt"])
+def test_largest_deviation_wins_in_either_order(name):
+    # -40 and -30 dBm sit +0.5 and -0.8 dB from the fit, swapped in the second file
+    assert error_of(name) == pytest.approx(0.8, abs=1e-6)
+
+
+def test_agrees_with_hand_calculation():
+    # Check the fit against a hand calculation. With no offset and K0 = 5 /V, every
+    # level reads K0 * x except -20 dBm, which reads 10 % high.
+    #   x = 100 * P:  1e-5, 3.162e-5, 1e-4, 3.162e-4, 1e-3 V^2
+    #   sum x^2     = 1e-10 + 1e-9 + 1e-8 + 1e-7 + 1e-6 = 1.1111e-6
+    #   sum out * x = 5 * (1.1111e-6 + 0.1 * 1e-6) = 5 * 1.2111e-6
+    #   K           = 5 * 1.2111 / 1.1111 = 5.450 /V
+    #   -40 to -25 dBm: 10 log10(5 / 5.450) = -0.3743 dB
+    #   -20 dBm:        10 log10(5.5 / 5.450) = +0.0397 dB
+    # The worst level is therefore one of the exact ones, at 0.3743 dB, because the
+    # -20 dBm point dominates sum x^2 and pulls the fit toward itself.
+    assert error_of("hand_worked.txt") == pytest.approx(0.3743, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("missing_level.txt", "missing -30 dBm"),
+    ("extra_level.txt", "extra -15 dBm"),
+    ("repeated_level.txt", "repeats the -25 dBm level"),
+    ("garbled.txt", "not a readable law_level line"),
+    ("negative_output.txt", "rectified output at -40 dBm"),
+])
+def test_unjudgeable_log_fails(name, reason):
+    with pytest.raises(ValueError, match=reason):
+        error_of(name)
+
+
+def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "under_limit.txt", tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert law.main([]) == 0
+    assert capsys.readouterr().out == "law_error_db = 0.99\n"
+
+
+def test_main_without_log_fails(tmp_path, monkeypatch, capsys):
+    # Give a missing file
+    assert law.main([str(tmp_path / "run.log")]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "not found" in output.err
+
+    # Leave SIGNOFF_DIR unset
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert law.main([]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "SIGNOFF_DIR" in output.err
+
+
+def test_post_script_runs_from_the_root(tmp_path):
+    def post(folder: Path) -> subprocess.CompletedProcess:
+        print(f"running benches/law_post.py on {folder.name}")
+        env = dict(os.environ, SIGNOFF_DIR=str(folder))
+        return subprocess.run([sys.executable, "benches/law_post.py"], cwd=ROOT, env=env,
+                              capture_output=True, text=True)
+
+    # Judge a good log
+    good = tmp_path / "good"
+    good.mkdir()
+    shutil.copy(CASES / "over_limit.txt", good / "run.log")
+    run = post(good)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == "law_error_db = 1.01\n"
+
+    # Judge a garbled log
+    bad = tmp_path / "bad"
+    bad.mkdir()
+    shutil.copy(CASES / "garbled.txt", bad / "run.log")
+    run = post(bad)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "law_level" in run.stderr

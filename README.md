@@ -39,6 +39,8 @@ Two commands cover the work:
 | `MatchedPair` | devices A and B split into units in a common-centroid pattern (`ABBA/BAAB` by default, rows split by `/`), dummies at the row ends, guard ring |
 | `Mirror` | a diode-connected reference R and outputs A, B, ... with integer ratios, common centroid, dummies, guard ring |
 | `GuardRing` | a closed ring of plain tap diffusion, ptap around NMOS or ntap in n-well around PMOS, tied to its net |
+| `CapArray` | cap_cmim units of one size in a grid, several capacitors per array, optionally common-centroid and with a dummy ring |
+| `ResistorArray` | rppd units side by side in series or parallel, with a dummy at each end, inside a ptap ring on the bulk net |
 
 Each primitive checks its fields when it is built. An off-grid size, a finger that the kit cannot contact, a length over 10 um, an unknown model or a pattern that leaves a device out or is not common-centroid raises a `ValueError` that names the field, and nothing is written.
 
@@ -58,7 +60,7 @@ Every unit is a single-finger kit PCell, flattened into the cell. Its gate gets 
 
 ### meyer_core
 
-The detector core holds the source followers M1 and M2 (4 units of 10/2 um each, ABBA over BAAB, dummies at the row ends), the sinks MB1 and MB2 (4 units of 1/10 um each) mirrored from the reference MS (1 unit, pattern ABA/BRB/ABA), and the replica MR (one pair unit, diode-connected, stacked on MS). The reference current fed into VB flows through MR and MS, so it must be a quarter of each side's bias current, and the pair's sources then sit at the sinks' gate voltage. Each array has its own ptap guard ring on VSS.
+The detector core holds the source followers M1 and M2 (4 units of 10/2 um each, ABBA over BAAB, dummies at the row ends), the sinks MB1 and MB2 (4 units of 1/10 um each) mirrored from the reference MS (1 unit, pattern ABA/BRB/ABA), the replica MR (one pair unit, diode-connected, stacked on MS), and the hold capacitors C1 and C2 (4 cap_cmim units of 18.25 um each, 2 pF, top plates on OP and ON, pattern ABBA/BAAB). The reference current fed into VB flows through MR and MS, so it must be a quarter of each side's bias current, and the pair's sources then sit at the sinks' gate voltage. Each array has its own ptap guard ring on VSS.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -67,6 +69,42 @@ The detector core holds the source followers M1 and M2 (4 units of 10/2 um each,
 | G1, G2 | input | gates of M1 and M2 |
 | VB | inout | reference current in, gate bias out to the bias resistors |
 | OP, ON | output | sources of M1 and M2 |
+
+### rf_input
+
+The input network terminates RFIN in Rt (4 parallel rppd units of 2/1.275 um, 50 ohm at typ) and couples it to G1 through Cc (4 cap_cmim units of 18.25 um, 2 pF, top plate on the gate). The gate is biased from VB through Rb (4 series rppd units of 0.5/9.55 um, 20 kohm). G2 sees the same network on a dummy termination, so that both gates have the same impedance. The cell has no layout yet.
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | RF input, terminated on chip |
+| G1, G2 | output | gates of M1 and M2 |
+| VB | input | gate bias from the replica |
+| VSS | ground | terminations and substrate |
+
+### bias_gen
+
+A beta multiplier in weak inversion sets I = n V_T ln(4) / R, with R a chain of 6 rppd units (30 kohm) and MN2 four times MN1. Its gm is then set by R alone, and the current rises with temperature. A PMOS mirror (units of 1/4 um) feeds the loop and sends a quarter of the loop current out of IREF into the replica at VB. The start-up branch holds node X high through a weak PMOS while NB is dead, and X pulls PB down until MS2 senses current in NB and releases it. The cell has no layout yet.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V and ground |
+| IREF | output | reference current into VB |
+
+### meyer_detector
+
+The top cell joins rf_input, meyer_core and bias_gen. Until the filter exists, OUTP and OUTN are the sources of M1 and M2. Its ports are RFIN, OUTP, OUTN, VDD and VSS. The cell has no layout yet, so signoff holds the rows to its schematic.
+
+## Testbenches
+
+The benches in `benches/` are plain ngspice decks that signoff runs at the three corners. Each drives RFIN from a 50 ohm source of available power P (amplitude 2 sqrt(2 x 50 ohm x P)) and loads each output with 1 pF.
+
+| Bench | Analysis | Prints |
+|---|---|---|
+| `dc` | operating point, no RF | `supply_current_ua`, `offset_mv` (OUTP - OUTN) |
+| `law` | one transient at 2.4 GHz, levels of 0.4 us: no input, then -40 to -20 dBm in 5 dB steps | `law_error_db`, from `benches/law_post.py` |
+| `startup` | one transient with three copies: a 1 us supply ramp, a 10 ms ramp, and full supply from the zero-current state | `started` |
+
+`python -m bakrune.analysis.meyer --corner tt` prints the hand analysis of the detector at a corner: n_e from M1's source transconductance and second derivative, K = 1/(4 n_e V_T), the gate ratio |V_gs/V_in| at 2.4 GHz, the slope from RFIN and the square-law limit. While you design, `signoff sim signoff/meyer_detector.toml law --schematic` runs one bench alone.
 
 ## Open items
 
