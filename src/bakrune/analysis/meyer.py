@@ -151,40 +151,29 @@ echo "ratio = $&ratio"
                 raise RuntimeError(f"ngspice printed no {name}")
 
         # differentiate a copy of M1 held at those voltages
+        gate, source = point["gate"], point["source"]
+        settings = {"centre": (gate, source), "gate_up": (gate + STEP, source), "gate_down": (gate - STEP, source),
+                    "source_up": (gate, source + STEP), "source_down": (gate, source - STEP)}
+        control = []
+        for name, (gate_volts, source_volts) in settings.items():
+            control += [f"alter vg dc = {gate_volts}", f"alter vs dc = {source_volts}", "op",
+                        f"let {name} = -i(vdd)", f'echo "{name} = $&{name}"']
         units = "\n".join(f"XM1_{index} vdd g s 0 sg13_lv_nmos w=10u l=2u ng=1" for index in range(1, 5))
+        newline = "\n"
         derivatives = run_ngspice(f"""* M1 derivatives at {corner}
 {model_header(corner)}
 Vdd vdd 0 1.2
-Vg g 0 {point['gate']}
-Vs s 0 {point['source']}
+Vg g 0 {gate}
+Vs s 0 {source}
 {units}
 .control
-op
-let centre = -i(vdd)
-echo "centre = $&centre"
-alter vg dc = {point['gate'] + STEP}
-op
-let gate_up = -i(vdd)
-echo "gate_up = $&gate_up"
-alter vg dc = {point['gate'] - STEP}
-op
-let gate_down = -i(vdd)
-echo "gate_down = $&gate_down"
-alter vg dc = {point['gate']}
-alter vs dc = {point['source'] + STEP}
-op
-let source_up = -i(vdd)
-echo "source_up = $&source_up"
-alter vs dc = {point['source'] - STEP}
-op
-let source_down = -i(vdd)
-echo "source_down = $&source_down"
+{newline.join(control)}
 .endc
 .end
 """, folder)
-        for name in ("centre", "gate_up", "gate_down", "source_up", "source_down"):
-            if name not in derivatives:
-                raise RuntimeError(f"ngspice printed no {name}")
+        missing = [name for name in settings if name not in derivatives]
+        if missing:
+            raise RuntimeError(f"ngspice printed no {', '.join(missing)}")
 
     curvature = (derivatives["gate_up"] + derivatives["gate_down"] - 2 * derivatives["centre"]) / STEP ** 2
     source_transconductance = (derivatives["source_down"] - derivatives["source_up"]) / (2 * STEP)
