@@ -2,6 +2,9 @@
 
 export OMP_NUM_THREADS = 1
 
+# Use the sources of this tree, also where an editable install points elsewhere
+export PYTHONPATH := $(CURDIR)/src
+
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 BUILD ?= build
 CONFIG = signoff/meyer_detector.toml

@@ -244,6 +244,64 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        and reads the same currents to 4 digits.
      - CI's printed step times.
      - exists
+   * - 22
+     - The first filter sections, with a 2 uA NMOS driver and the mirror
+       drawn as long series stacks, peaked by 12.9 dB each at tt (an AC run
+       of the filter alone). The second pole (driver gm over the next
+       section's gate capacitance) and the mirror's pole and zero sat near
+       gm1/C, so each section was a lightly damped second-order loop and the
+       step bench rang by 10 to 20 %.
+     - blocks the settling row
+     - The driver carries 8 uA through two 8/2.5 um units, so its gm and the
+       right-half-plane zero gm/C lie far above gm1/C, and the mirror is two
+       series units of 4/10 um per device. Each section now peaks by 0.2 dB.
+       The filter capacitor is still the only compensation.
+     - The AC run of the filter alone, recorded under Runs, and the settling
+       row.
+     - exists
+   * - 23
+     - With the filter's mirror devices first drawn as single units (8/10 um,
+       then 2/10 um), the offset row missed on the schematic: 3 sigma reached
+       7.4 mV at ss_cold, with a sigma of 2.2 mV at tt. Runs of the 2/10 um
+       version with mismatch on one group of the filter's devices at a time
+       showed the first-stage mirror to add 1.8 mV of that sigma and the
+       input pairs 0.5 mV.
+     - blocks the offset row
+     - The mirror devices are series stacks, whose offset contribution
+       falls with their length (see row 22 for their final size).
+     - The offset row.
+     - exists
+   * - 24
+     - The 2.4 GHz ripple at OP and ON (1.4 mV peak to peak at -20 dBm) fed
+       through the large gate capacitances of the filter's PMOS pairs, whose
+       wells were tied to their tails, and left 275 uV peak to peak on
+       OUTP. That is far wider than the 1 % band of a 10 dB step (about
+       41 uV), so the step bench read its window length however the filter
+       settled.
+     - blocks the settling row
+     - The pairs' wells go to VDD, and each chain starts with a 20 kohm rppd
+       resistor that forms a 2.4 GHz low-pass filter with the first pair's
+       gate capacitance. The ripple on OUTP - OUTN fell below 1 uV.
+     - The ripple run recorded under Runs, and the settling row.
+     - exists
+   * - 25
+     - The project's row ``psrr_mismatch`` (row 15) has the same standing as
+       the startup row: signoff fails it while the top cell has no layout,
+       and the locked list cannot take it.
+     - none (bookkeeping)
+     - It stands in ``signoff/pending`` with a reason that starts with
+       'tool:', and its item ``psrr_mismatch/schematic`` must pass.
+     - The psrr bench in every CI run.
+     - exists
+   * - 26
+     - A fault's rebuild in a copy of the project ran the venv's editable
+       install, which points at the source tree the venv was made in, so the
+       copy's patched sources could go unused.
+     - risks a fault passing for the wrong reason
+     - The Makefile puts the tree's own ``src`` first on ``PYTHONPATH`` for
+       every step.
+     - The fault entries, whose reports give the faulty figures.
+     - exists
 
 Runs
 ----

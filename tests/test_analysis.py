@@ -6,7 +6,7 @@ import pytest
 from bakrune.analysis import meyer
 
 VIEWS = Path(__file__).parents[1] / "views"
-HOLD = 0.3e-6
+HOLD = 1.2e-6
 
 
 def test_bessel_i0_matches_tabulated_values():
@@ -38,14 +38,13 @@ def test_weak_inversion_gives_n_squared():
 def simulated_slope(tmp_path: Path) -> float:
     """OUTP - OUTN against V_in^2 between -40 and -35 dBm, from one transient at tt."""
     levels = [meyer.amplitude(power) for power in (-40, -35)]
-    source = (f"Vamp amp 0 pwl(0 0 {HOLD} 0 {HOLD + 1e-9} {2 * levels[0]} {2 * HOLD} {2 * levels[0]} "
-              f"{2 * HOLD + 1e-9} {2 * levels[1]})\n"
+    source = (f"Vamp amp 0 pwl(0 {2 * levels[0]} {HOLD} {2 * levels[0]} {HOLD + 1e-9} {2 * levels[1]})\n"
               f"Brf rfsrc 0 v = v(amp) * sin(2 * 3.14159265358979 * {meyer.FREQUENCY} * time)")
     body = f""".control
-tran 40p {3 * HOLD} 0 40p
+tran 40p {2 * HOLD} 0 40p
 let detected = v(outp) - v(outn)
-meas tran low avg detected from={2 * HOLD - 50e-9} to={2 * HOLD}
-meas tran high avg detected from={3 * HOLD - 50e-9} to={3 * HOLD}
+meas tran low avg detected from={HOLD - 100e-9} to={HOLD}
+meas tran high avg detected from={2 * HOLD - 100e-9} to={2 * HOLD}
 echo "low = $&low"
 echo "high = $&high"
 .endc"""

@@ -17,7 +17,7 @@ SOURCE_OHMS = 50.0
 FREQUENCY = 2.4e9
 STEP = 5e-3
 CORNERS = {"tt": ("tt", "typ", 27.0), "ss_cold": ("ss", "wcs", -40.0), "ff_hot": ("ff", "bcs", 125.0)}
-VIEWS = ("rf_input", "meyer_core", "bias_gen", "meyer_detector")
+VIEWS = ("rf_input", "meyer_core", "bias_gen", "gmc_filter", "meyer_detector")
 
 
 @dataclass(frozen=True)

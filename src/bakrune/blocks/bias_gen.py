@@ -30,7 +30,8 @@ class BiasGen(Described):
     has_layout = False
 
     def ports(self) -> tuple[Port, ...]:
-        return (Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"), Port("IREF", "output"))
+        return (Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"), Port("IREF", "output"),
+                Port("PB", "output"))
 
     def devices(self):
         devices = [Mos("MN1", NMOS_UNIT, "NB", "NB", "VSS", "VSS")]

@@ -1,0 +1,39 @@
+Meyer detector output drift at -30 dBm from -40 to 125 C
+* One run per temperature. drift_db is the spread of the settled outputs in dB of power.
+.param frf = 2.4e9
+.param a30 = {2 * sqrt(100 * 1e-6)}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Brf rfsrc 0 v = a30 * sin(2 * 3.14159265358979 * frf * time)
+Rsrc rfsrc rfin 50
+xdut rfin outp outn vdd vss meyer_detector
+Cloadp outp vss 1p
+Cloadn outn vss 1p
+
+.control
+option temp = -40
+tran 1n 2.5u 0 40p
+let detected = v(outp) - v(outn)
+meas tran cold avg detected from=2.4u to=2.5u
+set out1 = $&cold
+option temp = 27
+tran 1n 2.5u 0 40p
+let detected = v(outp) - v(outn)
+meas tran room avg detected from=2.4u to=2.5u
+set out2 = $&room
+option temp = 125
+tran 1n 2.5u 0 40p
+let detected = v(outp) - v(outn)
+meas tran hot avg detected from=2.4u to=2.5u
+set out3 = $&hot
+echo "out_cold_v = $out1"
+echo "out_room_v = $out2"
+echo "out_hot_v = $out3"
+let outputs = vector(3)
+let outputs[0] = $out1
+let outputs[1] = $out2
+let outputs[2] = $out3
+let drift = 10 * log10(maximum(outputs) / minimum(outputs))
+echo "drift_db = $&drift"
+.endc
+.end

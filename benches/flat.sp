@@ -1,0 +1,43 @@
+Meyer detector flatness at -30 dBm over 1 to 6 GHz
+* One run per frequency, each with a largest step of a tenth of the period or less.
+* flatness_db is the spread of the settled outputs in dB of power.
+.param frf = 2.4e9
+.param a30 = {2 * sqrt(100 * 1e-6)}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Brf rfsrc 0 v = a30 * sin(2 * 3.14159265358979 * frf * time)
+Rsrc rfsrc rfin 50
+xdut rfin outp outn vdd vss meyer_detector
+Cloadp outp vss 1p
+Cloadn outn vss 1p
+
+.control
+alterparam frf = 1e9
+reset
+tran 1n 2.5u 0 100p
+let detected = v(outp) - v(outn)
+meas tran at1g avg detected from=2.4u to=2.5u
+set out1 = $&at1g
+alterparam frf = 2.4e9
+reset
+tran 1n 2.5u 0 40p
+let detected = v(outp) - v(outn)
+meas tran at2g4 avg detected from=2.4u to=2.5u
+set out2 = $&at2g4
+alterparam frf = 6e9
+reset
+tran 1n 2.5u 0 16p
+let detected = v(outp) - v(outn)
+meas tran at6g avg detected from=2.4u to=2.5u
+set out3 = $&at6g
+echo "out_1g_v = $out1"
+echo "out_2g4_v = $out2"
+echo "out_6g_v = $out3"
+let outputs = vector(3)
+let outputs[0] = $out1
+let outputs[1] = $out2
+let outputs[2] = $out3
+let flatness = 10 * log10(maximum(outputs) / minimum(outputs))
+echo "flatness_db = $&flatness"
+.endc
+.end

@@ -1,0 +1,196 @@
+"""Settling of the detector after a step."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+LOG_NAME = "run.log"
+WAVE_NAME = "step.txt"
+MIN_POINTS = 3
+MIN_HOLD_S = 3e-6
+AVERAGE_S = 100e-9
+BAND = 0.01
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TIMES_LINE = re.compile(rf"step_times t_up=({NUMBER}) t_down=({NUMBER}) t_end=({NUMBER})")
+VALUE = re.compile(NUMBER)
+
+
+def microseconds(seconds: float) -> str:
+    return f"{seconds * 1e6:.4g} us"
+
+
+def read_times(log_text: str) -> tuple:
+    times = []
+    for number, line in enumerate(log_text.splitlines(), 1):
+        if not line.startswith("step_times"):
+            continue
+
+        # Read the step times
+        found = TIMES_LINE.fullmatch(line.rstrip())
+        if not found:
+            raise ValueError(f"line {number} is not a readable step_times line: {line!r}")
+        values = tuple(float(value) for value in found.groups())
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"line {number} holds a time out of range: {line!r}")
+        times.append(values)
+
+    if not times:
+        raise ValueError("no step_times line in the log")
+    if len(times) > 1:
+        raise ValueError(f"{len(times)} step_times lines in the log, expected one")
+
+    t_up, t_down, t_end = times[0]
+    if not 0 < t_up < t_down < t_end:
+        raise ValueError(f"step times t_up={t_up:g} t_down={t_down:g} t_end={t_end:g} are not increasing from zero")
+    return t_up, t_down, t_end
+
+
+def check_holds(t_up: float, t_down: float, t_end: float) -> None:
+    # Allow a picosecond for times that ngspice printed in decimal
+    for name, hold in (("up", t_down - t_up), ("down", t_end - t_down)):
+        if hold < MIN_HOLD_S - 1e-12:
+            raise ValueError(f"the {name} level is held {microseconds(hold)}, shorter than {microseconds(MIN_HOLD_S)}")
+
+
+def read_wave(text: str) -> list:
+    wave = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+
+        # Read one sample
+        if len(fields) != 2 or not all(VALUE.fullmatch(field) for field in fields):
+            raise ValueError(f"line {number} is not a time and a value: {line!r}")
+        time, volts = float(fields[0]), float(fields[1])
+        if not (math.isfinite(time) and math.isfinite(volts)):
+            raise ValueError(f"line {number} holds a value out of range: {line!r}")
+
+        # Drop a repeated sample, refuse a time that goes back
+        if wave and time <= wave[-1][0]:
+            if time == wave[-1][0] and volts == wave[-1][1]:
+                continue
+            raise ValueError(f"line {number} does not advance in time: {line!r}")
+        wave.append((time, volts))
+
+    if len(wave) < MIN_POINTS:
+        raise ValueError(f"the wave holds {len(wave)} points, expected at least {MIN_POINTS}")
+    return wave
+
+
+def check_coverage(wave: list, t_up: float, t_end: float, average: float = AVERAGE_S) -> None:
+    # A run cut short still leaves points in the last window, so its end is checked
+    # against t_end, with a small margin for printed times.
+    first, last = wave[0][0], wave[-1][0]
+    if first > t_up - average:
+        raise ValueError(f"the wave starts at {microseconds(first)}, after the level before the up step")
+    if last < t_end * (1 - 1e-6):
+        raise ValueError(f"the wave ends at {microseconds(last)}, before t_end = {microseconds(t_end)}")
+
+
+def mean(wave: list, start: float, end: float) -> float:
+    points = [(time, volts) for time, volts in wave if start <= time <= end]
+    if not points:
+        raise ValueError(f"no points between {microseconds(start)} and {microseconds(end)}")
+    if len(points) == 1:
+        return points[0][1]
+
+    # Weight by time with trapezoids
+    area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+    return area / (points[-1][0] - points[0][0])
+
+
+def step_levels(wave: list, start: float, end: float, average: float = AVERAGE_S) -> tuple:
+    if not average > 0:
+        raise ValueError(f"averaging time {average:g} s is not positive")
+    if not end > start:
+        raise ValueError(f"window from {microseconds(start)} to {microseconds(end)} is empty")
+    return mean(wave, start - average, start), mean(wave, end - average, end)
+
+
+def settle_time(wave: list, start: float, end: float, band: float = BAND, average: float = AVERAGE_S) -> float:
+    if not band > 0:
+        raise ValueError(f"band {band:g} is not positive")
+
+    # Find the levels on each side of the step
+    initial, final = step_levels(wave, start, end, average)
+
+    # Compare with a tolerance, because the average of a flat output carries rounding residue
+    if math.isclose(initial, final, rel_tol=1e-9):
+        raise ValueError(f"no step at {microseconds(start)}, the output stays at {final:.6g} V")
+    limit = band * abs(final - initial)
+
+    # Find the last sample outside the band
+    window = [(time, volts) for time, volts in wave if start < time <= end]
+    if not window:
+        raise ValueError(f"no points after the step at {microseconds(start)}")
+    outside = [index for index, (time, volts) in enumerate(window) if abs(volts - final) > limit]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last == len(window) - 1:
+        return end - start
+
+    # Interpolate the entry into the band
+    (time, volts), (later_time, later_volts) = window[last], window[last + 1]
+    edge = final + math.copysign(limit, volts - final)
+    entry = time + (later_time - time) * (edge - volts) / (later_volts - volts)
+    return entry - start
+
+
+def settle_us(wave: list, t_up: float, t_down: float, t_end: float) -> float:
+    return max(settle_time(wave, t_up, t_down), settle_time(wave, t_down, t_end)) * 1e6
+
+
+def run_folder(args: list[str]) -> Path:
+    if len(args) > 1:
+        raise ValueError(f"expected at most one run folder, got {len(args)} arguments")
+    if args:
+        return Path(args[0])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set and no run folder was given")
+    return Path(folder)
+
+
+def read_file(path: Path) -> str:
+    if not path.is_file():
+        raise ValueError(f"{path} not found")
+    return path.read_text(errors="replace")
+
+
+def main(argv=None) -> int:
+    args = sys.argv[1:] if argv is None else list(argv)
+
+    # Read the run and time both steps
+    try:
+        folder = run_folder(args)
+        t_up, t_down, t_end = read_times(read_file(folder / LOG_NAME))
+        check_holds(t_up, t_down, t_end)
+        wave = read_wave(read_file(folder / WAVE_NAME))
+        check_coverage(wave, t_up, t_end)
+        steps = []
+        for name, start, end in (("up", t_up, t_down), ("down", t_down, t_end)):
+            initial, final = step_levels(wave, start, end)
+            steps.append((name, start, initial, final, settle_time(wave, start, end)))
+    except (OSError, ValueError) as error:
+        print(f"step: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # Report each step on stderr. Signoff judges every "name = number" line on stdout,
+    # so only the figure goes there.
+    print(f"step: read {len(wave)} points from {folder / WAVE_NAME}", file=sys.stderr)
+    for name, start, initial, final, seconds in steps:
+        print(f"step: {name} at {microseconds(start)} from {initial:.4g} V to {final:.4g} V, "
+              f"settled in {microseconds(seconds)}", file=sys.stderr)
+    sys.stderr.flush()
+
+    print(f"settle_us = {max(step[-1] for step in steps) * 1e6:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -89,10 +89,22 @@ A beta multiplier in weak inversion sets I = n V_T ln(4) / R, with R a chain of 
 |---|---|---|
 | VDD, VSS | supply | 1.2 V and ground |
 | IREF | output | reference current into VB |
+| PB | output | gate of the PMOS mirror, for the filter's current sources |
+
+### gmc_filter
+
+The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 20 kohm rppd resistor, which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/8 um per side, wells on VDD, 1 uA tail) drives an NMOS mirror of two series units of 1/10 um per device, and the second stage is an NMOS driver (2 units of 8/2.5 um) on an 8 uA PMOS source. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS unit on PB from bias_gen, so gm1/C follows 1/(RC) of the reference. The cell has no layout yet.
+
+| Port | Direction | Description |
+|---|---|---|
+| OP, ON | input | detector outputs |
+| OUTP, OUTN | output | filtered outputs |
+| PB | input | PMOS bias from bias_gen |
+| VDD, VSS | supply | 1.2 V and ground |
 
 ### meyer_detector
 
-The top cell joins rf_input, meyer_core and bias_gen. Until the filter exists, OUTP and OUTN are the sources of M1 and M2. Its ports are RFIN, OUTP, OUTN, VDD and VSS. The cell has no layout yet, so signoff holds the rows to its schematic.
+The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. Its ports are RFIN, OUTP, OUTN, VDD and VSS. The cell has no layout yet, so signoff holds the rows to its schematic.
 
 ## Testbenches
 
@@ -101,8 +113,14 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 | Bench | Analysis | Prints |
 |---|---|---|
 | `dc` | operating point, no RF | `supply_current_ua`, `offset_mv` (OUTP - OUTN) |
-| `law` | one transient at 2.4 GHz, levels of 0.4 us: no input, then -40 to -20 dBm in 5 dB steps | `law_error_db`, from `benches/law_post.py` |
+| `law` | one transient at 2.4 GHz: no input for 0.3 us, then -40 to -20 dBm in 5 dB steps of 1.5 us | `law_error_db`, from `benches/law_post.py` |
+| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.8 us, back to -30 dBm at 5 us, end at 8.2 us | `settle_us`, from `benches/step_post.py` |
+| `psrr` | AC on VDD at 1 MHz | `psrr_db`, -20 log10 of OUTP - OUTN against the ripple |
+| `flat` | three transients at -30 dBm, at 1, 2.4 and 6 GHz (tt only) | `flatness_db` |
+| `drift` | three transients at -30 dBm, at -40, 27 and 125 C (tt only) | `drift_db` |
 | `startup` | one transient with three copies: a 1 us supply ramp, a 10 ms ramp, and full supply from the zero-current state | `started` |
+
+`settle_us` is the later of the two times after which the output stays within 1 % of its step, with each final value averaged over the last 100 ns of its 3.2 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. Besides the locked rows, the configuration holds two rows of the project's own: `startup` (`started` at least 1 at every corner) and `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB).
 
 `python -m bakrune.analysis.meyer --corner tt` prints the hand analysis of the detector at a corner: n_e from M1's source transconductance and second derivative, K = 1/(4 n_e V_T), the gate ratio |V_gs/V_in| at 2.4 GHz, the slope from RFIN and the square-law limit. While you design, `signoff sim signoff/meyer_detector.toml law --schematic` runs one bench alone.
 
