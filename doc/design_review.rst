@@ -31,7 +31,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        The step bench prints its window length when the output never settles.
      - The four single-capacitor cases at three corners, recorded under Runs,
        and the fault entry ``missing_filter_cap``.
-     - to come
+     - exists
    * - 2
      - The hand-analysis slope was about 40 % above ngspice (6.64 against
        4.73 /V at tt). It left out the Cc divider (0.85 to 0.87), the RF
@@ -42,7 +42,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        V_G +/- 5 mV. The slope is scaled by the squared magnitude of
        V_gs/V_in from an AC run at 2.4 GHz.
      - The slope test against ngspice, within 10 %.
-     - to come
+     - exists
    * - 3
      - At ngspice's default reltol of 1e-3 the gate node, held only by Cc and
        Rb, drifts by about 0.5 mV. The law bench then reads 370 to 388 uV at
@@ -52,7 +52,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
      - Every run uses reltol = 1e-5 and a 40 ps step at 2.4 GHz.
      - The law bench's comparison with a run at reltol 1e-6 and a 10 ps step,
        within 0.05 dB at -40 dBm.
-     - to come
+     - exists
    * - 4
      - CI did not fit in 60 minutes on 2 cores. With a 20 ps step a simulated
        microsecond cost 58 to 65 s of one core, and the benches and nested
@@ -62,7 +62,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        stretch benches at tt only and four units per capacitor. CI prints the
        time of each step.
      - The step times that CI prints on every landing.
-     - to come
+     - exists
    * - 5
      - Cap arrays with dummy rings took 39,640 um2 for the capacitors alone,
        with about 7,500 um2 more for the rest of the block, against the
@@ -108,7 +108,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
      - Rb is 20 kohm (Rb Cc = 40 ns), and settling is aimed at 1.5 us at
        ss_cold.
      - The settling row at ss_cold.
-     - to come
+     - exists
    * - 10
      - No bench exercised the start-up circuit. A beta multiplier reached its
        working point in the operating point at every corner even without one,
@@ -117,7 +117,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
      - A ``startup`` bench ramps the supply from 0 V at every corner, with a
        row of the project's own. Row 14 tightens this bench.
      - The startup bench and its row.
-     - to come
+     - exists
    * - 11
      - The sink needs a length of about 12.5 um, beyond the model's range of
        10 um.
@@ -138,9 +138,10 @@ simulated nothing. Rows 16 on were found while the first cells were built.
      - Not a fault of the plan. Signoff's ``3sigma`` statistic holds mean
        minus 3 sigma and mean plus 3 sigma within the limits (read in its
        code), so the half-width replica (mean +33 to +42 mV) is caught.
-     - The offset row, and a 300-sample run with a new seed to be kept as a
-       score, because a 30-sample estimate has its own spread.
-     - to come
+     - The offset row. A 300-sample run with a new seed, to be kept as a
+       score because a 30-sample estimate has its own spread, is still to
+       come.
+     - exists
    * - 13
      - The settling row cannot fail, because the step bench's windows are
        shorter than the 2 us limit. The 5 us run holds the first -30 dBm level
@@ -155,7 +156,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        never-settled figure then both read above 2 us.
      - The step bench and the tests of the settling search, with a case just
        past 2 us.
-     - to come
+     - exists
    * - 14
      - The startup bench's 1 us supply ramp can start a constant-gm reference
        by itself (1.2 uA per pF of node capacitance against a 2 uA reference),
@@ -168,7 +169,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        full VDD, at every corner. The supply current must exceed a fixed
        minimum taken from the designed bias current.
      - The startup bench and the project's startup row.
-     - to come
+     - exists
    * - 15
      - The PSRR row is measured on two perfectly matched chains, so mismatch,
        which sets the real limit, cannot be seen. A 3 % difference between the
@@ -179,7 +180,7 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        with 30 mismatch samples at each corner, and every sample must reach
        at least 40 dB.
      - That project row.
-     - to come
+     - exists
    * - 16
      - The kit's KLayout LVS failed on ``meyer_core`` with 12 shorted dummies
        in the CDL. The deck purges devices whose terminals are all on one net
@@ -302,6 +303,29 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        every step.
      - The fault entries, whose reports give the faulty figures.
      - exists
+   * - 27
+     - Two fault builds that ran at the same time failed in the kit's PCell
+       library, which preprocesses its modules into the temporary folder
+       under fixed names and deletes them again, so one build removed the
+       other's file.
+     - blocks the faults check
+     - ``bakrune.devices`` loads the kit's library with a temporary folder
+       of its own. Four builds at once then passed.
+     - The fault entries in every CI run.
+     - exists
+   * - 28
+     - The startup bench's zero-current copy lost its initial condition when
+       PB became a port of bias_gen (the node is now ``xdead.pb``), and with
+       .ic held only through the initial operating point, the copy at
+       ss_cold started from the live state (42 uA at t = 0), so it did not
+       exercise the start-up circuit.
+     - risks a dead block at power-up
+     - The bench starts its transient with uic, so every node of the three
+       copies starts at 0 V and the zero-current copy has PB at VDD and NB
+       at VSS. With the start-up transistor MS3 left out, the bench reads
+       ``started = 0`` at ss_cold, so the row fails.
+     - The startup row, and the run with MS3 left out under Runs.
+     - exists
 
 Runs
 ----
@@ -314,7 +338,9 @@ Two-pole settling (row 13)
     within 1 % of its true final value from 3.00 us on. At 1.9 us it is still
     7.8 % short, and it stays within 1 % of that 1.9 us value from 1.84 us on,
     so a window that ends at 1.9 us reads 1.84 us. This confirms the case by
-    calculation. No bench exists yet to run it on.
+    calculation. ``tests/test_settling.py`` repeats it through the settling
+    search, which reads 1.79 us in a window ending at 1.9 us (its final
+    value is the mean of the last 100 ns) and 2.61 us in a 3 us window.
 
 Operating point of meyer_core
     ``.venv/bin/python -m pytest -q tests/test_meyer_core_op.py`` simulates the
@@ -334,44 +360,117 @@ Operating point of meyer_core
     sources sit 10 to 27 mV above the sinks' gate, because M1 and the replica
     work at different drain voltages.
 
-Schematic rows (rows 3, 10 and 14)
-    ``signoff run signoff/meyer_detector.toml`` holds the schematic of
-    ``meyer_detector`` to each row until its layout exists. The figures below
-    are from that run on the committed views, at the three corners.
+Schematic rows with the filter (rows 1, 3, 9, 13 to 15, 22 to 24)
+    ``signoff sim signoff/meyer_detector.toml BENCH --schematic`` on the
+    committed views of the filtered detector, one run per bench, gave:
 
-    ============ ============ ============== =========================
-    Corner       Current (uA) Law error (dB) Offset, 30 samples
-    ============ ============ ============== =========================
-    tt 27 C      8.62         0.126          within -1.82 to 1.66 mV
-    ss -40 C     6.06         0.258          (3 sigma about the mean,
-    ff 125 C     13.35        0.049          worst corner ss_cold)
-    ============ ============ ============== =========================
+    ============ ============ ========= =========== ============ ==========
+    Corner       Current (uA) Law (dB)  Settle (us) Offset (mV)  PSRR (dB)
+    ============ ============ ========= =========== ============ ==========
+    tt 27 C      39.4         0.121     1.261       -3.91 to     62.0 to
+    ss -40 C     27.1         0.260     1.066       4.40 over    86.9 over
+    ff 125 C     61.9         0.051     1.331       all corners  90 samples
+    ============ ============ ========= =========== ============ ==========
 
-    Every corner reports ``started = 1``. At tt the copy held in the
-    zero-current state draws 9 nA at t = 0 and 8.56 uA 10 us later. The
-    half-width replica moves the offset to 29.7 to 45.6 mV at the three
-    corners, so its fault entry is caught.
+    The offset column gives mean minus and mean plus 3 sigma of 30 samples
+    at each corner, and the PSRR column the least and greatest of the 90
+    mismatch samples of the project's row ``psrr_mismatch``. Without
+    mismatch the PSRR is 126.6 dB or more, because the chains cancel. At
+    tt the stretch rows read a flatness of 0.107 dB over 1, 2.4 and 6 GHz
+    and a drift of 3.02 dB from -40 to 125 C at -30 dBm. The two settling
+    times of the step bench at tt are 1.26 us (up) and close to it (down),
+    and ss_cold is the fastest corner, under the 1.5 us aimed at.
+
+Offset budget with the filter
+    ``python studies/offset_budget.py`` runs the dc bench with 30 mismatch
+    samples at tt, with mismatch switched off (``mm_ok=0``) on every
+    transistor outside one part at a time. Its table is given below.
+
+    ============================ ===============
+    Part with mismatch           Sigma at tt (mV)
+    ============================ ===============
+    core pair M1, M2             0.447
+    core sinks                   0.260
+    filter input pairs           0.515
+    filter mirrors               1.000
+    filter drivers and sources   0.030
+    everything                   1.350
+    ============================ ===============
+
+    The parts add in quadrature to 1.24 mV, and the rest (the replica,
+    the bias generator and the resistors) to the 1.35 mV of the whole. The
+    four filter sections add 1.13 mV together, about 0.56 mV each, close
+    to the 0.6 mV of the plan's budget, and the mirrors dominate.
+
+Filter alone (rows 22 and 24)
+    ``studies/filter_ac.sp`` and ``studies/filter_step.sp`` drive the
+    filter and bias_gen alone from an ideal source on OP at tt, with the
+    kit's ``.spiceinit`` copied beside them and ``PDK=ihp-sg13g2``. With the
+    final sizes the chain peaks by 0.003 dB, its -3 dB frequency is
+    0.91 MHz, and a 4 mV step overshoots by 3.3 % and settles to 1 % in
+    1.22 us. The first sections (2 uA driver) peaked by 12.9 dB each.
+
+Ripple at the outputs (row 24)
+    A transient at tt with -20 dBm held, measured peak to peak over the last
+    2 ns of 0.6 us, gave 1.41 mV at OP, 777 uV at MIDP and 275 uV at OUTP
+    with the pairs' wells on their tails, 107 uV at OUTP with the wells on
+    VDD, and 0.15 uV on OUTN once the 20 kohm input resistors were added
+    (OUTP was still rising there, so its own figure holds the settling
+    slope).
+
+Missing filter capacitors (row 1)
+    ``python studies/missing_caps.py`` leaves out one section's Miller
+    capacitor in a copy of the sources and runs the step bench at the three
+    corners (settle_us in us; the window is 3.2 us long):
+
+    ========== ======== ============ ===========
+    Missing    tt (us)  ss_cold (us) ff_hot (us)
+    ========== ======== ============ ===========
+    CP1        3.2      3.2          3.2
+    CP2        3.2      3.2          3.2
+    CN1        3.2      3.2          3.2
+    CN2        3.2      3.2          3.2
+    ========== ======== ============ ===========
+
+    Every case reads the window length, so each fails the 2 us row at every
+    corner and no case goes uncaught. The section without its capacitor
+    oscillates: at tt OUTP - OUTN swings 65 mV peak to peak with CP1
+    missing, behind the second section, and 760 mV with CN2 missing. The
+    fault entry ``missing_filter_cap`` plants the CP1 case.
 
 Law bench tolerance (row 3)
-    The law bench's run at tt was repeated up to the end of its -40 dBm level
-    at reltol 1e-6 with a 10 ps step, against reltol 1e-5 with a 40 ps step.
-    The -40 dBm level, less the no-input level, read 48.2249 uV against
-    48.2114 uV, which is 0.0012 dB apart against the 0.05 dB allowed.
+    The law bench's run at tt, with the filter, was repeated up to the end of
+    its -40 dBm level (1.8 us) at reltol 1e-6 with a 10 ps step, against
+    reltol 1e-5 with a 40 ps step. The -40 dBm level, less the no-input
+    level, read 47.2894 uV against 47.2582 uV, which is 0.0029 dB apart
+    against the 0.05 dB allowed. Before the filter existed the same
+    comparison gave 0.0012 dB.
+
+Start-up (rows 10, 14 and 28)
+    ``signoff sim signoff/meyer_detector.toml startup --schematic`` reads
+    ``started = 1`` at every corner. 10 us after their supply is up, the
+    copies draw 39.3 uA at tt, 26.3 to 27.1 uA at ss_cold and 61.9 uA at
+    ff_hot, against the 4 uA required. The same bench with MS3 deleted from
+    bias_gen's view reads ``started = 0`` at ss_cold, where the zero-current
+    and fast-ramp copies stay near 5 to 15 nA. At tt and ff_hot the
+    reference still starts without MS3, so a dead start-up circuit is
+    caught at ss_cold only.
 
 Hand analysis against ngspice (row 2)
     ``python -m bakrune.analysis.meyer --corner CORNER`` gives, on the
-    committed views:
+    committed views of the filtered detector:
 
     ======== ====== ========== ========= ============= =================
     Corner   n_e    K (1/V)    Vgs/Vin   Slope (1/V)   Square-law limit
     ======== ====== ========== ========= ============= =================
-    tt       1.593  6.069      0.899     4.902         -11.8 dBm
-    ss_cold  1.519  8.192      0.915     6.855         -14.4 dBm
-    ff_hot   1.770  4.116      0.870     3.117         -8.6 dBm
+    tt       1.620  5.965      0.916     5.009         -11.9 dBm
+    ss_cold  1.533  8.115      0.929     7.006         -14.5 dBm
+    ff_hot   2.354  3.095      0.895     2.477         -7.6 dBm
     ======== ====== ========== ========= ============= =================
 
     ``tests/test_analysis.py`` compares the tt slope with ngspice between
-    -40 and -35 dBm and found 4.902 against 4.811 /V, 1.9 % high against the
-    10 % allowed.
+    -40 and -35 dBm, OUTP - OUTN after the filter, and found 5.009 against
+    4.783 /V, 4.7 % high against the 10 % allowed. At ff_hot the bias
+    generator's current is about twice its tt value, M1 moves towards
+    moderate inversion and n_e rises to 2.35.
 
-The four missing-capacitor cases of row 1 will be recorded here.

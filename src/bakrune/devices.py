@@ -1,7 +1,9 @@
 """SG13_dev devices through klayout.db."""
 
 import math
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -21,7 +23,16 @@ def _load_library() -> None:
     for path in (base / "pycell4klayout-api" / "source" / "python", base):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit preprocesses its modules into the temporary folder under fixed names, so
+    # builds that run at the same time race on those files. Give this one its own.
+    shared = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="bakrune-pycells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("the kit's SG13_dev library did not register")

@@ -124,6 +124,10 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 
 `python -m bakrune.analysis.meyer --corner tt` prints the hand analysis of the detector at a corner: n_e from M1's source transconductance and second derivative, K = 1/(4 n_e V_T), the gate ratio |V_gs/V_in| at 2.4 GHz, the slope from RFIN and the square-law limit. While you design, `signoff sim signoff/meyer_detector.toml law --schematic` runs one bench alone.
 
+## Studies
+
+The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them.
+
 ## Open items
 
 `signoff/pending` lists every row, cell, primitive, fault and study that is not built or not met yet, and CI prints it. Its rows may only drop or narrow the locked list, or add rows whose reason starts with `tool:`. The design review table is kept in `doc/design_review.rst`.
