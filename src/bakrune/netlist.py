@@ -45,6 +45,15 @@ def check_size(field: str, value: float, least: float, most: float | None = None
         raise ValueError(f"{field}: {value} um is over the model's {most:.3f} um")
 
 
+def device_line(form: str, letter: str, name: str, nets: tuple[str, ...], model: str, sizes: str) -> str:
+    """Write one kit device: an X call for ngspice, or an element of kind letter for CDL."""
+    if form == "spice":
+        letter = "X"
+    elif form != "cdl":
+        raise ValueError(f"form: {form!r} is neither spice nor cdl")
+    return f"{letter}{name} {' '.join(nets)} {model} {sizes}"
+
+
 @dataclass(frozen=True)
 class Unit:
     """One kit transistor of a single finger, the unit that arrays repeat."""
@@ -78,12 +87,7 @@ class Mos:
 
     def line(self, form: str) -> str:
         sizes = f"w={um(self.unit.w)} l={um(self.unit.l)} ng=1"
-        nets = f"{self.d} {self.g} {self.s} {self.b}"
-        if form == "spice":
-            return f"X{self.name} {nets} {self.unit.model} {sizes}"
-        if form == "cdl":
-            return f"M{self.name} {nets} {self.unit.model} {sizes}"
-        raise ValueError(f"form: {form!r} is neither spice nor cdl")
+        return device_line(form, "M", self.name, self.nets(), self.unit.model, sizes)
 
     def nets(self) -> tuple[str, ...]:
         return (self.d, self.g, self.s, self.b)
@@ -105,12 +109,7 @@ class Rppd:
         check_size("l", self.l, 0.5)
 
     def line(self, form: str) -> str:
-        sizes = f"w={um(self.w)} l={um(self.l)}"
-        if form == "spice":
-            return f"X{self.name} {self.plus} {self.minus} {self.b} rppd {sizes} b=0"
-        if form == "cdl":
-            return f"R{self.name} {self.plus} {self.minus} {self.b} rppd {sizes} b=0"
-        raise ValueError(f"form: {form!r} is neither spice nor cdl")
+        return device_line(form, "R", self.name, self.nets(), "rppd", f"w={um(self.w)} l={um(self.l)} b=0")
 
     def nets(self) -> tuple[str, ...]:
         return (self.plus, self.minus, self.b)
@@ -131,12 +130,7 @@ class Cmim:
         check_size("l", self.l, 1.14)
 
     def line(self, form: str) -> str:
-        sizes = f"w={um(self.w)} l={um(self.l)}"
-        if form == "spice":
-            return f"X{self.name} {self.top} {self.bottom} cap_cmim {sizes}"
-        if form == "cdl":
-            return f"C{self.name} {self.top} {self.bottom} cap_cmim {sizes}"
-        raise ValueError(f"form: {form!r} is neither spice nor cdl")
+        return device_line(form, "C", self.name, self.nets(), "cap_cmim", f"w={um(self.w)} l={um(self.l)}")
 
     def nets(self) -> tuple[str, ...]:
         return (self.top, self.bottom)
