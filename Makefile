@@ -16,8 +16,9 @@ all: views
 views:
 	$(PYTHON) -m bakrune.build --out $(BUILD)
 
-# copy freshly built views over the committed ones
+# replace the committed views by the freshly built ones, dropping views of removed cells
 update-views: views
+	rm -f views/*.spice views/*.cdl views/*.lef
 	cp $(BUILD)/views/*.spice $(BUILD)/views/*.cdl $(BUILD)/views/*.lef views/
 
 test:

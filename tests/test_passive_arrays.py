@@ -1,33 +1,21 @@
 """Capacitor and resistor array checks."""
 
-import os
 import re
-import signal
-import subprocess
-import sys
 from collections import Counter
-from pathlib import Path
+from dataclasses import replace
 
-import klayout.db as db
 import pytest
 
-from bakrune import tech, views
-from bakrune.checks import klayout_lvs
-from bakrune.primitives import CapArray, CapSpec, ResistorArray
-
-DRC_RUNNER = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
-DRC_CLEAN = "KLayout DRC Check Passed"
-PAIR = (CapSpec("C1", "P1", "N1", 2), CapSpec("C2", "P2", "N2", 2))
+from bakrune import examples
+from bakrune.primitives import CapArray, CapSpec
 
 
 def caps(**fields):
-    values = {"name": "caps", "unit_w": 5.0, "unit_l": 5.0, "capacitors": PAIR} | fields
-    return CapArray(**values)
+    return replace(examples.caps(), **fields)
 
 
 def resistors(**fields):
-    values = {"name": "rb", "w": 1.0, "l": 4.0, "units": 4, "connection": "series", "plus": "RA", "minus": "RB"} | fields
-    return ResistorArray(**values)
+    return replace(examples.resistors(), **fields)
 
 
 EXAMPLES = [caps(), resistors()]
@@ -48,26 +36,6 @@ def instances(text):
 
 def group(name):
     return re.sub(r"_?\d+$", "", name[1:])
-
-
-def write_views(described, folder: Path) -> None:
-    layout = db.Layout()
-    views.write_gds(described.layout(layout), folder / f"{described.name}.gds")
-    (folder / f"{described.name}.cdl").write_text(described.subcircuit("cdl"))
-
-
-def drc_failure(code: int, log_text: str) -> str | None:
-    """Return why a run of the kit's DRC is not clean, or None when it is."""
-    if code != 0:
-        return f"the run exited with code {code}"
-
-    # The runner reports a table that crashed but still prints its verdict from the tables that finished.
-    if "generated an exception" in log_text or "Traceback" in log_text:
-        return "a rule table crashed, so its rules went unchecked"
-    if DRC_CLEAN not in log_text:
-        violated = re.search(r"Violated rules are : (.*)", log_text)
-        return f"violated {violated.group(1)}" if violated else "no clean verdict in the log"
-    return None
 
 
 BAD = [
@@ -130,7 +98,7 @@ def test_cap_netlists():
 
 
 def test_cap_dummy_ring_stays_out_of_cdl():
-    ringed = caps(pattern="AB/BA", common_centroid=True, dummy_ring=True)
+    ringed = caps(name="caps", pattern="AB/BA", common_centroid=True, dummy_ring=True)
     spice = instances(ringed.subcircuit("spice"))
     assert Counter(group(name) for name, *_ in spice) == {"C1": 2, "C2": 2, "caps_dummy": 12}
     assert {nets for name, nets, _, _ in spice if "dummy" in name} == {("VSS", "VSS")}
@@ -144,7 +112,7 @@ def test_default_cap_pattern_fills_rows():
 
 
 def test_series_netlists():
-    spice = instances(resistors().subcircuit("spice"))
+    spice = instances(resistors(name="rb").subcircuit("spice"))
     units = [(name, nets) for name, nets, _, _ in spice if "dummy" not in name]
     assert units == [("Xrb_1", ("RA", "rb_n1", "VSS")), ("Xrb_2", ("rb_n1", "rb_n2", "VSS")),
                      ("Xrb_3", ("rb_n2", "rb_n3", "VSS")), ("Xrb_4", ("rb_n3", "RB", "VSS"))]
@@ -152,7 +120,7 @@ def test_series_netlists():
     assert all(sizes == {"w": "1u", "l": "4u", "b": "0"} for *_, sizes in spice)
     assert Counter(group(name) for name, *_ in spice) == {"rb": 4, "rb_dummy": 2}
 
-    cdl = instances(resistors().subcircuit("cdl"))
+    cdl = instances(resistors(name="rb").subcircuit("cdl"))
     assert [(name, nets) for name, nets, _, _ in cdl] == [("R" + name[1:], nets) for name, nets in units]
 
 
@@ -166,58 +134,3 @@ def test_lef_has_every_port(described):
     lef = described.abstract()
     pins = re.findall(r"^  PIN (\w+)$", lef, re.M)
     assert pins == [port.name for port in described.ports()]
-
-
-@pytest.mark.parametrize("described", EXAMPLES, ids=lambda described: described.name)
-def test_example_passes_klayout_lvs(described, tmp_path):
-    print(f"running the kit's KLayout LVS on {described.name}", flush=True)
-    deck = klayout_lvs.find_deck(os.environ.get("PDK_ROOT"))
-    write_views(described, tmp_path)
-    verdict = klayout_lvs.check_cell(described.name, tmp_path, tmp_path, tmp_path / "runs", deck)
-    assert verdict.passed, verdict.reason
-
-
-def test_examples_pass_kit_drc(tmp_path):
-    script = tech.kit_root().parent / DRC_RUNNER
-    assert script.is_file(), f"DRC runner {script} not found"
-
-    # start one run per example
-    runs = {}
-    try:
-        for described in EXAMPLES:
-            write_views(described, tmp_path)
-            print(f"running the kit's DRC on {described.name}", flush=True)
-            log = tmp_path / f"{described.name}_drc.log"
-            command = [sys.executable, str(script), f"--path={tmp_path / described.name}.gds",
-                       f"--topcell={described.name}", f"--run_dir={tmp_path / described.name}_drc",
-                       "--no_density", "--mp=2"]
-            with log.open("w") as stream:
-                runs[described.name] = subprocess.Popen(command, cwd=tmp_path, stdin=subprocess.DEVNULL,
-                                                        stdout=stream, stderr=subprocess.STDOUT,
-                                                        start_new_session=True)
-        codes = {name: process.wait(timeout=600) for name, process in runs.items()}
-    finally:
-        # stop the runner and the klayout jobs it started
-        for process in runs.values():
-            if process.poll() is None:
-                os.killpg(process.pid, signal.SIGKILL)
-
-    # judge each log
-    failures = []
-    for name, code in codes.items():
-        reason = drc_failure(code, (tmp_path / f"{name}_drc.log").read_text(errors="replace"))
-        print(f"DRC of {name}: {reason or 'clean'}", flush=True)
-        if reason:
-            failures.append(f"{name}: {reason}")
-    assert not failures, "\n".join(failures)
-
-
-@pytest.mark.parametrize("code, log_text, reason", [
-    (0, f"... {DRC_CLEAN}: No DRC violations ...", None),
-    (0, "Violated rules are : {'TM1.a'}", "violated {'TM1.a'}"),
-    (0, "", "no clean verdict in the log"),
-    (0, f"metaln generated an exception: boom\n{DRC_CLEAN}", "a rule table crashed, so its rules went unchecked"),
-    (1, DRC_CLEAN, "the run exited with code 1"),
-], ids=["clean", "violation", "empty", "crashed-table", "exit-code"])
-def test_drc_log_reading(code, log_text, reason):
-    assert drc_failure(code, log_text) == reason

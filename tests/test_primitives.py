@@ -2,17 +2,28 @@
 
 import re
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
+from bakrune import build, netlist
+from bakrune.blocks.bias_gen import BiasGen
+from bakrune.blocks.gmc_filter import GmcFilter, Section
 from bakrune.blocks.meyer_core import MeyerCore
-from bakrune.netlist import Unit
-from bakrune.primitives import GuardRing, MatchedPair, Mirror, Output, Terminals
+from bakrune.blocks.meyer_detector import MeyerDetector
+from bakrune.netlist import Mos, Port, Unit
+from bakrune.primitives import GuardRing, MatchedPair, Mirror, Output, ResistorArray, Terminals, UnitArray
 from bakrune.primitives.array import check_common_centroid
 
 SIDE_A = Terminals("M1", "VDD", "G1", "OP")
 SIDE_B = Terminals("M2", "VDD", "G2", "ON")
 ONE_OUTPUT = (Output("MB1", "OP", 2),)
+
+
+def array(**fields):
+    values = {"name": "array", "unit": Unit(), "rows": ("DAD",), "terminals": (("A", SIDE_A),), "bulk": "VSS",
+              "dummy_net": "VSS"} | fields
+    return UnitArray(**values)
 
 
 def pair(unit=None, a=SIDE_A, b=SIDE_B, **fields):
@@ -84,18 +95,63 @@ BAD = [
     pytest.param(lambda: GuardRing("VSS", width=0.362), "width", id="ring-off-grid"),
     pytest.param(lambda: GuardRing("VSS", inner_width=5.002), "inner_width", id="ring-inner-off-grid"),
     pytest.param(lambda: GuardRing("1VSS"), "net", id="ring-bad-net"),
+
+    # unit array
+    pytest.param(lambda: array(rows=("AQA",)), "rows", id="array-unknown-letter"),
+    pytest.param(lambda: array(rows=("AA", "A")), "rows", id="array-short-row"),
+    pytest.param(lambda: array(rows=("DDD",)), "rows", id="array-device-left-out"),
+    pytest.param(lambda: array(terminals=(("D", SIDE_A),)), "terminals", id="array-dummy-letter"),
+    pytest.param(lambda: array(terminals=(("A", SIDE_A), ("A", SIDE_B))), "terminals", id="array-letter-twice"),
+    pytest.param(lambda: array(unit="sg13_lv_nmos"), "unit", id="array-unit-not-a-unit"),
+    pytest.param(lambda: array(guard_ring=1), "guard_ring", id="array-ring-not-bool"),
+    pytest.param(lambda: array(bulk="1VSS"), "bulk", id="array-bad-bulk"),
+
+    # filter section and blocks
+    pytest.param(lambda: Section("P1", tail_units=0), "tail_units", id="section-no-tail"),
+    pytest.param(lambda: Section("P1", mirror_series=0), "mirror_series", id="section-no-mirror"),
+    pytest.param(lambda: Section("P1", capacitor_units=-1), "capacitor_units", id="section-negative-capacitor"),
+    pytest.param(lambda: Section("P1", driver="sg13_lv_nmos"), "driver", id="section-driver-not-a-unit"),
+    pytest.param(lambda: Section("1P"), "name", id="section-bad-name"),
+    pytest.param(lambda: GmcFilter(sections=(Section("P1"),) * 4), "sections", id="filter-same-section-names"),
+    pytest.param(lambda: GmcFilter(sections=(Section("P1"), Section("p1"), Section("N1"), Section("N2"))),
+                 "sections", id="filter-names-differ-in-case"),
+    pytest.param(lambda: GmcFilter(sections=(Section("P1"), Section("P2"), Section("N1"))), "sections",
+                 id="filter-three-sections"),
+    pytest.param(lambda: GmcFilter(input_p=ResistorArray("rinp", 0.5, 9.55, 4, "series", "OP", "INN")), "input_p",
+                 id="filter-input-on-wrong-net"),
+    pytest.param(lambda: BiasGen(ratio=1), "ratio", id="bias-ratio-one"),
+    pytest.param(lambda: BiasGen(mirror_units=0), "mirror_units", id="bias-no-mirror"),
+    pytest.param(lambda: BiasGen(start_pull=None), "start_pull", id="bias-no-start-pull"),
+    pytest.param(lambda: MeyerCore(sinks=None), "sinks", id="core-no-sinks"),
+    pytest.param(lambda: MeyerDetector(filter=MeyerCore()), "filter", id="detector-core-as-filter"),
 ]
 
 
-@pytest.mark.parametrize("build, field", BAD)
-def test_bad_description_is_refused(build, field, tmp_path, monkeypatch):
-    # build it in an empty folder
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(ValueError, match=rf"^{field}: "):
-        build()
+def snapshot(folder: Path) -> dict[str, bytes]:
+    return {str(path.relative_to(folder)): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
 
-    # check nothing was written
-    assert not list(tmp_path.iterdir())
+
+@pytest.fixture
+def earlier_build(tmp_path):
+    """A build folder that holds the views of an earlier build."""
+    out = tmp_path / "build"
+    for folder, name in (("gds", "meyer_core.gds"), ("views", "meyer_core.spice")):
+        (out / folder).mkdir(parents=True)
+        (out / folder / name).write_text(f"earlier {name}\n")
+    return out
+
+
+@pytest.mark.parametrize("describe, field", BAD)
+def test_bad_description_is_refused(describe, field, earlier_build, monkeypatch):
+    before = snapshot(earlier_build)
+
+    # build with the bad description among the cells
+    monkeypatch.setattr(build, "cells", lambda: [describe()])
+    with pytest.raises(ValueError, match=rf"^{field}: "):
+        build.build(earlier_build)
+
+    # check the earlier build is untouched
+    assert snapshot(earlier_build) == before
 
 
 @pytest.mark.parametrize("w, l", [(0.15, 0.13), (0.29, 1.0), (0.3, 1.0), (0.305, 1.0), (1.0, 10.0)])
@@ -157,8 +213,8 @@ def test_meyer_core_devices():
     found = instances(MeyerCore().subcircuit("spice"))
     groups = Counter(device_group(name) for name, *_ in found)
     sizes = {device_group(name): (size["w"], size["l"]) for name, _, _, size in found}
-    assert {name: groups[name] for name in ("M1", "M2", "MB1", "MB2", "MS", "MR")} == \
-        {"M1": 4, "M2": 4, "MB1": 4, "MB2": 4, "MS": 1, "MR": 1}
+    assert {name: groups[name] for name in ("M1", "M2", "MB1", "MB2", "MS", "MV")} == \
+        {"M1": 4, "M2": 4, "MB1": 4, "MB2": 4, "MS": 1, "MV": 1}
     assert sizes["M1"] == sizes["M2"] == ("10u", "2u")
     assert sizes["MB1"] == sizes["MB2"] == sizes["MS"] == ("1u", "10u")
     assert {model for _, _, model, _ in found} == {"sg13_lv_nmos", "cap_cmim"}
@@ -171,3 +227,68 @@ def test_shorted_dummies_are_only_in_spice():
     shorted = [name for name, nets, _, _ in instances(core.subcircuit("spice")) if len(set(nets)) == 1]
     assert shorted
     assert all(len(set(nets)) > 1 for _, nets, _, _ in instances(core.subcircuit("cdl")))
+
+
+@pytest.mark.parametrize("a, b", [(SIDE_A, Terminals("m1", "VDD", "G2", "ON")),
+                                  (Terminals("m1", "VDD", "G1", "OP"), Terminals("M1", "VDD", "G2", "ON"))],
+                         ids=["upper-first", "lower-first"])
+def test_device_names_that_differ_in_case_are_refused(a, b):
+    with pytest.raises(ValueError, match="^devices: .* differ only in case"):
+        pair(a=a, b=b).subcircuit("spice")
+
+
+def test_port_names_that_differ_in_case_are_refused():
+    described = pair(b=Terminals("M2", "VDD", "G2", "op"))
+    for form in ("spice", "cdl"):
+        with pytest.raises(ValueError, match="^ports: OP and op differ only in case"):
+            described.subcircuit(form)
+
+
+def test_inner_net_names_that_differ_in_case_are_refused():
+    devices = [Mos("MA", Unit(), "X", "G", "VSS", "VSS"), Mos("MB", Unit(), "x", "G", "VSS", "VSS")]
+    for form in ("spice", "cdl"):
+        with pytest.raises(ValueError, match="^nets: X and x differ only in case"):
+            netlist.subcircuit("case", (Port("G"), Port("VSS")), devices, form)
+
+
+def test_repeated_device_names_are_refused():
+    described = mirror(outputs=(Output("MB1", "OP", 2),))
+    devices = described.devices()
+    with pytest.raises(ValueError, match=f"^devices: {devices[0].name} given more than once"):
+        netlist.subcircuit("twice", described.ports(), devices + devices[:1], "spice")
+
+
+def test_failed_build_leaves_the_earlier_build(earlier_build, monkeypatch):
+    before = snapshot(earlier_build)
+
+    # let the second cell fail after the first was written
+    core = MeyerCore()
+
+    class Broken(MeyerCore):
+        def subcircuit(self, form="spice"):
+            raise ValueError("devices: broken on purpose")
+
+    monkeypatch.setattr(build, "cells", lambda: [core, Broken(name="broken")])
+    with pytest.raises(ValueError, match="broken on purpose"):
+        build.build(earlier_build)
+
+    # check the earlier build is untouched and no staging folder is left
+    assert snapshot(earlier_build) == before
+    assert sorted(path.name for path in earlier_build.iterdir()) == ["gds", "views"]
+
+
+def test_build_replaces_the_views_of_removed_cells(earlier_build, monkeypatch):
+    monkeypatch.setattr(build, "cells", lambda: [GuardRing("VSS", name="ring")])
+    build.build(earlier_build)
+    assert sorted(snapshot(earlier_build)) == ["gds/ring.gds", "views/ring.cdl", "views/ring.lef", "views/ring.spice"]
+
+
+def test_two_builds_are_byte_identical(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "cells", lambda: [MeyerCore()])
+    print("building meyer_core twice")
+    build.build(tmp_path / "first")
+    build.build(tmp_path / "second")
+    first, second = snapshot(tmp_path / "first"), snapshot(tmp_path / "second")
+    assert sorted(first) == ["gds/meyer_core.gds", "views/meyer_core.cdl", "views/meyer_core.lef",
+                             "views/meyer_core.spice"]
+    assert first == second

@@ -104,8 +104,8 @@ def test_gds_starts_at_the_origin(gds):
     assert (box.left, box.bottom) == (0, 0)
 
 
-@pytest.mark.parametrize("array", [CORE.sinks.array(), CORE.replica, CORE.pair.array()],
-                         ids=["sinks", "replica", "pair"])
+@pytest.mark.parametrize("array", [CORE.sinks.array(), CORE.bias_diode, CORE.pair.array()],
+                         ids=["sinks", "bias_diode", "pair"])
 def test_guard_ring_is_closed(array):
     layout = db.Layout()
     layout.dbu = 0.001

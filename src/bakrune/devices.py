@@ -5,6 +5,7 @@ import shutil
 import sys
 import tempfile
 from dataclasses import dataclass
+from functools import lru_cache
 
 import klayout.db as db
 
@@ -68,15 +69,6 @@ def rect(cell: db.Cell, name: str, b: db.Box) -> None:
     shapes(cell, name).insert(b)
 
 
-def via(cell: db.Cell, lower: str, cut: str, upper: str, x: float, y: float) -> None:
-    """Draw one cut with square landings on both metals."""
-    size = {"Via1": tech.rule("V1_a"), "Via2": tech.rule("Vn_a")}[cut]
-    landing = size + 2 * max(tech.rule("V1_c1"), tech.rule("Vn_c1"))
-    rect(cell, cut, centred(x, y, size, size))
-    rect(cell, lower, centred(x, y, landing, landing))
-    rect(cell, upper, centred(x, y, landing, landing))
-
-
 def label(cell: db.Cell, metal: str, name: str, b: db.Box) -> None:
     rect(cell, metal + ".pin", b)
     number, datatype = tech.layer(metal + ".text")
@@ -91,49 +83,100 @@ class MosGeometry:
     left_x: float
     right_x: float
     stripe_width: float
+    stripe_top: float
+    gate_left: float
     gate_x: float
+    gate_y: float
     gate_top: float
     width: float
     height: float
 
 
-def mos_geometry(length: float, width: float) -> MosGeometry:
+def layer_boxes(cell: db.Cell, name: str) -> list[db.DBox]:
+    layout = cell.layout()
+    found = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in found.each()), key=lambda b: (b.left, b.bottom))
+
+
+def snap(value: float) -> float:
+    return round(value / tech.rule("grid")) * tech.rule("grid")
+
+
+@lru_cache(maxsize=None)
+def mos_geometry(model: str, width: float, length: float) -> MosGeometry:
+    """Read the kit's transistor of one finger and place a contacted gate pad above it."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    device = pcell(layout, MOS_MODELS[model], {"w": um(width), "l": um(length), "ng": 1})
+    activ = layer_boxes(device, "Activ")
+    gates = layer_boxes(device, "GatPoly")
+    stripes = layer_boxes(device, "Metal1")
+    cuts = layer_boxes(device, "Cont")
+    if len(gates) != 1 or len(stripes) != 2:
+        raise RuntimeError(f"the kit's {model} of {width}/{length} um has {len(gates)} gates "
+                           f"and {len(stripes)} Metal1 stripes, not 1 and 2")
+
+    # A finger the kit cannot contact comes back with bare diffusion heads.
+    for stripe in stripes:
+        if not any(stripe.contains(cut.center()) for cut in cuts):
+            raise RuntimeError(f"the kit left the {model} of {width}/{length} um without source or drain contacts")
+
+    gate = gates[0]
+    left, right = stripes
+    stripe_top = max(left.top, right.top)
+    diffusion = activ[0]
+    for part in activ[1:]:
+        diffusion += part
     contact = tech.rule("Cnt_a")
-    cut_space = tech.rule("Cnt_e")
-    poly_enclosure = tech.rule("Cnt_d")
-    stripe = contact
-    gate_left = tech.rule("Cnt_c") + contact + tech.rule("Cnt_f")
-    diffusion = 2 * gate_left + length
-    pad_top = width + cut_space + contact + poly_enclosure
+    metal_side = pad_side("Metal1", contact + 2 * tech.rule("M1_c1"))
+    poly_side = contact + 2 * tech.rule("Cnt_d")
+    gate_x = snap(gate.center().x)
+
+    # Lift the cut clear of the diffusion, and also clear of the stripes when the pad
+    # metal comes closer to them sideways than M1.b allows.
+    cut_bottom = diffusion.top + tech.rule("Cnt_e")
+    sideways = min(gate_x - metal_side / 2 - left.right, right.left - gate_x - metal_side / 2)
+    if sideways < tech.rule("M1_b") - 1e-9:
+        cut_bottom = max(cut_bottom, stripe_top + tech.rule("M1_b") + (metal_side - contact) / 2)
+    gate_y = tech.to_dbu(cut_bottom) * tech.DBU + contact / 2
     return MosGeometry(
-        left_x=tech.rule("Cnt_c") + stripe / 2,
-        right_x=diffusion - tech.rule("Cnt_c") - stripe / 2,
-        stripe_width=stripe,
-        gate_x=gate_left + length / 2,
-        gate_top=pad_top,
-        width=diffusion,
-        height=width,
+        left_x=left.center().x,
+        right_x=right.center().x,
+        stripe_width=left.width(),
+        stripe_top=stripe_top,
+        gate_left=gate.left,
+        gate_x=gate_x,
+        gate_y=gate_y,
+        gate_top=gate_y + max(metal_side, poly_side) / 2,
+        width=diffusion.width(),
+        height=diffusion.top,
     )
 
 
 def place_mos(cell: db.Cell, model: str, width: float, length: float, x: float, y: float) -> MosGeometry:
     """Flatten one kit transistor into cell at (x, y) and give it a contacted gate pad on top."""
+    geometry = mos_geometry(model, width, length)
     layout = cell.layout()
     device = pcell(layout, MOS_MODELS[model], {"w": um(width), "l": um(length), "ng": 1})
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
     cell.flatten(1, True)
 
-    geometry = mos_geometry(length, width)
+    # gate strip up from the channel, widened above the diffusion to hold its cut
     contact = tech.rule("Cnt_a")
-    gate_left = x + geometry.gate_x - length / 2
-
-    # gate pad above the channel
-    rect(cell, "GatPoly", box(gate_left, y + width, gate_left + length, y + geometry.gate_top))
-    cut_y = y + width + tech.rule("Cnt_e") + contact / 2
-    rect(cell, "Cont", centred(x + geometry.gate_x, cut_y, contact, contact))
-    enclosure = tech.rule("M1_c1")
-    rect(cell, "Metal1", centred(x + geometry.gate_x, cut_y, contact + 2 * enclosure, contact + 2 * enclosure))
+    poly_side = contact + 2 * tech.rule("Cnt_d")
+    gate_left = x + geometry.gate_left
+    rect(cell, "GatPoly", box(gate_left, y + geometry.height, gate_left + length, y + geometry.gate_y + poly_side / 2))
+    if length < poly_side:
+        rect(cell, "GatPoly", centred(x + geometry.gate_x, y + geometry.gate_y, poly_side, poly_side))
+    rect(cell, "Cont", centred(x + geometry.gate_x, y + geometry.gate_y, contact, contact))
+    metal_side = pad_side("Metal1", contact + 2 * tech.rule("M1_c1"))
+    rect(cell, "Metal1", centred(x + geometry.gate_x, y + geometry.gate_y, metal_side, metal_side))
     return geometry
+
+
+def tap_margin(kind: str) -> float:
+    """Return how far the implant of a ptap ring or the well of an ntap ring reaches past its outer edge."""
+    return tech.rule("pSD_c1") if kind == "ptap" else tech.rule("NW_e")
 
 
 def tap_ring(cell: db.Cell, inner: db.Box, ring_width: float, kind: str) -> db.Box:
@@ -143,12 +186,12 @@ def tap_ring(cell: db.Cell, inner: db.Box, ring_width: float, kind: str) -> db.B
     ring = db.Region(outer) - db.Region(inner)
     for name in ("Activ", "Metal1"):
         shapes(cell, name).insert(ring)
+    margin = tech.to_dbu(tap_margin(kind))
     if kind == "ptap":
-        implant = tech.to_dbu(tech.rule("pSD_c1"))
-        shapes(cell, "pSD").insert(db.Region(outer.enlarged(implant, implant)) - db.Region(inner.enlarged(-implant, -implant)))
+        implant = db.Region(outer.enlarged(margin, margin)) - db.Region(inner.enlarged(-margin, -margin))
+        shapes(cell, "pSD").insert(implant)
     else:
-        well = tech.to_dbu(tech.rule("NW_e"))
-        shapes(cell, "NWell").insert(outer.enlarged(well, well))
+        shapes(cell, "NWell").insert(outer.enlarged(margin, margin))
 
     # contacts along each side, clear of the corners
     contact = tech.to_dbu(tech.rule("Cnt_a"))

@@ -157,7 +157,26 @@ def shorted(device) -> bool:
     return len(set(device.nets())) == 1
 
 
+def check_spellings(field: str, names) -> None:
+    """Refuse names that differ only in case, which ngspice would join and LVS would keep apart."""
+    seen: dict[str, str] = {}
+    for name in names:
+        earlier = seen.setdefault(name.lower(), name)
+        if earlier != name:
+            raise ValueError(f"{field}: {earlier} and {name} differ only in case")
+
+
+def check_unique(field: str, names: list[str]) -> None:
+    check_spellings(field, names)
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"{field}: {', '.join(repeated)} given more than once")
+
+
 def subcircuit(name: str, ports: tuple[Port, ...], devices: list, form: str) -> str:
+    check_unique("ports", [port.name for port in ports])
+    check_unique("devices", [device.name for device in devices])
+    check_spellings("nets", [port.name for port in ports] + [net for device in devices for net in device.nets()])
     lines = [HEADER, f".subckt {name} {' '.join(port.name for port in ports)}"]
     kept = devices
     if form == "cdl":

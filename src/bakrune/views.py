@@ -83,5 +83,6 @@ def lef(cell: db.Cell, ports: tuple[Port, ...]) -> str:
 def write_gds(cell: db.Cell, path) -> None:
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
+    options.gds2_write_timestamps = False
     options.select_cell(cell.cell_index())
     cell.layout().write(str(path), options)

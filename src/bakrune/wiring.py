@@ -27,7 +27,7 @@ def trunks(cell: db.Cell, tracks: list[Track], ports: tuple[Port, ...], right: f
         for track in own:
             devices.rect(cell, "Metal2", devices.box(x - 0.15, track.y - TRACK_WIDTH / 2,
                                                      track.left, track.y + TRACK_WIDTH / 2))
-            devices.via(cell, "Metal2", "Via2", "Metal3", x, track.y)
+            devices.via_stack(cell, "Metal2", "Metal3", x, track.y)
         low = min(track.y for track in own) - 0.3
         high = max(max(track.y for track in own) + 0.3, low + MIN_TRUNK)
         trunk = devices.box(x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)

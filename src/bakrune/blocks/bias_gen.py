@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass
 
-from bakrune.netlist import Mos, Port, Unit
+from bakrune.netlist import Mos, Port, Unit, check_count
 from bakrune.primitives import ResistorArray
-from bakrune.primitives.base import Described
+from bakrune.primitives.base import Described, check_name, check_type
 
 NMOS_UNIT = Unit("sg13_lv_nmos", w=10.0, l=2.0)
 PMOS_UNIT = Unit("sg13_lv_pmos", w=1.0, l=4.0)
@@ -28,6 +28,19 @@ class BiasGen(Described):
     start_sense: Unit = Unit("sg13_lv_nmos", w=10.0, l=1.0)
     start_kick: Unit = Unit("sg13_lv_nmos", w=0.5, l=2.0)
     has_layout = False
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        check_count("ratio", self.ratio)
+        if self.ratio < 2:
+            raise ValueError(f"ratio: {self.ratio} gives the loop no current, so it must be 2 or more")
+        check_type("resistor", self.resistor, ResistorArray)
+        if (self.resistor.plus, self.resistor.minus) != ("NR", "VSS"):
+            raise ValueError(f"resistor: runs from {self.resistor.plus} to {self.resistor.minus}, not NR to VSS")
+        check_count("mirror_units", self.mirror_units)
+        check_count("output_units", self.output_units)
+        for field_name in ("start_pull", "start_sense", "start_kick"):
+            check_type(field_name, getattr(self, field_name), Unit)
 
     def ports(self) -> tuple[Port, ...]:
         return (Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"), Port("IREF", "output"),

@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass, field
 
-from bakrune.netlist import Mos, Port, Unit
+from bakrune.netlist import Mos, Port, Unit, check_count, check_unique
 from bakrune.primitives import CapArray, CapSpec, ResistorArray
-from bakrune.primitives.base import Described
+from bakrune.primitives.base import Described, check_name, check_type
 
 PAIR_UNIT = Unit("sg13_lv_pmos", w=10.0, l=8.0)
 MIRROR_UNIT = Unit("sg13_lv_nmos", w=1.0, l=10.0)
@@ -32,6 +32,14 @@ class Section:
     source_units: int = 4
     driver_units: int = 2
     capacitor_units: int = 4
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        for field_name in ("pair", "mirror", "driver"):
+            check_type(field_name, getattr(self, field_name), Unit)
+        for field_name in ("tail_units", "pair_units", "mirror_series", "source_units", "driver_units",
+                           "capacitor_units"):
+            check_count(field_name, getattr(self, field_name))
 
     def miller(self, first: str, output: str) -> CapArray:
         return CapArray(f"c{self.name.lower()}", MILLER_SIDE, MILLER_SIDE,
@@ -73,6 +81,19 @@ class GmcFilter(Described):
     sections: tuple[Section, ...] = field(default_factory=lambda: (Section("P1"), Section("P2"),
                                                                    Section("N1"), Section("N2")))
     has_layout = False
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        for field_name, ends in (("input_p", ("OP", "INP")), ("input_n", ("ON", "INN"))):
+            resistor = getattr(self, field_name)
+            check_type(field_name, resistor, ResistorArray)
+            if (resistor.plus, resistor.minus) != ends:
+                raise ValueError(f"{field_name}: runs from {resistor.plus} to {resistor.minus}, not {ends[0]} to {ends[1]}")
+        if not isinstance(self.sections, tuple) or len(self.sections) != 4:
+            raise ValueError(f"sections: {self.sections!r} is not a tuple of four sections")
+        for section in self.sections:
+            check_type("sections", section, Section)
+        check_unique("sections", [section.name for section in self.sections])
 
     def ports(self) -> tuple[Port, ...]:
         return (Port("OP", "input"), Port("ON", "input"), Port("OUTP", "output"), Port("OUTN", "output"),

@@ -1,4 +1,4 @@
-"""Detector pair, replica branch and sinks."""
+"""Detector pair, bias diode and sinks."""
 
 from dataclasses import dataclass, field
 
@@ -7,7 +7,7 @@ import klayout.db as db
 from bakrune import wiring
 from bakrune.netlist import Port, Unit
 from bakrune.primitives import CapArray, CapSpec, MatchedPair, Mirror, Output, Terminals, UnitArray
-from bakrune.primitives.base import Described
+from bakrune.primitives.base import Described, check_name, check_type
 
 PAIR_UNIT = Unit("sg13_lv_nmos", w=10.0, l=2.0)
 SINK_UNIT = Unit("sg13_lv_nmos", w=1.0, l=10.0)
@@ -17,19 +17,20 @@ ARRAY_GAP = 1.0
 
 @dataclass(frozen=True)
 class MeyerCore(Described):
-    """Source followers M1 and M2 on matched sinks, biased by a replica stack fed into VB.
+    """Source followers M1 and M2 on matched sinks, with the gate bias VB from a diode stack.
 
-    The replica is one pair unit on one sink unit, so it carries a quarter of each
-    side's current at the same current density. C1 and C2 hold the sources at RF
-    ground, with their top plates on OP and ON.
+    M2 is the replica of the detector: with no input ON equals OP. The bias diode MV is
+    one pair unit on the sink reference MS, so it carries a quarter of each side's
+    current at the same current density and sets the common-mode level only. C1 and C2
+    hold the sources at RF ground, with their top plates on OP and ON.
     """
 
     name: str = "meyer_core"
     pair: MatchedPair = field(default_factory=lambda: MatchedPair(
         "pair", PAIR_UNIT, Terminals("M1", "VDD", "G1", "OP"), Terminals("M2", "VDD", "G2", "ON"),
         units=4, pattern="ABBA/BAAB"))
-    replica: UnitArray = field(default_factory=lambda: UnitArray(
-        "replica", PAIR_UNIT, ("DRD",), (("R", Terminals("MR", "VB", "VB", "NR")),), "VSS", "VSS"))
+    bias_diode: UnitArray = field(default_factory=lambda: UnitArray(
+        "bias_diode", PAIR_UNIT, ("DVD",), (("V", Terminals("MV", "VB", "VB", "NR")),), "VSS", "VSS"))
     sinks: Mirror = field(default_factory=lambda: Mirror(
         "sinks", SINK_UNIT, reference="MS", gate="NR",
         outputs=(Output("MB1", "OP", 4), Output("MB2", "ON", 4)), pattern="ABA/BRB/ABA"))
@@ -37,18 +38,24 @@ class MeyerCore(Described):
         "hold", HOLD_SIDE, HOLD_SIDE, (CapSpec("C1", "OP", "VSS", 4), CapSpec("C2", "ON", "VSS", 4)),
         pattern="ABBA/BAAB"))
 
+    def __post_init__(self):
+        check_name("name", self.name)
+        for field_name, kind in (("pair", MatchedPair), ("bias_diode", UnitArray), ("sinks", Mirror),
+                                 ("hold", CapArray)):
+            check_type(field_name, getattr(self, field_name), kind)
+
     def ports(self) -> tuple[Port, ...]:
         return (Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"),
                 Port("G1", "input"), Port("G2", "input"), Port("VB", "inout"),
                 Port("OP", "output"), Port("ON", "output"))
 
     def devices(self):
-        return self.pair.devices() + self.replica.devices() + self.sinks.devices() + self.hold.devices()
+        return self.pair.devices() + self.bias_diode.devices() + self.sinks.devices() + self.hold.devices()
 
     def draw(self, cell: db.Cell) -> None:
         tracks = []
         y = 0.0
-        for array in (self.sinks.array(), self.replica, self.pair.array(), self.hold):
+        for array in (self.sinks.array(), self.bias_diode, self.pair.array(), self.hold):
             drawn = array.place(cell, 0, y)
             tracks += drawn.tracks
             y = drawn.outline.top + ARRAY_GAP

@@ -7,7 +7,7 @@ from bakrune.blocks.gmc_filter import GmcFilter
 from bakrune.blocks.meyer_core import MeyerCore
 from bakrune.blocks.rf_input import RfInput
 from bakrune.netlist import Instance, Port
-from bakrune.primitives.base import Described
+from bakrune.primitives.base import Described, check_name, check_type
 
 
 @dataclass(frozen=True)
@@ -20,6 +20,11 @@ class MeyerDetector(Described):
     bias: BiasGen = field(default_factory=BiasGen)
     filter: GmcFilter = field(default_factory=GmcFilter)
     has_layout = False
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        for field_name, kind in (("rf_input", RfInput), ("core", MeyerCore), ("bias", BiasGen), ("filter", GmcFilter)):
+            check_type(field_name, getattr(self, field_name), kind)
 
     def ports(self) -> tuple[Port, ...]:
         return (Port("RFIN", "input"), Port("OUTP", "output"), Port("OUTN", "output"),

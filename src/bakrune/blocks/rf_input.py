@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from bakrune.netlist import Port
 from bakrune.primitives import CapArray, CapSpec, ResistorArray
-from bakrune.primitives.base import Described
+from bakrune.primitives.base import Described, check_name, check_type
 
 COUPLING_SIDE = 18.25
 
@@ -37,6 +37,13 @@ class RfInput(Described):
     rb1: ResistorArray = field(default_factory=lambda: gate_bias("rb1", "G1"))
     rb2: ResistorArray = field(default_factory=lambda: gate_bias("rb2", "G2"))
     has_layout = False
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        for field_name in ("rt", "rt_dummy", "rb1", "rb2"):
+            check_type(field_name, getattr(self, field_name), ResistorArray)
+        for field_name in ("cc1", "cc2"):
+            check_type(field_name, getattr(self, field_name), CapArray)
 
     def ports(self) -> tuple[Port, ...]:
         return (Port("RFIN", "input"), Port("G1", "output"), Port("G2", "output"),

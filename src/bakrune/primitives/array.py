@@ -6,6 +6,7 @@ import klayout.db as db
 
 from bakrune import devices, tech
 from bakrune.netlist import Mos, Unit
+from bakrune.primitives.base import check_name
 from bakrune.primitives.guard_ring import GuardRing
 
 DUMMY = "D"
@@ -38,6 +39,37 @@ class Drawn:
 
     tracks: list[Track] = field(default_factory=list)
     outline: db.DBox | None = None
+    well: str | None = None
+
+
+def outline_gap(lower: str | None, upper: str | None, gap: float) -> float:
+    """Return the space to keep between the outlines of two arrays whose NWells are on nets lower and upper.
+
+    An outline holds its array's well, so wells of one net keep NW.b, wells of two nets keep
+    NW.b1 of PWell between them, and a well keeps NW.f from the substrate tie of a ptap ring.
+    """
+    if lower and upper:
+        return max(gap, tech.rule("NW_b" if lower == upper else "NW_b1"))
+    if lower or upper:
+        return max(gap, tech.rule("NW_f"))
+    return gap
+
+
+def stack(cell: db.Cell, arrays: list, x0: float, y0: float, gap: float) -> list[Drawn]:
+    """Place arrays bottom up from (x0, y0), at least gap apart and with their wells kept apart."""
+    placed: list[Drawn] = []
+    y = y0
+    for array in arrays:
+        well = getattr(array, "well", None)
+        if placed:
+            y = placed[-1].outline.top + outline_gap(placed[-1].well, well, gap)
+        placed.append(array.place(cell, x0, y))
+    return placed
+
+
+def bulk_use(unit: Unit) -> str:
+    """Return the LEF use of an array's bulk pin: the ground of an nmos array, the supply of a pmos one."""
+    return "power" if unit.ring == "ntap" else "ground"
 
 
 def parse_pattern(field_name: str, pattern: str, labels: set[str], counts: dict[str, int]) -> tuple[str, ...]:
@@ -84,6 +116,9 @@ class UnitArray:
     dummy_net: str
     guard_ring: bool = True
 
+    def __post_init__(self):
+        check_array_fields(self)
+
     def devices(self) -> list[Mos]:
         nets = dict(self.terminals)
         counts: dict[str, int] = {}
@@ -107,18 +142,27 @@ class UnitArray:
                     seen.append(net)
         return seen
 
+    @property
+    def well(self) -> str | None:
+        """Return the net of the NWell around a pmos array, or None for an nmos array."""
+        return self.bulk if self.unit.ring == "ntap" else None
+
     def place(self, cell: db.Cell, x0: float, y0: float) -> Drawn:
-        """Draw the array with its lower left corner at (x0, y0) and return its tracks."""
+        """Draw the array with the lower left corner of its outline at (x0, y0) and return its tracks."""
         nets = dict(self.terminals)
         unit = self.unit
-        geometry = devices.mos_geometry(unit.l, unit.w)
+        geometry = devices.mos_geometry(unit.model, unit.w, unit.l)
         pitch_x = geometry.width + UNIT_GAP
         ring = GuardRing(net=self.bulk, kind=unit.ring) if self.guard_ring else None
         inset = (ring.width + CLEARANCE) if ring else CLEARANCE
-        drawn = Drawn()
+        drawn = Drawn(well=self.well)
+
+        # keep the ring's well or implant inside the outline
+        margin = devices.tap_margin(unit.ring) if ring else 0.0
+        left, bottom = x0 + margin, y0 + margin
 
         # stack rows from the bottom; the first pattern row is the top one
-        y = y0 + inset
+        y = bottom + inset
         for index, row in enumerate(reversed(self.rows)):
             sd_nets, gate_nets = [], []
             for letter in row:
@@ -138,43 +182,95 @@ class UnitArray:
             gate_y = {net: gate_base + k * TRACK_PITCH for k, net in enumerate(gate_nets)}
 
             spans: dict[float, list[float]] = {}
+            pads: dict[float, float] = {}
             for column, letter in enumerate(row):
-                x = x0 + inset + column * pitch_x
-                devices.place_mos(cell, unit.model, unit.w, unit.l, x, device_y)
+                x = left + inset + column * pitch_x
                 t = nets.get(letter)
+                shape = devices.place_mos(cell, unit.model, unit.w, unit.l, x, device_y)
                 pins = (self.dummy_net,) * 3 if t is None else (t.d, t.g, t.s)
 
                 # source on the left stripe, drain on the right, both down to their tracks
-                for net, stripe_x in ((pins[2], geometry.left_x), (pins[0], geometry.right_x)):
+                for net, stripe_x in ((pins[2], shape.left_x), (pins[0], shape.right_x)):
                     track_y = sd_y[net]
-                    devices.rect(cell, "Metal1", devices.box(x + stripe_x - geometry.stripe_width / 2, track_y,
-                                                             x + stripe_x + geometry.stripe_width / 2, device_y))
-                    devices.via(cell, "Metal1", "Via1", "Metal2", x + stripe_x, track_y)
+                    devices.rect(cell, "Metal1", devices.box(x + stripe_x - shape.stripe_width / 2, track_y,
+                                                             x + stripe_x + shape.stripe_width / 2,
+                                                             device_y + shape.stripe_top))
+                    pads[track_y] = devices.via_stack(cell, "Metal1", "Metal2", x + stripe_x, track_y)["Metal2"]
                     spans.setdefault(track_y, []).append(x + stripe_x)
 
                 # gate pad up to its track
-                gate_x = x + geometry.gate_x
+                gate_x = x + shape.gate_x
                 track_y = gate_y[pins[1]]
-                devices.rect(cell, "Metal1", devices.box(gate_x - GATE_STUB / 2, device_y + unit.w,
+                devices.rect(cell, "Metal1", devices.box(gate_x - GATE_STUB / 2, device_y + shape.gate_y,
                                                          gate_x + GATE_STUB / 2, track_y))
-                devices.via(cell, "Metal1", "Via1", "Metal2", gate_x, track_y)
+                pads[track_y] = devices.via_stack(cell, "Metal1", "Metal2", gate_x, track_y)["Metal2"]
                 spans.setdefault(track_y, []).append(gate_x)
 
+            for track_y, side in pads.items():
+                join_pads(cell, spans[track_y], track_y, side)
             for net, track_y in list(sd_y.items()) + list(gate_y.items()):
-                drawn.tracks.append(Track(net, track_y, x0, max(spans.get(track_y, [x0 + inset])) + 0.3))
+                drawn.tracks.append(Track(net, track_y, x0, max(spans.get(track_y, [left + inset])) + 0.3))
             y = gate_base + (len(gate_nets) - 1) * TRACK_PITCH + CLEARANCE + TRACK_PITCH
 
         width = inset * 2 + len(self.rows[0]) * pitch_x - UNIT_GAP
         top = y - TRACK_PITCH + inset - CLEARANCE
         if ring:
-            inner = devices.box(x0 + ring.width, y0 + ring.width, x0 + width - ring.width, top - ring.width)
+            inner = devices.box(left + ring.width, bottom + ring.width, left + width - ring.width, top - ring.width)
             ring.draw(cell, inner)
-            tie_x = x0 + ring.width / 2
+            tie_x = left + ring.width / 2
             for track in drawn.tracks:
                 if track.net == ring.net:
-                    devices.via(cell, "Metal1", "Via1", "Metal2", tie_x, track.y)
+                    devices.via_stack(cell, "Metal1", "Metal2", tie_x, track.y)
         for track in drawn.tracks:
             devices.rect(cell, "Metal2", devices.box(track.left, track.y - TRACK_WIDTH / 2,
                                                      track.right, track.y + TRACK_WIDTH / 2))
-        drawn.outline = db.DBox(x0, y0, x0 + width, top)
+        drawn.outline = db.DBox(x0, y0, left + width + margin, top + margin)
+
+        # one well under every unit of a pmos array without a ring
+        if self.well and not ring:
+            devices.rect(cell, "NWell", devices.box(x0, y0, drawn.outline.right, drawn.outline.top))
         return drawn
+
+
+def join_pads(cell: db.Cell, centres: list[float], y: float, side: float) -> None:
+    """Fill the Metal2 between via pads on one track that stand closer than M2.b, which would leave a notch."""
+    centres = sorted(centres)
+    for first, second in zip(centres, centres[1:]):
+        if second - first - side < tech.rule("Mn_b") - 1e-9:
+            devices.rect(cell, "Metal2", devices.box(first, y - side / 2, second, y + side / 2))
+
+
+def check_array_fields(array: UnitArray) -> None:
+    check_name("name", array.name)
+    if not isinstance(array.unit, Unit):
+        raise ValueError(f"unit: {array.unit!r} is not a Unit")
+    for field_name in ("bulk", "dummy_net"):
+        check_name(field_name, getattr(array, field_name))
+    if not isinstance(array.guard_ring, bool):
+        raise ValueError(f"guard_ring: {array.guard_ring!r} is not True or False")
+
+    # terminals: one Terminals per letter, never the dummy letter
+    if not isinstance(array.terminals, tuple) or not array.terminals:
+        raise ValueError(f"terminals: {array.terminals!r} is not a tuple of (letter, Terminals)")
+    letters = []
+    for entry in array.terminals:
+        if (not isinstance(entry, tuple) or len(entry) != 2 or not isinstance(entry[0], str) or len(entry[0]) != 1
+                or not isinstance(entry[1], Terminals)):
+            raise ValueError(f"terminals: {entry!r} is not a (letter, Terminals) pair")
+        letter, terminals = entry
+        if letter == DUMMY:
+            raise ValueError(f"terminals: {DUMMY} marks a dummy and cannot name a device")
+        for net in (terminals.name, terminals.d, terminals.g, terminals.s):
+            check_name("terminals", net)
+        letters.append(letter)
+    if len(set(letters)) != len(letters):
+        raise ValueError(f"terminals: a letter of {''.join(letters)} is given twice")
+
+    # rows: equal lengths, known letters, every device placed
+    if not isinstance(array.rows, tuple) or not array.rows or not all(isinstance(row, str) for row in array.rows):
+        raise ValueError(f"rows: {array.rows!r} is not a tuple of strings")
+    pattern = "/".join(array.rows)
+    parse_pattern("rows", pattern, set(letters) | {DUMMY}, {})
+    unused = [letter for letter in letters if letter not in pattern]
+    if unused:
+        raise ValueError(f"rows: {pattern!r} places no unit of {''.join(unused)}")

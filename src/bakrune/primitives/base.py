@@ -10,6 +10,11 @@ def check_name(field: str, value: str) -> None:
         raise ValueError(f"{field}: {value!r} is not a name")
 
 
+def check_type(field: str, value, kind: type) -> None:
+    if not isinstance(value, kind):
+        raise ValueError(f"{field}: {value!r} is not a {kind.__name__}")
+
+
 class Described:
     """Shared views; a subclass gives name, ports(), devices() and draw(cell)."""
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from bakrune.netlist import Port, Unit, check_count
-from bakrune.primitives.array import DUMMY, Terminals, UnitArray, check_common_centroid, parse_pattern
+from bakrune.primitives.array import DUMMY, Terminals, UnitArray, bulk_use, check_common_centroid, parse_pattern
 from bakrune.primitives.base import Described, check_name
 from bakrune import wiring
 
@@ -54,7 +54,7 @@ class MatchedPair(Described):
             for net in (device.d, device.g, device.s, device.b):
                 if net not in nets:
                     nets.append(net)
-        return tuple(Port(net, "inout", "ground" if net == self.bulk else "analog") for net in nets)
+        return tuple(Port(net, "inout", bulk_use(self.unit) if net == self.bulk else "analog") for net in nets)
 
     def devices(self):
         return self.array().devices()

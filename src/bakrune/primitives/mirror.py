@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from bakrune.netlist import Port, Unit, check_count
-from bakrune.primitives.array import DUMMY, Terminals, UnitArray, check_common_centroid, parse_pattern
+from bakrune.primitives.array import DUMMY, Terminals, UnitArray, bulk_use, check_common_centroid, parse_pattern
 from bakrune.primitives.base import Described, check_name
 from bakrune import wiring
 
@@ -101,7 +101,7 @@ class Mirror(Described):
     def ports(self) -> tuple[Port, ...]:
         nets = [self.gate] + [output.drain for output in self.outputs] + [self.source, self.bulk]
         unique = list(dict.fromkeys(nets))
-        return tuple(Port(net, "inout", "ground" if net == self.bulk else "analog") for net in unique)
+        return tuple(Port(net, "inout", bulk_use(self.unit) if net == self.bulk else "analog") for net in unique)
 
     def devices(self):
         return self.array().devices()

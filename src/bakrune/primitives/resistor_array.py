@@ -74,7 +74,7 @@ class ResistorArray(Described):
         return self.connection == "series" and self.units % 2 == 0
 
     def place(self, cell: db.Cell, x0: float, y0: float) -> Drawn:
-        """Draw the row inside its ptap ring with the lower left corner at (x0, y0) and return its tracks."""
+        """Draw the row in its ptap ring with its outline's lower left corner at (x0, y0) and return its tracks."""
         layout = cell.layout()
         unit = devices.pcell(layout, "rppd", {"w": devices.um(self.w), "l": devices.um(self.l), "b": 0})
         extent = box_um(unit.bbox())
@@ -87,11 +87,15 @@ class ResistorArray(Described):
         inset = ring.width + CLEARANCE
         pitch_x = extent.width() + tech.rule("Sal_b")
 
+        # keep the ring's implant inside the outline
+        margin = devices.tap_margin(ring.kind)
+        left, bottom = x0 + margin, y0 + margin
+
         # place the tracks below and above the row
         below = list(dict.fromkeys([self.bulk, self.plus] + ([self.minus] if self.minus_below() else [])))
         above = [] if self.minus_below() else [self.minus]
-        below_y = {net: y0 + inset + index * TRACK_PITCH for index, net in enumerate(below)}
-        body_y = y0 + inset + (len(below) - 1) * TRACK_PITCH + CLEARANCE - extent.bottom
+        below_y = {net: bottom + inset + index * TRACK_PITCH for index, net in enumerate(below)}
+        body_y = bottom + inset + (len(below) - 1) * TRACK_PITCH + CLEARANCE - extent.bottom
         above_base = body_y + extent.top + CLEARANCE
         above_y = {net: above_base + index * TRACK_PITCH for index, net in enumerate(above)}
         top = (above_base + (len(above) - 1) * TRACK_PITCH if above else body_y + extent.top) + inset
@@ -102,20 +106,20 @@ class ResistorArray(Described):
         width = 2 * inset + extent.width() + (len(columns) - 1) * pitch_x
 
         # draw the ring and tie it to the bulk track
-        inner = devices.box(x0 + ring.width, y0 + ring.width, x0 + width - ring.width, top - ring.width)
+        inner = devices.box(left + ring.width, bottom + ring.width, left + width - ring.width, top - ring.width)
         ring.draw(cell, inner)
-        spans: dict[float, list[float]] = {below_y[self.bulk]: [x0 + ring.width / 2]}
-        devices.via(cell, "Metal1", "Via1", "Metal2", x0 + ring.width / 2, below_y[self.bulk])
+        spans: dict[float, list[float]] = {below_y[self.bulk]: [left + ring.width / 2]}
+        devices.via_stack(cell, "Metal1", "Metal2", left + ring.width / 2, below_y[self.bulk])
 
         for column, index in enumerate(columns):
-            x = x0 + inset - extent.left + column * pitch_x
+            x = left + inset - extent.left + column * pitch_x
             cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(tech.to_dbu(x), tech.to_dbu(body_y))))
             lower = lower_head.moved(x, body_y)
             upper = upper_head.moved(x, body_y)
 
             # tie the dummy heads to the ring
             if index is None:
-                ring_x = x0 + ring.width / 2 if column == 0 else x0 + width - ring.width / 2
+                ring_x = left + ring.width / 2 if column == 0 else left + width - ring.width / 2
                 for head in (lower, upper):
                     devices.rect(cell, "Metal1", devices.box(ring_x, head.bottom, head.center().x, head.top))
                 continue
@@ -135,7 +139,7 @@ class ResistorArray(Described):
                 centre = head.center().x
                 devices.rect(cell, "Metal1", devices.box(centre - STUB_WIDTH / 2, track_y,
                                                          centre + STUB_WIDTH / 2, head.center().y))
-                devices.via(cell, "Metal1", "Via1", "Metal2", centre, track_y)
+                devices.via_stack(cell, "Metal1", "Metal2", centre, track_y)
                 spans.setdefault(track_y, []).append(centre)
 
         # draw the tracks
@@ -146,7 +150,7 @@ class ResistorArray(Described):
         for track in drawn.tracks:
             devices.rect(cell, "Metal2", devices.box(track.left, track.y - TRACK_WIDTH / 2,
                                                      track.right, track.y + TRACK_WIDTH / 2))
-        drawn.outline = db.DBox(x0, y0, x0 + width, top)
+        drawn.outline = db.DBox(x0, y0, left + width + margin, top + margin)
         return drawn
 
     def draw(self, cell: db.Cell) -> None:

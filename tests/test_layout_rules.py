@@ -1,0 +1,196 @@
+"""Spacing of wells and via pads between and inside arrays."""
+
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bakrune import devices, examples, tech
+from bakrune.netlist import Unit
+from bakrune.primitives.array import Terminals, UnitArray, join_pads, outline_gap, stack
+
+ARRAY_GAP = 1.0
+REACH = 5.0
+CONFIG = Path(__file__).parent.parent / "signoff" / "meyer_detector.toml"
+
+
+def region(cell: db.Cell, name: str) -> db.Region:
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layer(name)))).merged()
+
+
+def least_space(shapes: db.Region) -> float | None:
+    """Return the least distance in um between separate shapes of a merged region, or None past REACH."""
+    pairs = shapes.merged().space_check(tech.to_dbu(REACH))
+    distances = [pair.distance() * tech.DBU for pair in pairs.each()]
+    return min(distances) if distances else None
+
+
+def new_cell(layout: db.Layout) -> db.Cell:
+    layout.dbu = tech.DBU
+    return layout.create_cell("top")
+
+
+def array(name: str, model: str, bulk: str) -> UnitArray:
+    terminals = Terminals(f"M{name}", f"D{name}", f"G{name}", bulk)
+    return UnitArray(name, Unit(model, 1.0, 0.5), ("DAD",), (("A", terminals),), bulk, bulk)
+
+
+def stacked(layout: db.Layout, *arrays: UnitArray, gap: float = ARRAY_GAP) -> tuple[db.Cell, list]:
+    cell = new_cell(layout)
+    placed = stack(cell, list(arrays), 0.0, 0.0, gap)
+    return cell, placed
+
+
+# measuring helper
+@pytest.mark.parametrize("gaps, least", [((0.52, 0.7), 0.52), ((0.7, 0.52), 0.52), ((0.62, 0.615), 0.615)])
+def test_least_space_finds_the_closest_pair_in_either_order(gaps, least):
+    boxes, x = db.Region(), 0.0
+    for gap in (0.0,) + gaps:
+        x += gap
+        boxes.insert(devices.box(x, 0, x + 1, 1))
+        x += 1
+    assert least_space(boxes) == pytest.approx(least)
+
+
+def test_least_space_of_one_shape_is_none():
+    assert least_space(db.Region(devices.box(0, 0, 1, 1))) is None
+
+
+# gaps between outlines
+@pytest.mark.parametrize("lower, upper, gap, expected", [
+    (None, None, 1.0, 1.0),
+    ("VDD", "VDD", 0.5, 0.62),
+    ("VDD", "VDD", 1.0, 1.0),
+    ("VDD", "VDDB", 1.0, 1.8),
+    ("VDDB", "VDD", 1.0, 1.8),
+    ("VDD", None, 0.1, 0.24),
+    (None, "VDD", 0.1, 0.24),
+])
+def test_outline_gap_keeps_the_well_rules(lower, upper, gap, expected):
+    assert outline_gap(lower, upper, gap) == pytest.approx(expected)
+
+
+# wells of stacked arrays
+def test_outline_holds_the_well_and_the_implant():
+    for model, layer in (("sg13_lv_pmos", "NWell"), ("sg13_lv_nmos", "pSD")):
+        layout = db.Layout()
+        cell = new_cell(layout)
+        drawn = array("A", model, "VDD" if layer == "NWell" else "VSS").place(cell, 0.0, 0.0)
+        outline = devices.box(drawn.outline.left, drawn.outline.bottom, drawn.outline.right, drawn.outline.top)
+        print(f"{model}: {layer} {region(cell, layer).bbox()} in outline {outline}", flush=True)
+        assert region(cell, layer).bbox() == outline
+
+
+def test_pmos_array_without_a_ring_has_one_well():
+    layout = db.Layout()
+    cell = new_cell(layout)
+    terminals = Terminals("MA", "DA", "GA", "VDD")
+    bare = UnitArray("A", Unit("sg13_lv_pmos", 1.0, 0.5), ("DAAD",), (("A", terminals),), "VDD", "VDD", False)
+    drawn = bare.place(cell, 0.0, 0.0)
+    assert region(cell, "NWell").count() == 1
+    assert region(cell, "NWell").bbox() == devices.box(0, 0, drawn.outline.right, drawn.outline.top)
+
+
+def test_pmos_arrays_of_one_net_keep_nw_b():
+    layout = db.Layout()
+    cell, placed = stacked(layout, array("A", "sg13_lv_pmos", "VDD"), array("B", "sg13_lv_pmos", "VDD"))
+    wells = region(cell, "NWell")
+    space = least_space(wells)
+    print(f"one net: {wells.count()} wells {space} um apart", flush=True)
+    assert wells.count() == 2
+    assert space == pytest.approx(ARRAY_GAP)
+    assert space >= tech.rule("NW_b")
+
+
+def test_pmos_arrays_of_two_nets_keep_nw_b1():
+    layout = db.Layout()
+    cell, placed = stacked(layout, array("A", "sg13_lv_pmos", "VDD"), array("B", "sg13_lv_pmos", "VDDB"))
+    wells = region(cell, "NWell")
+    space = least_space(wells)
+    print(f"two nets: {wells.count()} wells {space} um apart", flush=True)
+    assert wells.count() == 2
+    assert space == pytest.approx(tech.rule("NW_b1"))
+    assert [drawn.well for drawn in placed] == ["VDD", "VDDB"]
+
+
+def test_well_keeps_nw_f_from_an_nmos_ring_in_either_order():
+    for arrays in ((array("A", "sg13_lv_nmos", "VSS"), array("B", "sg13_lv_pmos", "VDD")),
+                   (array("B", "sg13_lv_pmos", "VDD"), array("A", "sg13_lv_nmos", "VSS"))):
+        layout = db.Layout()
+        cell, _ = stacked(layout, *arrays, gap=0.1)
+        wells = region(cell, "NWell")
+        pairs = wells.separation_check(region(cell, "Activ") - wells, tech.to_dbu(REACH))
+        space = min(pair.distance() for pair in pairs.each()) * tech.DBU
+        print(f"well to tap: {space} um", flush=True)
+        assert space >= tech.rule("NW_f")
+
+
+def test_example_wells_are_spaced_by_net():
+    layout = db.Layout()
+    cell = examples.StackedWells().layout(layout)
+    wells = sorted((polygon.bbox() for polygon in region(cell, "NWell").each()), key=lambda b: b.bottom)
+    spaces = [(upper.bottom - lower.top) * tech.DBU for lower, upper in zip(wells, wells[1:])]
+    print(f"example wells {spaces} um apart", flush=True)
+    assert spaces == pytest.approx([ARRAY_GAP, tech.rule("NW_b1")])
+
+
+# via pads on one track
+@pytest.mark.parametrize("extra, joined", [(-0.005, True), (0.0, False)])
+def test_close_pads_are_joined(extra, joined):
+    side = devices.pad_side("Metal2", 0.29)
+    pitch = side + tech.rule("Mn_b") + extra
+    layout = db.Layout()
+    cell = new_cell(layout)
+    for x in (0.0, pitch):
+        devices.via_stack(cell, "Metal1", "Metal2", x, 0.0)
+    join_pads(cell, [pitch, 0.0], 0.0, side)
+    assert region(cell, "Metal2").count() == (1 if joined else 2)
+
+
+def test_via_pads_meet_the_area_rules():
+    layout = db.Layout()
+    cell = new_cell(layout)
+    sides = devices.via_stack(cell, "Metal1", "Metal3", 0.0, 0.0)
+    assert sides["Metal1"] ** 2 >= tech.rule("M1_d")
+    assert sides["Metal2"] ** 2 >= tech.rule("Mn_d")
+    assert sides["Metal3"] ** 2 >= tech.rule("Mn_d")
+
+
+# transistor units
+def test_uncontacted_finger_is_refused_by_the_drawing():
+    with pytest.raises(RuntimeError, match="without source or drain contacts"):
+        devices.mos_geometry("sg13_lv_nmos", 0.255, 1.0)
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("w, l", [(0.15, 10.0), (0.15, 0.13), (0.29, 0.13), (0.3, 0.13), (10.0, 2.0)])
+def test_gate_pad_sits_on_the_kit_gate(model, w, l):
+    layout = db.Layout()
+    cell = new_cell(layout)
+    geometry = devices.place_mos(cell, model, w, l, 0.0, 0.0)
+    gate = region(cell, "GatPoly")
+    assert gate.count() == 1, "the pad must join the kit's gate"
+    cut = devices.centred(geometry.gate_x, geometry.gate_y, tech.rule("Cnt_a"), tech.rule("Cnt_a"))
+    assert (db.Region(cut) - gate).is_empty()
+    assert (db.Region(cut) & region(cell, "Activ")).is_empty()
+
+
+# examples
+def test_examples_cover_every_end_of_unit():
+    units = {(cell.unit.model, type(cell).__name__, cell.unit.w, cell.unit.l) for cell in examples.cells()
+             if hasattr(cell, "unit")}
+    for model in examples.MODELS:
+        for kind in ("MatchedPair", "Mirror"):
+            widths = {w for m, k, w, _ in units if (m, k) == (model, kind)}
+            lengths = {l for m, k, _, l in units if (m, k) == (model, kind)}
+            assert {0.15, 0.29, 0.3} <= widths, f"{model} {kind}"
+            assert {devices.MIN_LENGTH, devices.MAX_MODEL_LENGTH} <= lengths, f"{model} {kind}"
+
+
+def test_every_example_is_signed_off():
+    names = [cell.name for cell in examples.cells()]
+    assert len(set(names)) == len(names)
+    assert all(name.startswith("example_") for name in names)
+    listed = tomllib.loads(CONFIG.read_text())["library"]["cells"]
+    assert sorted(set(names) - set(listed)) == []
