@@ -1,4 +1,4 @@
-"""Settling figure of the step bench."""
+"""Settling figures of the step bench."""
 
 import sys
 from pathlib import Path

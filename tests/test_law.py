@@ -43,6 +43,14 @@ def test_largest_deviation_wins_in_either_order(name):
     assert error_of(name) == pytest.approx(0.8, abs=1e-6)
 
 
+@pytest.mark.parametrize("name, worst", [("positive_a.txt", -40.0), ("positive_b.txt", -30.0)])
+def test_largest_positive_deviation_wins_in_either_order(name, worst):
+    # -40 and -30 dBm sit +0.8 and -0.5 dB from the fit, swapped in the second file
+    assert error_of(name) == pytest.approx(0.8, abs=1e-6)
+    deviations = law.deviations_db(law.parse_levels((CASES / name).read_text()))
+    assert deviations[worst] == pytest.approx(0.8, abs=1e-6)
+
+
 def test_agrees_with_hand_calculation():
     # Check the fit against a hand calculation. With no offset and K0 = 5 /V, every
     # level reads K0 * x except -20 dBm, which reads 10 % high.
@@ -63,6 +71,9 @@ def test_agrees_with_hand_calculation():
     ("repeated_level.txt", "repeats the -25 dBm level"),
     ("garbled.txt", "not a readable law_level line"),
     ("negative_output.txt", "rectified output at -40 dBm"),
+    ("nan_output.txt", "line 18 is not a readable law_level line"),
+    ("inf_output.txt", "line 18 is not a readable law_level line"),
+    ("overflow_output.txt", "line 18 holds a value out of range"),
 ])
 def test_unjudgeable_log_fails(name, reason):
     with pytest.raises(ValueError, match=reason):

@@ -17,6 +17,7 @@ CASES = Path(__file__).parent / "cases" / "settling"
 
 T_UP, T_DOWN, T_END = 2e-6, 5.5e-6, 9e-6
 ONE_PERCENT_X = 6.6384
+HALF_PERCENT_X = 7.4301
 LOW_V, HIGH_V = 0.5e-3, 5e-3
 
 
@@ -24,6 +25,20 @@ def poles(tau: float, time: float) -> float:
     if time <= 0:
         return 0.0
     return 1 - (1 + time / tau) * math.exp(-time / tau)
+
+
+def damped(zeta: float, natural_hz: float, time: float) -> float:
+    """Unit step of a second-order low-pass with damping zeta."""
+    if time <= 0:
+        return 0.0
+    omega = 2 * math.pi * natural_hz
+    damped_omega = omega * math.sqrt(1 - zeta * zeta)
+    return 1 - math.exp(-zeta * omega * time) / math.sqrt(1 - zeta * zeta) * math.sin(
+        damped_omega * time + math.acos(zeta))
+
+
+def peak_pct(zeta: float) -> float:
+    return 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta * zeta))
 
 
 def sampled(shape, stop: float, points_per_s: float = 1e9) -> list:
@@ -34,6 +49,13 @@ def sampled(shape, stop: float, points_per_s: float = 1e9) -> list:
 def bench_wave(tau_up: float, tau_down: float) -> list:
     def shape(time):
         return LOW_V + (HIGH_V - LOW_V) * (poles(tau_up, time - T_UP) - poles(tau_down, time - T_DOWN))
+
+    return sampled(shape, T_END)
+
+
+def ringing_wave(zeta_up: float, zeta_down: float) -> list:
+    def shape(time):
+        return LOW_V + (HIGH_V - LOW_V) * (damped(zeta_up, 2e6, time - T_UP) - damped(zeta_down, 2e6, time - T_DOWN))
 
     return sampled(shape, T_END)
 
@@ -62,6 +84,64 @@ def test_two_poles_agree_with_hand_calculation():
     tau = 0.15e-6
     wave = sampled(lambda time: poles(tau, time - 1e-6), 5e-6)
     assert settled_us(wave, 1e-6, 5e-6) == pytest.approx(ONE_PERCENT_X * 0.15, rel=0.01)
+
+
+def test_half_percent_agrees_with_hand_calculation():
+    # Two equal poles settle to 0.5 % when (1 + x) exp(-x) = 0.005, at x = 7.4301.
+    #   x = 7.4301:  exp(-x) = 5.9311e-4,  (1 + x) exp(-x) = 8.4301 * 5.9311e-4 = 0.005000
+    #   tau = 0.15 us:  7.4301 * 0.15 = 1.1145 us
+    tau = 0.15e-6
+    wave = sampled(lambda time: poles(tau, time - 1e-6), 5e-6)
+    assert settled_us(wave, 1e-6, 5e-6, band=settling.HALF_BAND) == pytest.approx(HALF_PERCENT_X * 0.15, rel=0.01)
+
+
+def test_overshoot_agrees_with_hand_calculation():
+    # A second-order step with zeta = 0.6 peaks at exp(-zeta pi / sqrt(1 - zeta^2)) past its final value.
+    #   sqrt(1 - 0.36) = 0.8,  0.6 * pi / 0.8 = 2.3562,  exp(-2.3562) = 0.0948, so 9.48 %
+    wave = sampled(lambda time: damped(0.6, 2e6, time - 1e-6), 5e-6)
+    overshoot = settling.overshoot_pct(wave, 1e-6, 5e-6)
+    print(f"overshoot {overshoot:.4f} %")
+    assert overshoot == pytest.approx(9.48, abs=0.01)
+    assert overshoot == pytest.approx(peak_pct(0.6), rel=1e-3)
+
+
+def test_two_poles_have_no_overshoot():
+    # Stop the window while the output still creeps up, so the final average lies under the last samples
+    wave = sampled(lambda time: poles(0.3e-6, time - 1e-6), 5e-6)
+    assert settling.overshoot_pct(wave, 1e-6, 4e-6) == 0.0
+
+
+def test_step_down_overshoots_below_its_final_value():
+    # Fall from 5 mV to 0.5 mV with zeta = 0.7, which dips 4.60 % of the step under 0.5 mV
+    def shape(time):
+        return HIGH_V - (HIGH_V - LOW_V) * damped(0.7, 2e6, time - 1e-6)
+
+    wave = sampled(shape, 5e-6)
+    lowest = min(volts for time, volts in wave)
+    assert lowest < LOW_V
+    assert settling.overshoot_pct(wave, 1e-6, 5e-6) == pytest.approx(peak_pct(0.7), rel=1e-3)
+    assert peak_pct(0.7) == pytest.approx(4.60, abs=0.01)
+
+
+@pytest.mark.parametrize("zeta_up, zeta_down", [(0.5, 0.7), (0.7, 0.5)])
+def test_larger_overshoot_wins_in_either_order(zeta_up, zeta_down):
+    # zeta = 0.5 overshoots 16.30 %, zeta = 0.7 overshoots 4.60 %
+    wave = ringing_wave(zeta_up, zeta_down)
+    steps = settling.time_steps(wave, T_UP, T_DOWN, T_END)
+    for step, zeta in zip(steps, (zeta_up, zeta_down)):
+        print(f"{step.name}: zeta {zeta}, overshoot {step.overshoot_pct:.4f} %")
+        assert step.overshoot_pct == pytest.approx(peak_pct(zeta), rel=1e-3)
+    assert settling.figures(steps)["overshoot_pct"] == pytest.approx(16.30, abs=0.01)
+
+
+@pytest.mark.parametrize("tau_up_us, tau_down_us", [(0.2, 0.15), (0.15, 0.2)])
+def test_slower_half_percent_wins_in_either_order(tau_up_us, tau_down_us):
+    steps = settling.time_steps(bench_wave(tau_up_us * 1e-6, tau_down_us * 1e-6), T_UP, T_DOWN, T_END)
+    figures = settling.figures(steps)
+    print(figures)
+    assert figures["settle_half_pct_us"] == pytest.approx(HALF_PERCENT_X * 0.2, rel=0.01)
+    assert figures["settle_us"] == pytest.approx(ONE_PERCENT_X * 0.2, rel=0.01)
+    assert figures["overshoot_pct"] == 0.0
 
 
 def test_settling_past_the_limit_fails_the_row():
@@ -202,10 +282,23 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
 
     assert settling.main([]) == 0
     output = capsys.readouterr()
-    found = re.fullmatch(r"settle_us = (\S+)\n", output.out)
+    found = re.fullmatch(r"settle_us = (\S+)\novershoot_pct = (\S+)\nsettle_half_pct_us = (\S+)\n", output.out)
     assert found, output.out
     assert float(found.group(1)) == pytest.approx(ONE_PERCENT_X * 0.25, rel=0.01)
+    assert float(found.group(2)) == 0.0
+    assert float(found.group(3)) == pytest.approx(HALF_PERCENT_X * 0.25, rel=0.01)
     assert "up at 2 us" in output.err and "down at 5.5 us" in output.err
+
+
+def test_main_prints_the_larger_overshoot(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(good_run(tmp_path)))
+    write_wave(tmp_path / "step.txt", ringing_wave(0.7, 0.5))
+
+    assert settling.main([]) == 0
+    output = capsys.readouterr()
+    found = re.search(r"^overshoot_pct = (\S+)$", output.out, re.MULTILINE)
+    assert found, output.out
+    assert float(found.group(1)) == pytest.approx(16.30, abs=0.01)
 
 
 def test_main_without_input_fails(tmp_path, monkeypatch, capsys):
@@ -248,6 +341,36 @@ def test_main_refuses_short_holds_and_cut_runs(tmp_path, monkeypatch, capsys):
     assert "before t_end" in output.err
 
 
+@pytest.mark.parametrize("first_us, passed", [(1.9, True), (1.901, False), (2.5, False)])
+def test_wave_starting_after_the_first_average_fails(tmp_path, monkeypatch, capsys, first_us, passed):
+    # The level before the up step at 2 us is averaged from 1.9 us
+    monkeypatch.setenv("SIGNOFF_DIR", str(good_run(tmp_path)))
+    write_wave(tmp_path / "step.txt", [row for row in bench_wave(0.2e-6, 0.25e-6) if row[0] >= first_us * 1e-6 - 1e-15])
+    code = settling.main([])
+    output = capsys.readouterr()
+    print(output.err)
+    if passed:
+        assert code == 0
+    else:
+        assert code == 1
+        assert output.out == ""
+        assert "after the level before the up step" in output.err
+
+
+def test_four_column_wrdata_is_refused(tmp_path, monkeypatch, capsys):
+    # ngspice writes wrdata of two vectors as time, value, time, value
+    text = (CASES / "four_columns.txt").read_text()
+    with pytest.raises(ValueError, match="line 1 holds 4 columns, the wrdata output of 2 vectors"):
+        settling.read_wave(text)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(good_run(tmp_path)))
+    shutil.copy(CASES / "four_columns.txt", tmp_path / "step.txt")
+    assert settling.main([]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "4 columns" in output.err
+
+
 def test_post_script_runs_from_the_root(tmp_path):
     def post(folder: Path) -> subprocess.CompletedProcess:
         print(f"running benches/step_post.py on {folder.name}")
@@ -258,7 +381,7 @@ def test_post_script_runs_from_the_root(tmp_path):
     # Judge a good run
     run = post(good_run(tmp_path / "good"))
     assert run.returncode == 0, run.stderr
-    assert re.fullmatch(r"settle_us = \S+\n", run.stdout), run.stdout
+    assert re.fullmatch(r"settle_us = \S+\novershoot_pct = \S+\nsettle_half_pct_us = \S+\n", run.stdout), run.stdout
 
     # Judge a run with a garbled log
     bad = good_run(tmp_path / "bad")

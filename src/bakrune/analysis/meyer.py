@@ -11,6 +11,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from bakrune.blocks.meyer_core import MeyerCore
+from bakrune.netlist import Mos
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SOURCE_OHMS = 50.0
@@ -18,6 +21,9 @@ FREQUENCY = 2.4e9
 STEP = 5e-3
 CORNERS = {"tt": ("tt", "typ", 27.0), "ss_cold": ("ss", "wcs", -40.0), "ff_hot": ("ff", "bcs", 125.0)}
 VIEWS = ("rf_input", "meyer_core", "bias_gen", "gmc_filter", "meyer_detector")
+TIMEOUT_S = 600
+PRINTED = re.compile(r"^(\w+) = (\S*)[ \t]*$", re.MULTILINE)
+FAILURES = ("error", "no such command", "transient op started")
 
 
 @dataclass(frozen=True)
@@ -89,7 +95,13 @@ def thermal_voltage(celsius: float) -> float:
     return BOLTZMANN * (celsius + 273.15) / CHARGE
 
 
+def check_corner(corner: str) -> None:
+    if corner not in CORNERS:
+        raise ValueError(f"corner: {corner!r} is not one of {', '.join(sorted(CORNERS))}")
+
+
 def model_header(corner: str) -> str:
+    check_corner(corner)
     process, passives, temp = CORNERS[corner]
     models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     return "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}",
@@ -98,20 +110,58 @@ def model_header(corner: str) -> str:
                       f".temp {temp}", ".option reltol=1e-5"])
 
 
-def run_ngspice(deck: str, folder: Path) -> dict[str, float]:
+def failure_lines(text: str) -> list[str]:
+    return [line.strip() for line in text.splitlines() if any(word in line.lower() for word in FAILURES)]
+
+
+def run_ngspice(deck: str, folder: Path, timeout: float = TIMEOUT_S) -> dict[str, float]:
     """Run a deck in batch mode and return every 'name = value' it prints."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     init = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise RuntimeError(f"{init} not found")
-    shutil.copy(init, folder / ".spiceinit")
+
+    # Hold ngspice to one thread. It takes its thread count from num_threads, never from
+    # OMP_NUM_THREADS, and runs two by default.
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    if run.returncode != 0 or "error" in run.stdout.lower():
-        raise RuntimeError(f"ngspice failed in {folder}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE)}
+    try:
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                             timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"ngspice did not finish within {timeout:g} s in {folder}") from error
+
+    # Void the run on an error line or a transient fallback of the operating point. ngspice
+    # writes most errors to stderr and still exits with 0.
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice exited with code {run.returncode} in {folder}:\n"
+                           f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    failures = failure_lines(run.stdout + "\n" + run.stderr)
+    if failures:
+        raise RuntimeError(f"ngspice failed in {folder}: {'; '.join(failures[:5])}")
+
+    # Read the printed figures
+    values = {}
+    for name, text in PRINTED.findall(run.stdout):
+        try:
+            value = float(text)
+        except ValueError:
+            raise RuntimeError(f"ngspice printed {name} = {text!r}, which is not a number") from None
+        if not math.isfinite(value):
+            raise RuntimeError(f"ngspice printed {name} = {text}, which is out of range")
+        if name in values:
+            raise RuntimeError(f"ngspice printed {name} twice")
+        values[name] = value
+    return values
+
+
+def pair_units() -> str:
+    """M1's units as the MeyerCore description sizes them, on nodes vdd, g, s and ground."""
+    pair = MeyerCore().pair
+    return "\n".join(Mos(f"{pair.a.name}_{index}", pair.unit, "vdd", "g", "s", "0").line("spice")
+                     for index in range(1, pair.units + 1))
 
 
 def detector_deck(views: Path, corner: str, body: str, source: str = "Vrf rfsrc 0 dc 0 ac 1") -> str:
@@ -131,42 +181,44 @@ Cloadn outn 0 1p
 
 
 def analyse(views: Path, corner: str = "tt", work: Path | None = None) -> Analysis:
+    check_corner(corner)
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(work or scratch)
         folder.mkdir(parents=True, exist_ok=True)
 
-        # find M1's terminal voltages and the gate ratio at 2.4 GHz
+        # Find M1's terminal voltages and the gate ratio at 2.4 GHz
         point = run_ngspice(detector_deck(views, corner, f""".control
+set numdgt=12
 op
 let gate = v(xdut.g1)
-let source = v(outp)
-echo "gate = $&gate"
-echo "source = $&source"
+let source = v(xdut.op)
+print gate
+print source
 ac lin 1 {FREQUENCY} {FREQUENCY}
-let ratio = mag((v(xdut.g1) - v(outp)) / v(rfin))
-echo "ratio = $&ratio"
+let ratio = mag((v(xdut.g1) - v(xdut.op)) / v(rfin))
+print ratio
 .endc"""), folder)
         for name in ("gate", "source", "ratio"):
             if name not in point:
                 raise RuntimeError(f"ngspice printed no {name}")
 
-        # differentiate a copy of M1 held at those voltages
+        # Differentiate a copy of M1 held at those voltages
         gate, source = point["gate"], point["source"]
         settings = {"centre": (gate, source), "gate_up": (gate + STEP, source), "gate_down": (gate - STEP, source),
                     "source_up": (gate, source + STEP), "source_down": (gate, source - STEP)}
         control = []
         for name, (gate_volts, source_volts) in settings.items():
             control += [f"alter vg dc = {gate_volts}", f"alter vs dc = {source_volts}", "op",
-                        f"let {name} = -i(vdd)", f'echo "{name} = $&{name}"']
-        units = "\n".join(f"XM1_{index} vdd g s 0 sg13_lv_nmos w=10u l=2u ng=1" for index in range(1, 5))
+                        f"let {name} = -i(vdd)", f"print {name}"]
         newline = "\n"
         derivatives = run_ngspice(f"""* M1 derivatives at {corner}
 {model_header(corner)}
 Vdd vdd 0 1.2
 Vg g 0 {gate}
 Vs s 0 {source}
-{units}
+{pair_units()}
 .control
+set numdgt=12
 {newline.join(control)}
 .endc
 .end

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 LOG_NAME = "run.log"
@@ -12,10 +13,22 @@ MIN_POINTS = 3
 MIN_HOLD_S = 3e-6
 AVERAGE_S = 100e-9
 BAND = 0.01
+HALF_BAND = 0.005
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TIMES_LINE = re.compile(rf"step_times t_up=({NUMBER}) t_down=({NUMBER}) t_end=({NUMBER})")
 VALUE = re.compile(NUMBER)
+
+
+@dataclass(frozen=True)
+class Step:
+    name: str
+    start: float
+    initial: float
+    final: float
+    settle_s: float
+    half_settle_s: float
+    overshoot_pct: float
 
 
 def microseconds(seconds: float) -> str:
@@ -62,7 +75,11 @@ def read_wave(text: str) -> list:
         if not fields:
             continue
 
-        # Read one sample
+        # Read one sample. wrdata writes a time and a value for every vector, so refuse a
+        # wave of several vectors rather than read its second time column as volts.
+        if len(fields) > 2 and len(fields) % 2 == 0 and all(VALUE.fullmatch(field) for field in fields):
+            raise ValueError(f"line {number} holds {len(fields)} columns, the wrdata output of "
+                             f"{len(fields) // 2} vectors, expected one vector: {line!r}")
         if len(fields) != 2 or not all(VALUE.fullmatch(field) for field in fields):
             raise ValueError(f"line {number} is not a time and a value: {line!r}")
         time, volts = float(fields[0]), float(fields[1])
@@ -141,8 +158,39 @@ def settle_time(wave: list, start: float, end: float, band: float = BAND, averag
     return entry - start
 
 
+def overshoot_pct(wave: list, start: float, end: float, average: float = AVERAGE_S) -> float:
+    """Largest excursion past the final value in the step's direction, in percent of the step."""
+    initial, final = step_levels(wave, start, end, average)
+    if math.isclose(initial, final, rel_tol=1e-9):
+        raise ValueError(f"no step at {microseconds(start)}, the output stays at {final:.6g} V")
+
+    # Leave out the averaging window, whose samples straddle the final value by construction
+    window = [volts for time, volts in wave if start < time <= end - average]
+    if not window:
+        raise ValueError(f"no points between the step at {microseconds(start)} and the final average")
+    direction = math.copysign(1.0, final - initial)
+    peak = max((volts - final) * direction for volts in window)
+    return max(peak, 0.0) / abs(final - initial) * 100
+
+
 def settle_us(wave: list, t_up: float, t_down: float, t_end: float) -> float:
     return max(settle_time(wave, t_up, t_down), settle_time(wave, t_down, t_end)) * 1e6
+
+
+def time_steps(wave: list, t_up: float, t_down: float, t_end: float) -> list[Step]:
+    steps = []
+    for name, start, end in (("up", t_up, t_down), ("down", t_down, t_end)):
+        initial, final = step_levels(wave, start, end)
+        steps.append(Step(name, start, initial, final, settle_time(wave, start, end),
+                          settle_time(wave, start, end, band=HALF_BAND), overshoot_pct(wave, start, end)))
+    return steps
+
+
+def figures(steps: list[Step]) -> dict[str, float]:
+    """The bench's figures, each the worse of the two steps."""
+    return {"settle_us": max(step.settle_s for step in steps) * 1e6,
+            "overshoot_pct": max(step.overshoot_pct for step in steps),
+            "settle_half_pct_us": max(step.half_settle_s for step in steps) * 1e6}
 
 
 def run_folder(args: list[str]) -> Path:
@@ -172,23 +220,22 @@ def main(argv=None) -> int:
         check_holds(t_up, t_down, t_end)
         wave = read_wave(read_file(folder / WAVE_NAME))
         check_coverage(wave, t_up, t_end)
-        steps = []
-        for name, start, end in (("up", t_up, t_down), ("down", t_down, t_end)):
-            initial, final = step_levels(wave, start, end)
-            steps.append((name, start, initial, final, settle_time(wave, start, end)))
+        steps = time_steps(wave, t_up, t_down, t_end)
     except (OSError, ValueError) as error:
         print(f"step: {error}", file=sys.stderr, flush=True)
         return 1
 
     # Report each step on stderr. Signoff judges every "name = number" line on stdout,
-    # so only the figure goes there.
+    # so only the figures go there.
     print(f"step: read {len(wave)} points from {folder / WAVE_NAME}", file=sys.stderr)
-    for name, start, initial, final, seconds in steps:
-        print(f"step: {name} at {microseconds(start)} from {initial:.4g} V to {final:.4g} V, "
-              f"settled in {microseconds(seconds)}", file=sys.stderr)
+    for step in steps:
+        print(f"step: {step.name} at {microseconds(step.start)} from {step.initial:.4g} V to {step.final:.4g} V, "
+              f"settled to 1 % in {microseconds(step.settle_s)} and to 0.5 % in {microseconds(step.half_settle_s)}, "
+              f"overshoot {step.overshoot_pct:.3g} %", file=sys.stderr)
     sys.stderr.flush()
 
-    print(f"settle_us = {max(step[-1] for step in steps) * 1e6:.6g}", flush=True)
+    for name, value in figures(steps).items():
+        print(f"{name} = {value:.6g}", flush=True)
     return 0
 
 

@@ -4,14 +4,18 @@ import argparse
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from bakrune.build import laid_out_names
+
 DECK = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
 OUTPUT = "run_lvs.out"
 MATCH = "PASS (netlists match)"
+TIMEOUT_S = 1800
 
 
 @dataclass(frozen=True)
@@ -61,7 +65,22 @@ def empty_folder(run_dir: Path) -> None:
     run_dir.mkdir(parents=True)
 
 
-def check_cell(cell: str, gds_dir: Path, netlist_dir: Path, runs_dir: Path, deck: Path) -> Verdict:
+def run_deck(command: list[str], run_dir: Path, output: Path, timeout: float) -> int | None:
+    """Run the deck in its own process group and return its exit code, or None when it ran out of time."""
+    with output.open("w") as stream:
+        process = subprocess.Popen(command, cwd=run_dir, stdin=subprocess.DEVNULL, stdout=stream,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            return process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            # Stop KLayout too, which the deck starts as a child of its own
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            return None
+
+
+def check_cell(cell: str, gds_dir: Path, netlist_dir: Path, runs_dir: Path, deck: Path,
+               timeout: float = TIMEOUT_S) -> Verdict:
     layout = gds_dir / f"{cell}.gds"
     netlist = netlist_dir / f"{cell}.cdl"
     run_dir = runs_dir / cell
@@ -89,18 +108,18 @@ def check_cell(cell: str, gds_dir: Path, netlist_dir: Path, runs_dir: Path, deck
     ]
     output = run_dir / OUTPUT
     try:
-        with output.open("w") as stream:
-            process = subprocess.run(command, cwd=run_dir, stdin=subprocess.DEVNULL,
-                                     stdout=stream, stderr=subprocess.STDOUT)
+        code = run_deck(command, run_dir, output, timeout)
         log_text = output.read_text(errors="replace")
     except OSError as error:
         return Verdict(False, f"deck could not be run: {error}")
 
     # Judge the result
-    if process.returncode < 0:
-        return Verdict(False, f"deck killed by signal {-process.returncode}, see {OUTPUT}")
-    if process.returncode != 0:
-        return Verdict(False, f"deck exited with code {process.returncode}, see {OUTPUT}")
+    if code is None:
+        return Verdict(False, f"deck did not finish within {timeout:g} s and was stopped, see {OUTPUT}")
+    if code < 0:
+        return Verdict(False, f"deck killed by signal {-code}, see {OUTPUT}")
+    if code != 0:
+        return Verdict(False, f"deck exited with code {code}, see {OUTPUT}")
     return read_status(log_text)
 
 
@@ -117,31 +136,41 @@ def find_deck(pdk_root: str | None) -> Path:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", help="cell names (default: every GDS in --gds)")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every laid-out cell of the build)")
     parser.add_argument("--gds", type=Path, required=True, help="folder of CELL.gds")
     parser.add_argument("--netlists", type=Path, required=True, help="folder of CELL.cdl")
     parser.add_argument("--runs", type=Path, required=True, help="folder for the run folders")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    parser.add_argument("--deck", type=Path, help="LVS script to run in place of the kit's run_lvs.py")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds each cell may take")
     args = parser.parse_args(argv)
 
     # Locate the deck and tools
     try:
-        deck = find_deck(args.pdk_root)
+        if args.deck is None:
+            deck = find_deck(args.pdk_root)
+        elif args.deck.is_file():
+            deck = args.deck
+        else:
+            raise RuntimeError(f"LVS deck {args.deck} not found")
     except RuntimeError as error:
         print(f"FAIL klayout-lvs: {error}", flush=True)
         return 1
+    if not args.timeout > 0:
+        print(f"FAIL klayout-lvs: time-out {args.timeout:g} s is not positive", flush=True)
+        return 1
 
-    # Collect the cells
-    cells = args.cells or sorted(path.stem for path in args.gds.glob("*.gds"))
+    # Take the cells from the build, so that a cell whose GDS is missing fails
+    cells = args.cells or laid_out_names()
     if not cells:
-        print(f"FAIL klayout-lvs: no cell given and no GDS found in {args.gds}", flush=True)
+        print("FAIL klayout-lvs: no cell given and the build lists no laid-out cell", flush=True)
         return 1
 
     # Check each cell
     failed = []
     for cell in cells:
         print(f"running KLayout LVS on {cell}", flush=True)
-        verdict = check_cell(cell, args.gds, args.netlists, args.runs, deck)
+        verdict = check_cell(cell, args.gds, args.netlists, args.runs, deck, args.timeout)
         word = "PASS" if verdict.passed else "FAIL"
         print(f"{word} {cell}: {verdict.reason} (run folder {args.runs / cell})", flush=True)
         if not verdict.passed:
