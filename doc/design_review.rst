@@ -8,7 +8,10 @@ with the test or run that will cover it. The status column reads "exists" once
 that test or run is in the repository and "to come" until then. Rows 1 to 12
 are the findings of the design review of the first release. Rows 13 to 15 come
 from a second review of the plan, which worked from reading alone and
-simulated nothing. Rows 16 on were found while the first cells were built.
+simulated nothing. Rows 16 to 28 were found while the first cells were built,
+and rows 29 to 41 come from a review of those cells (the kit's DRC and LVS run
+on them, independent decks and a 300-sample Monte Carlo) and from their
+repair.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +53,9 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        2.5 to 9 dB.
      - blocks the law row
      - Every run uses reltol = 1e-5 and a 40 ps step at 2.4 GHz.
-     - The law bench's comparison with a run at reltol 1e-6 and a 10 ps step,
-       within 0.05 dB at -40 dBm.
+     - ``studies/law_tolerance.py``, which compares the law bench's -40 dBm
+       level with a run at reltol 1e-6 and a 10 ps step and fails above
+       0.05 dB.
      - exists
    * - 4
      - CI did not fit in 60 minutes on 2 cores. With a 20 ps step a simulated
@@ -88,8 +92,10 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        bias 25 % low at ss -40 C pushes settling to about 2.05 us.
      - risks the settling row
      - Each crossing runs ``dc`` with its 30-sample Monte Carlo and ``step``.
-     - The crossings study.
-     - to come
+     - ``studies/crossings.py``. Its first run, on the schematic, is under
+       Runs. It must run again on the extracted top cell, so the study stays
+       on the pending list.
+     - exists
    * - 8
      - The kit's KLayout LVS deck was not in the flow. Signoff's LVS uses
        Magic and Netgen, and the specification asks for the kit's KLayout
@@ -138,9 +144,10 @@ simulated nothing. Rows 16 on were found while the first cells were built.
      - Not a fault of the plan. Signoff's ``3sigma`` statistic holds mean
        minus 3 sigma and mean plus 3 sigma within the limits (read in its
        code), so the half-width replica (mean +33 to +42 mV) is caught.
-     - The offset row. A 300-sample run with a new seed, to be kept as a
-       score because a 30-sample estimate has its own spread, is still to
-       come.
+     - The offset row, and a 300-sample score run at ss_cold with the new
+       seed 20261223, kept outside CI because a 30-sample estimate has its
+       own spread. It gives mean minus and plus 3 sigma of -4.36 and
+       4.50 mV (row 33 and Runs).
      - exists
    * - 13
      - The settling row cannot fail, because the step bench's windows are
@@ -198,9 +205,9 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        dropped while no fault entry is listed, so the pending list could not
        name the three planted faults that are not built yet.
      - none (bookkeeping)
-     - The locked row is dropped and a row of the project's own,
-       ``faults:planted``, whose reason starts with 'tool:', names the three
-       faults until their entries exist.
+     - The locked row was dropped and a row of the project's own,
+       ``faults:planted``, whose reason started with 'tool:', named the three
+       faults until their entries existed. Row 38 replaces it.
      - The lock check of every CI run.
      - exists
    * - 18
@@ -221,9 +228,10 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        row whose cell has no layout. The locked pending list cannot take a new
        row, so the row could not be held open until the top layout exists.
      - none (bookkeeping)
-     - The row stands in ``signoff/pending`` with a reason that starts with
-       'tool:'. Its item ``startup/schematic`` is still held to the row and
-       must pass.
+     - The row stood in ``signoff/pending`` with a reason that started with
+       'tool:'. Row 38 replaces that, because a row whose cell has no layout
+       fails by design. Its item ``startup/schematic`` is still held to the
+       row and must pass.
      - The startup row in every CI run.
      - exists
    * - 20
@@ -255,10 +263,12 @@ simulated nothing. Rows 16 on were found while the first cells were built.
      - blocks the settling row
      - The driver carries 8 uA through two 8/2.5 um units, so its gm and the
        right-half-plane zero gm/C lie far above gm1/C, and the mirror is two
-       series units of 4/10 um per device. Each section now peaks by 0.2 dB.
-       The filter capacitor is still the only compensation.
-     - The AC run of the filter alone, recorded under Runs, and the settling
-       row.
+       series units of 1/10 um per device. Neither a section nor the chain
+       peaks now: in ``studies/filter_ac.sp`` the gain of the first section
+       and of the chain is largest at the lowest frequency of the sweep
+       (10 kHz), 0.001 and 0.003 dB over unity. The filter capacitor is
+       still the only compensation.
+     - ``studies/filter_ac.sp``, recorded under Runs, and the settling row.
      - exists
    * - 23
      - With the filter's mirror devices first drawn as single units (8/10 um,
@@ -283,15 +293,16 @@ simulated nothing. Rows 16 on were found while the first cells were built.
      - The pairs' wells go to VDD, and each chain starts with a 20 kohm rppd
        resistor that forms a 2.4 GHz low-pass filter with the first pair's
        gate capacitance. The ripple on OUTP - OUTN fell below 1 uV.
-     - The ripple run recorded under Runs, and the settling row.
+     - ``studies/ripple.sp``, recorded under Runs, and the settling row.
      - exists
    * - 25
      - The project's row ``psrr_mismatch`` (row 15) has the same standing as
        the startup row: signoff fails it while the top cell has no layout,
        and the locked list cannot take it.
      - none (bookkeeping)
-     - It stands in ``signoff/pending`` with a reason that starts with
-       'tool:', and its item ``psrr_mismatch/schematic`` must pass.
+     - It stood in ``signoff/pending`` with a reason that started with
+       'tool:', which row 38 replaces. Its item ``psrr_mismatch/schematic``
+       must pass.
      - The psrr bench in every CI run.
      - exists
    * - 26
@@ -324,7 +335,208 @@ simulated nothing. Rows 16 on were found while the first cells were built.
        copies starts at 0 V and the zero-current copy has PB at VDD and NB
        at VSS. With the start-up transistor MS3 left out, the bench reads
        ``started = 0`` at ss_cold, so the row fails.
-     - The startup row, and the run with MS3 left out under Runs.
+     - The startup row, and ``studies/startup_without_ms3.py``, recorded
+       under Runs.
+     - exists
+   * - 29
+     - Units at the ends of the kit's range were drawn wrong. The gate pad of
+       a unit under 0.3 um wide (bias_gen's 0.15/10 um start-up device) fell
+       inside the 0.3 um diffusion heads that the kit's PCell draws for such
+       fingers: a three-unit row broke Act.c, Cnt.e, Gat.d, Gat.f, M1.b and
+       M1.d, and the kit's LVS extracted 0.165/9.10 um with source and drain
+       floating. A unit of l = 0.13 um broke M1.b and Cnt.g, because its gate
+       pad was only l wide.
+     - blocks DRC and LVS of every cell with such a unit
+     - ``devices.mos_geometry`` draws one finger of the kit's PCell and reads
+       its diffusion, gate, stripes and contacts, and the gate pad is placed
+       from those shapes. Its cut sits Cnt.e above the diffusion, or M1.b
+       above the stripes where the pad would come closer to them sideways,
+       and a gate under 0.3 um gets a square poly pad that carries the cut.
+       A finger that the kit leaves without contacts raises an error.
+       Example cells of a MatchedPair and a Mirror at 0.15/10, 0.29/0.13 and
+       0.3/0.13 um, nmos and pmos, are built by ``make views`` and listed in
+       the signoff configuration. Built from the old code, the same cells
+       failed signoff's drc (2 of 62 items passed) and its lvs on 8 of 14
+       cells.
+     - signoff's drc and lvs, and ``make klayout-lvs``, on the twelve
+       ``example_pair_*`` and ``example_mirror_*`` cells;
+       ``tests/test_layout_rules.py``.
+     - exists
+   * - 30
+     - ``devices.via()`` drew 0.29 um landings (0.084 um2), under the least
+       area of Metal1 (0.09 um2) and Metal2 (0.144 um2). ``meyer_core`` was
+       clean only because every landing merged into a wider shape.
+     - risks DRC in every later cell
+     - ``via()`` is gone, and every via is drawn by ``via_stack`` with pads
+       sized by the width and area rules (0.30 um on Metal1, 0.38 um on
+       Metal2 and Metal3). Pads of one net that stand closer than M2.b are
+       joined.
+     - signoff's drc on every listed cell, and the pad tests in
+       ``tests/test_layout_rules.py``.
+     - exists
+   * - 31
+     - Two pmos arrays stacked 1 um apart left their wells 0.52 um apart,
+       against NW.b (0.62 um between wells of one net) and NW.b1 (1.8 um
+       between wells of two nets), because an array's outline ended at its
+       ring while the ring's well reaches 0.24 um further.
+     - blocks DRC of bias_gen and gmc_filter
+     - An array's outline includes its well (or its ring's pSD), and
+       ``primitives.array.stack`` keeps NW.b between wells of one net, NW.b1
+       between wells of two nets and NW.f to a ptap array. A pmos array
+       without a ring gets one well over all of its units.
+     - ``tests/test_layout_rules.py``, which measures the drawn wells of two
+       stacked arrays on one net and on two nets, and signoff's drc on
+       ``example_stacked_wells``.
+     - exists
+   * - 32
+     - Names could collide. A filter of four sections with one name wrote 20
+       repeated instance names and joined the two chains' nets, and devices
+       M1 and m1 were both accepted although ngspice reads names without
+       case. UnitArray, Section and the blocks took their fields unchecked,
+       so tail_units = 0 was accepted and an unknown pattern letter raised a
+       KeyError.
+     - risks wrong netlists
+     - ``netlist.subcircuit`` refuses repeated port and device names, and
+       any two port, device or net names that differ only in case, with a
+       ValueError. UnitArray, Section, GmcFilter, BiasGen, MeyerCore,
+       RfInput and MeyerDetector check their fields when they are built.
+     - ``tests/test_primitives.py``, with the bad descriptions and the case
+       tests.
+     - exists
+   * - 33
+     - A failed operating point was read as a figure. In 300 mismatch samples
+       of the dc bench at ss_cold (seed 20261223), sample 157 read 10.16 uA
+       and an offset of 1.51 mV. Newton, gmin stepping and source stepping
+       had failed, and ngspice fell back on its transient operating point,
+       which stops after 10 us with VB still charging (0.621 V against
+       0.666 V) and reports a supply current that is not a DC one. The
+       sample settles at 26.46 uA and 1.66 mV from a supply ramp.
+     - wrong figure (1 run in 300)
+     - Every bench that starts from an operating point (dc, psrr, law, step,
+       flat, drift) sets ``.nodeset v(xdut.pb)=0.66``, the middle of PB's
+       live levels (0.64 V at ss_cold, 0.69 V at ff_hot). The configuration
+       switches the transient operating point off (``optran 1 1 1 0 1u 0``
+       under ``[spice] init``), so a failed operating point aborts the
+       analysis with an error and voids the run. The hand analysis and the
+       tests that run ngspice themselves refuse a transient fallback too.
+     - ``tests/test_operating_point.py`` on the frozen deck of sample 157,
+       and the Monte Carlo runs under Runs.
+     - exists
+   * - 34
+     - The hand analysis read M1's source at OUTP, the filter output, instead
+       of the core's OP, in the operating point and in the 2.4 GHz ratio. It
+       gave a gate ratio Vgs/Vin of 0.916 and a slope of 5.009 /V against 4.783 /V from
+       ngspice, and passed the 10 % test only by its margin. It also typed
+       the pair's sizes instead of taking them from the description, and its
+       ngspice runs had no time-out.
+     - a test that passes for the wrong reason
+     - The analysis reads ``v(xdut.op)`` and takes M1's units from
+       ``MeyerCore().pair``. It now gives 0.891 and 4.814 /V at tt, 0.7 %
+       above the simulated slope after the filter and 1.9 % above it at
+       OP - ON, and the test holds 3 %, which the old analysis (4.7 % high)
+       fails. The square-law limit is compared once with a swept transient:
+       -11.73 dBm predicted against -10.06 dBm simulated, within the 3 dB
+       allowed, where a factor of 2 in amplitude would move it by 6 dB.
+       Every ngspice run of the analysis and every run of the kit's LVS has
+       a time-out that fails.
+     - ``tests/test_analysis.py``, and the table under Runs.
+     - exists
+   * - 35
+     - The build wrote in place. It wrote the SPICE and CDL views before it
+       drew a cell, left the views of removed cells behind, and ``make
+       update-views`` copied the whole folder, so a stale view could land in
+       ``views/`` where the rebuilt check cannot see it. ``make
+       klayout-lvs`` checked only the GDS files that happened to exist.
+     - risks a stale view passing the rebuilt check
+     - ``bakrune.build`` writes every cell into a fresh staging folder and
+       puts its ``gds`` and ``views`` folders in place only when every cell
+       has been written. ``make update-views`` removes the committed views
+       before it copies the built ones. ``make klayout-lvs`` takes its cell
+       list from the build's list of laid-out cells, so a missing GDS
+       fails.
+     - ``tests/test_primitives.py`` (a build that fails halfway leaves the
+       earlier build as it was, and a removed cell leaves no view) and
+       ``tests/test_klayout_lvs.py``.
+     - exists
+   * - 36
+     - Two builds of the same tree wrote different GDS files, because the
+       writer stamps the time into the file, so one build could not be
+       compared with another.
+     - hides changes between builds
+     - The GDS is written without time stamps.
+     - ``tests/test_primitives.py``, which builds ``meyer_core`` twice and
+       compares the files byte for byte.
+     - exists
+   * - 37
+     - The specification asks for every row after R/C extraction, and signoff
+       extracts capacitance only unless a cell says ``parasitics = "rc"``.
+     - misses a requirement
+     - The configuration sets ``parasitics = "rc"`` for every cell, and the
+       cells of resistors and capacitors alone (``example_caps``,
+       ``example_resistors``, and ``rf_input`` once it is drawn) keep
+       ``"c"``, with the reason beside them. ``meyer_core`` extracts 244.5 fF
+       and 477 resistors of wiring, in about a second.
+     - signoff's pex on every CI run.
+     - exists
+   * - 38
+     - The pending list held three rows whose reasons started with 'tool:'
+       (rows 17, 19 and 25). A row whose cell has no layout fails by design,
+       and the row of a met check must go, so none of them was a fault of
+       signoff.
+     - none (bookkeeping)
+     - ``signoff/pending`` holds the rows and reasons of the locked list, less
+       the rows that are met. Rows 17, 19 and 25 are replaced by this row.
+     - The lock check of every CI run.
+     - exists
+   * - 39
+     - Test cases were missing. The law fit had no case of a non-finite
+       output or of a largest positive deviation; the settling search none of
+       a wave that starts after t_up - 100 ns or of four-column wrdata
+       output; the hand analysis none of a failed ngspice run, a missing
+       print, a curvature of zero or less or an unknown corner; the KLayout
+       LVS check none of a passing and a failing cell in both orders, a
+       garbled CDL, a missing Status line with exit 0, a kill by signal or a
+       time-out. The two "nothing was written" assertions of the primitive
+       tests built a description in an empty folder, which never writes, so
+       they could not fail.
+     - tests that cannot fail
+     - Each case is added. Four-column wrdata output is refused with an
+       error. The bad-description tests now build into a folder that holds
+       an earlier build and check that it is left as it was, and a build
+       that fails halfway is tested the same way.
+     - ``tests/test_law.py``, ``tests/test_settling.py``,
+       ``tests/test_analysis.py``, ``tests/test_klayout_lvs.py`` and
+       ``tests/test_primitives.py``.
+     - exists
+   * - 40
+     - The 1 % settling time depends on overshoot, which hides the settling
+       row's margin. The step bench overshoots 3.96 % at tt and 0.86 % at
+       ss_cold, so ss_cold reads the fastest 1 % time (1.066 us) while its
+       bandwidth is the lowest.
+     - hides the settling row's margin
+     - The step bench's post-processing also prints ``overshoot_pct`` and
+       ``settle_half_pct_us``, the later 0.5 % settling time. At 0.5 %
+       ss_cold is the slowest corner (1.462 us).
+     - ``tests/test_settling.py`` (overshoot of a damped second-order step
+       and 0.5 % time of two poles against hand values, the larger of two
+       overshoots in both orders), and the step bench's figures under Runs.
+     - exists
+   * - 41
+     - The documents disagreed with the design. Row 22 gave the filter's
+       mirror as 4/10 um and 0.2 dB of peaking, where the code has 1/10 um
+       and the filter does not peak. Rows 3, 7, 24 and 28 named no command
+       or deck in the repository. The fault ``half_width_replica`` halves
+       M2 without saying why M2 is the replica, and the diode of the bias
+       branch (MR, in an array named ``replica``) could be taken for it.
+     - misleads a reader
+     - Row 22 gives the code's sizes and the AC figures. Rows 3, 7, 24 and 28
+       name ``studies/law_tolerance.py``, ``studies/crossings.py``,
+       ``studies/ripple.sp`` and ``studies/startup_without_ms3.py``, each run
+       once and recorded under Runs. The fault's patch says that M2 sets the
+       zero-input level that M1 is compared with, as the Meyer detector
+       does in Applications of RF Power Detectors, section 2.2. The bias
+       diode is now MV in an array named ``bias_diode``.
+     - The studies named, and the rebuilt check on the renamed views.
      - exists
 
 Runs
@@ -407,16 +619,38 @@ Filter alone (rows 22 and 24)
     filter and bias_gen alone from an ideal source on OP at tt, with the
     kit's ``.spiceinit`` copied beside them and ``PDK=ihp-sg13g2``. With the
     final sizes the chain peaks by 0.003 dB, its -3 dB frequency is
-    0.91 MHz, and a 4 mV step overshoots by 3.3 % and settles to 1 % in
-    1.22 us. The first sections (2 uA driver) peaked by 12.9 dB each.
+    0.91 MHz (1.20 MHz after the first section), and a 4 mV step overshoots
+    by 3.3 % and settles to 1 % in 1.22 us. Neither the chain nor its first
+    section peaks: their gain is largest at 10 kHz, the lowest frequency of
+    the sweep. The first sections (2 uA driver) peaked by 12.9 dB each.
 
 Ripple at the outputs (row 24)
-    A transient at tt with -20 dBm held, measured peak to peak over the last
-    2 ns of 0.6 us, gave 1.41 mV at OP, 777 uV at MIDP and 275 uV at OUTP
-    with the pairs' wells on their tails, 107 uV at OUTP with the wells on
-    VDD, and 0.15 uV on OUTN once the 20 kohm input resistors were added
-    (OUTP was still rising there, so its own figure holds the settling
-    slope).
+    While the filter was designed, a transient at tt with -20 dBm held,
+    measured peak to peak over the last 2 ns of 0.6 us, gave 1.41 mV at OP,
+    777 uV at MIDP and 275 uV at OUTP with the pairs' wells on their tails,
+    107 uV at OUTP with the wells on VDD, and 0.15 uV on OUTN once the
+    20 kohm input resistors were added (OUTP was still rising there, so its
+    own figure held the settling slope). ``studies/ripple.sp`` repeats the
+    measurement on the final design: -20 dBm at tt from t = 0, the last
+    10 ns of 3 us (24 RF periods), with the settling slope taken from the
+    means of the two half windows and subtracted. Run it from a folder that
+    holds the kit's ``.spiceinit`` with ``set num_threads=1`` added, with
+    ``PDK=ihp-sg13g2``. It took 178 s of CPU.
+
+    ============ ================= =================
+    Net          Ripple pp (uV)    Slope (uV/us)
+    ============ ================= =================
+    OP, ON       1547.7, 5.96      -12.7, -4.6
+    INP, INN     9.69, 0.100       -10.6, -3.2
+    MIDP, MIDN   3.11, 0.154       -5.7, -3.7
+    OUTP, OUTN   0.801, 0.111      -4.3, -4.1
+    OUTP - OUTN  0.694             -0.2
+    ============ ================= =================
+
+    The ripple on OUTP - OUTN is far inside the 1 % band of a 10 dB step
+    (about 41 uV). Figures under about 1 uV are near the solver's tolerance
+    (reltol 1e-5 of a 0.25 V node is 2.5 uV), so read them as upper
+    bounds.
 
 Missing filter capacitors (row 1)
     ``python studies/missing_caps.py`` leaves out one section's Miller
@@ -439,38 +673,145 @@ Missing filter capacitors (row 1)
     fault entry ``missing_filter_cap`` plants the CP1 case.
 
 Law bench tolerance (row 3)
-    The law bench's run at tt, with the filter, was repeated up to the end of
-    its -40 dBm level (1.8 us) at reltol 1e-6 with a 10 ps step, against
-    reltol 1e-5 with a 40 ps step. The -40 dBm level, less the no-input
-    level, read 47.2894 uV against 47.2582 uV, which is 0.0029 dB apart
-    against the 0.05 dB allowed. Before the filter existed the same
-    comparison gave 0.0012 dB.
+    ``python studies/law_tolerance.py`` derives two decks from the law bench
+    that stop at the end of its -40 dBm level (1.8 us) and runs them at tt
+    through ``signoff sim --schematic``, one at reltol 1e-5 with the bench's
+    40 ps step and one at reltol 1e-6 with a 10 ps step. The -40 dBm level,
+    less the no-input level, read 47.2579 uV against 47.2893 uV, which is
+    0.0029 dB apart against the 0.05 dB allowed. The run took 308 s of CPU.
+    Before the filter existed the same comparison gave 0.0012 dB.
 
 Start-up (rows 10, 14 and 28)
     ``signoff sim signoff/meyer_detector.toml startup --schematic`` reads
     ``started = 1`` at every corner. 10 us after their supply is up, the
     copies draw 39.3 uA at tt, 26.3 to 27.1 uA at ss_cold and 61.9 uA at
-    ff_hot, against the 4 uA required. The same bench with MS3 deleted from
-    bias_gen's view reads ``started = 0`` at ss_cold, where the zero-current
-    and fast-ramp copies stay near 5 to 15 nA. At tt and ff_hot the
-    reference still starts without MS3, so a dead start-up circuit is
-    caught at ss_cold only.
+    ff_hot, against the 4 uA required. ``python
+    studies/startup_without_ms3.py`` runs the same bench in a copy of the
+    project with MS3 left out of bias_gen (74 s wall on 2 cores):
 
-Hand analysis against ngspice (row 2)
+    ======== ======= ================= ============ =============
+    Corner   started Zero-current (uA) 1 us ramp    10 ms ramp
+    ======== ======= ================= ============ =============
+    tt       1       36.76             39.09        39.34
+    ss_cold  0       0.005             0.008        27.12
+    ff_hot   1       61.44             61.45        61.45
+    ======== ======= ================= ============ =============
+
+    At tt and ff_hot the reference still starts without MS3, so a dead
+    start-up circuit is caught at ss_cold only.
+
+Hand analysis against ngspice (rows 2 and 34)
     ``python -m bakrune.analysis.meyer --corner CORNER`` gives, on the
-    committed views of the filtered detector:
+    committed views of the filtered detector, with M1's source read at OP:
 
     ======== ====== ========== ========= ============= =================
     Corner   n_e    K (1/V)    Vgs/Vin   Slope (1/V)   Square-law limit
     ======== ====== ========== ========= ============= =================
-    tt       1.620  5.965      0.916     5.009         -11.9 dBm
-    ss_cold  1.533  8.115      0.929     7.006         -14.5 dBm
-    ff_hot   2.354  3.095      0.895     2.477         -7.6 dBm
+    tt       1.593  6.067      0.891     4.814         -11.73 dBm
+    ss_cold  1.519  8.192      0.909     6.765         -14.30 dBm
+    ff_hot   1.770  4.118      0.859     3.035         -8.50 dBm
     ======== ====== ========== ========= ============= =================
 
-    ``tests/test_analysis.py`` compares the tt slope with ngspice between
-    -40 and -35 dBm, OUTP - OUTN after the filter, and found 5.009 against
-    4.783 /V, 4.7 % high against the 10 % allowed. At ff_hot the bias
-    generator's current is about twice its tt value, M1 moves towards
-    moderate inversion and n_e rises to 2.35.
+    ``tests/test_analysis.py`` compares the tt slope with one transient of
+    1.2 us at -40 and 1.2 us at -35 dBm: 4.7825 /V on OUTP - OUTN and
+    4.7223 /V on OP - ON, so the analysis is 0.7 % and 1.9 % high, against
+    the 3 % that the test allows. Before the repair the analysis read M1's
+    source at OUTP and gave 5.009 /V at tt (n_e 1.620, Vgs/Vin 0.916), 4.7 %
+    high. The filter has not quite settled 1.1 us after each step, which
+    accounts for the 1.3 % between the two nodes. The same file compares the
+    square-law limit with one staircase at tt (no input, then -30 and
+    -25 dBm to fit K, then -14.7, -11.7 and -8.7 dBm, 0.25 us each, read at
+    OP - ON). K fits at 4.729 /V, the three levels fall 0.389, 0.727 and
+    1.301 dB under the square law, and the -1 dB point interpolates to
+    -10.06 dBm against -11.73 dBm predicted, 1.7 dB apart against the 3 dB
+    allowed. A copy of M1 alone on an ideal sink gave the same shortfalls
+    (0.34, 0.71 and 1.32 dB), so the difference lies in the device's
+    moderate inversion, where the current rises more slowly than the ln I0
+    law assumes. The slope test takes 84 s and the staircase 89 s of one
+    core.
 
+Example cells and meyer_core after the repairs (rows 29 to 31 and 37)
+    ``signoff run signoff/meyer_detector.toml --only drc,lvs,lef,pex -v``
+    passes drc, lvs, lef and pex on all 16 laid-out cells, and ``make
+    klayout-lvs`` passes the kit's LVS on the same 16 cells in about 40 s.
+    The same example cells built from the code before the repairs passed 2
+    of 62 drc items and failed lvs on 8 of 14 cells.
+
+    ================================ ================ ============
+    Cell                             Size (um)        Area (um2)
+    ================================ ================ ============
+    example_pair_nmos_least_w        75.41 x 6.85     516.56
+    example_pair_nmos_under_finger   16.19 x 6.955    112.60
+    example_pair_nmos_at_finger      15.83 x 6.96     110.18
+    example_pair_pmos_least_w        75.83 x 7.27     551.28
+    example_pair_pmos_under_finger   16.61 x 7.375    122.50
+    example_pair_pmos_at_finger      16.25 x 7.38     119.92
+    example_mirror_nmos_least_w      61.47 x 5.65     347.31
+    example_mirror_nmos_under_finger 12.12 x 5.755    69.75
+    example_mirror_nmos_at_finger    11.82 x 5.76     68.08
+    example_mirror_pmos_least_w      61.89 x 6.07     375.67
+    example_mirror_pmos_under_finger 12.54 x 6.175    77.43
+    example_mirror_pmos_at_finger    12.24 x 6.18     75.64
+    example_caps                     17.21 x 16.21    278.97
+    example_resistors                15.07 x 9.00     135.63
+    example_stacked_wells            14.13 x 21.31    301.11
+    meyer_core                       87.01 x 112.18   9,760.8
+    ================================ ================ ============
+
+    meyer_core grew from 9,743.2 um2 because the ptap rings' outlines now
+    hold their implant. With ``parasitics = "rc"`` its extraction holds
+    244.5 fF and 477 resistors of wiring (242.4 fF with "c" before the via
+    pads grew) and takes about a second.
+
+Failed operating points (row 33)
+    ``signoff sim signoff/meyer_detector.toml dc --corner ss_cold --schematic
+    --samples 300 --seed 20261223 -j 2`` read 10.16 uA and 1.51 mV on sample
+    157 before the fix. The 300 decks of the same command after the fix,
+    rerun by ngspice with their nodeset removed, void exactly that sample.
+    With the fix no run voids, and sample 157 reads 26.456 uA and 1.662 mV,
+    as its frozen deck does 30 us after a 10 us supply ramp. The 300
+    samples give mean minus and plus 3 sigma of -4.36 and 4.50 mV. Any
+    nodeset on PB from 0.2 to 1.1 V lets gmin stepping complete on this
+    sample, so the value is not critical; plain Newton still fails, and
+    every run converges through dynamic gmin stepping. The dc bench with
+    30 samples at tt and ff_hot (seed 20261223) and the psrr bench with 30
+    samples at each corner (default seeds and seed 20261223) void no run.
+    ``signoff sim ... BENCH --schematic`` gives the same figures as before
+    for law (0.121, 0.260 and 0.051 dB), step (1.261, 1.066 and 1.331 us),
+    flat (0.107 dB) and drift (3.02 dB).
+
+Settling margin (row 40)
+    ``signoff sim signoff/meyer_detector.toml step --schematic --corner
+    tt,ss_cold,ff_hot -j 2`` prints:
+
+    ======== ========= ============= ===================
+    Corner   settle_us overshoot_pct settle_half_pct_us
+    ======== ========= ============= ===================
+    tt       1.261     3.96          1.321
+    ss_cold  1.066     0.86          1.462
+    ff_hot   1.331     3.14          1.409
+    ======== ========= ============= ===================
+
+Crossings, on the schematic (row 7)
+    ``python studies/crossings.py`` runs ``dc`` with 30 mismatch samples and
+    ``step`` at four crossings in a copy of the project, with a
+    configuration of its own that adds the crossings as corners and
+    includes the locked limits (13.5 minutes on 2 cores). ss at -40 C with
+    res and cap at wcs and 1.2 V is the corner ss_cold, which every CI run
+    holds, so it is run here at 1.08 V. Each crossed-passive case keeps its
+    transistor corner's temperature.
+
+    ============ ========= ====== ======= ======== ======== =========
+    Crossing     R and C   VDD    Current Offset   settle   Overshoot
+                                  (uA)    3 sigma  (us)     (%)
+                                          (mV)
+    ============ ========= ====== ======= ======== ======== =========
+    ss, -40 C    wcs       1.08   25.5    4.17     1.134    0.66
+    ff, 125 C    bcs       1.08   59.5    3.80     1.367    2.86
+    ss, -40 C    bcs       1.2    33.2    4.09     1.086    5.58
+    ff, 125 C    wcs       1.2    50.5    3.80     1.388    0.27
+    ============ ========= ====== ======= ======== ======== =========
+
+    The offset column is 3 sigma of 30 samples; the worst mean plus 3 sigma
+    is 4.42 mV at ss, 1.08 V. No crossing misses a row. The study ran on the
+    schematic only and must be repeated on the extracted top cell.

@@ -2,41 +2,32 @@
 
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+import variant
+
+ROOT = variant.ROOT
 SECTIONS = ("P1", "P2", "N1", "N2")
 LINE = "        return devices + self.miller(first, signal_out).devices()"
 
 
 def prepare(section: str, work: Path) -> Path:
-    """Copy the tracked sources into work and leave out one section's Miller capacitor."""
-    copy = work / section
-    if copy.exists():
-        shutil.rmtree(copy)
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
-    for name in files:
-        target = copy / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, target)
-
-    source = copy / "src" / "bakrune" / "blocks" / "gmc_filter.py"
-    text = source.read_text()
-    if text.count(LINE) != 1:
-        raise RuntimeError(f"{source} no longer has the line that adds the Miller capacitor")
-    source.write_text(text.replace(LINE, f'        if prefix == "{section}":\n            return devices\n' + LINE))
-    subprocess.run(["make", "update-views", f"PYTHON={sys.executable}"], cwd=copy, check=True,
-                   stdout=subprocess.DEVNULL)
+    """Copy the project into work and leave out one section's Miller capacitor."""
+    copy = variant.copy_project(work / section)
+    variant.replace_once(copy / "src" / "bakrune" / "blocks" / "gmc_filter.py", "^" + re.escape(LINE) + "$",
+                         f'        if prefix == "{section}":\n            return devices\n' + LINE,
+                         "the line that adds the Miller capacitor")
+    variant.rebuild(copy)
     return copy
 
 
 def run(section: str, work: Path) -> dict[str, str]:
+    print(f"building the views without C{section}", flush=True)
     copy = prepare(section, work)
     print(f"simulating the step bench without C{section}", flush=True)
-    result = subprocess.run(["signoff", "sim", "signoff/meyer_detector.toml", "step", "--schematic"],
+    result = subprocess.run(["signoff", "sim", "signoff/meyer_detector.toml", "step", "--schematic", "-j", "2"],
                             cwd=copy, capture_output=True, text=True)
     (work / f"{section}.txt").write_text(result.stdout + result.stderr)
     found = dict(re.findall(r"^step (\w+): .*?settle_us=([-\d.e+]+)", result.stdout, re.MULTILINE))

@@ -1,0 +1,185 @@
+"""Tests of the study scripts."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies"))
+
+import crossings  # noqa: E402
+import law_tolerance  # noqa: E402
+import missing_caps  # noqa: E402
+import startup_without_ms3  # noqa: E402
+import variant  # noqa: E402
+
+LAW = (variant.ROOT / "benches" / "law.sp").read_text()
+
+
+# replace_once
+def test_replace_once_edits_the_one_match(tmp_path):
+    path = tmp_path / "a.py"
+    path.write_text("one\ntwo\n")
+    variant.replace_once(path, "^two$", "three", "the line two")
+    assert path.read_text() == "one\nthree\n"
+
+
+@pytest.mark.parametrize("text", ["one\n", "two\ntwo\n"])
+def test_replace_once_refuses_none_or_two(tmp_path, text):
+    path = tmp_path / "a.py"
+    path.write_text(text)
+    with pytest.raises(RuntimeError, match="expected exactly one"):
+        variant.replace_once(path, "^two$", "three", "the line two")
+    assert path.read_text() == text
+
+
+def test_figures_reads_corners_and_skips_mismatch_lines():
+    output = ("dc tt: supply_current_ua=39.349, offset_mv=-2.1e-07\n"
+              "dc tt mismatch: supply_current_ua=26.979..28.109(sigma 0.799)\n"
+              "step tt: settle_us=1.26\n")
+    assert variant.figures(output, "dc") == {"tt": {"supply_current_ua": "39.349", "offset_mv": "-2.1e-07"}}
+
+
+# law_tolerance
+def test_law_deck_stops_at_the_end_of_minus_40():
+    deck = law_tolerance.derive_deck(LAW, "10p")
+    assert "tran 10p 1.8u 0 10p" in deck.splitlines()
+    assert "power_dbm=-40" in deck and "power_dbm=off" in deck
+    assert not any(f"m{level}" in deck for level in (35, 30, 25, 20))
+
+
+def test_law_deck_keeps_the_bench_step_when_none_is_given():
+    assert "tran 40p 1.8u 0 40p" in law_tolerance.derive_deck(LAW, None).splitlines()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("meas tran m40 avg", "meas tran m41 avg", "no averaging line for m40"),
+    ("tran 40p 7.8u 0 40p", "tran 40p 7.8u", "0 tran lines"),
+    ('echo "law_level power_dbm=-35 out_v=$&m35"\n', "", "prints the level m35 in 0 lines"),
+])
+def test_law_deck_refuses_a_changed_bench(old, new, message):
+    assert old in LAW
+    with pytest.raises(RuntimeError, match=message):
+        law_tolerance.derive_deck(LAW.replace(old, new), "10p")
+
+
+def test_law_deck_refuses_two_tran_lines():
+    with pytest.raises(RuntimeError, match="2 tran lines"):
+        law_tolerance.derive_deck(LAW.replace("tran 40p 7.8u 0 40p", "tran 40p 7.8u 0 40p\ntran 1p 1u 0 1p"), None)
+
+
+def test_set_reltol():
+    config, old = law_tolerance.set_reltol('[spice]\noptions = "reltol=1e-5 abstol=1e-15"\n', "1e-6")
+    assert old == "1e-5"
+    assert 'options = "reltol=1e-6 abstol=1e-15"' in config
+    with pytest.raises(RuntimeError, match="0 options lines"):
+        law_tolerance.set_reltol('[spice]\noptions = "abstol=1e-15"\n', "1e-6")
+
+
+def test_rectified_level():
+    log = "law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=4.8e-5\n"
+    assert law_tolerance.rectified(log) == pytest.approx(4.7e-5)
+
+
+@pytest.mark.parametrize("log", [
+    "law_level power_dbm=off out_v=1e-6\n",
+    "law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=\n",
+    "law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=1e-6\n",
+    "law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=5e-5\nlaw_level power_dbm=-40 out_v=5e-5\n",
+    "",
+])
+def test_rectified_level_refuses_missing_garbled_or_flat(log):
+    with pytest.raises(RuntimeError):
+        law_tolerance.rectified(log)
+
+
+def test_difference_in_both_orders_and_past_the_limit():
+    assert law_tolerance.difference_db(47.2582, 47.2894) == pytest.approx(law_tolerance.difference_db(47.2894, 47.2582))
+    assert law_tolerance.difference_db(47.2582, 47.2894) == pytest.approx(0.00287, abs=1e-5)
+    assert law_tolerance.difference_db(1.0, 10 ** 0.00501) > law_tolerance.LIMIT_DB
+    assert law_tolerance.difference_db(10 ** 0.00499, 1.0) < law_tolerance.LIMIT_DB
+
+
+# startup_without_ms3
+STARTUP = ("startup tt: dead_current=3.6e-05, fast_current=3.9e-05, slow_current=3.9e-05, started=1\n"
+           "startup ss_cold: dead_current=5.0e-09, fast_current=8.5e-09, slow_current=2.7e-05, started=0\n"
+           "startup ff_hot: dead_current=6.1e-05, fast_current=6.1e-05, slow_current=6.1e-05, started=1\n")
+
+
+def test_startup_rows_and_the_corner_that_catches():
+    rows = startup_without_ms3.read_rows(STARTUP)
+    assert rows["ss_cold"]["fast_current"] == pytest.approx(8.5e-9)
+    assert startup_without_ms3.caught_at(rows) == ["ss_cold"]
+    assert startup_without_ms3.caught_at(startup_without_ms3.read_rows(STARTUP.replace("started=0", "started=1"))) == []
+
+
+@pytest.mark.parametrize("output", [STARTUP.replace("fast_current=8.5e-09, ", ""),
+                                    STARTUP.replace("startup ff_hot", "startup ff"), ""])
+def test_startup_rows_refuse_missing_figures(output):
+    with pytest.raises(RuntimeError):
+        startup_without_ms3.read_rows(output)
+
+
+def test_startup_refuses_a_started_value_other_than_0_or_1():
+    with pytest.raises(RuntimeError, match="expected 0 or 1"):
+        startup_without_ms3.caught_at(startup_without_ms3.read_rows(STARTUP.replace("started=0", "started=0.5")))
+
+
+# crossings
+def values_csv(low: float, high: float) -> str:
+    return ("row,where,value,unit,netlist\n"
+            "total_current,ff_hot_wcs,50.0,uA,schematic\n"
+            f'offset,"ff_hot_wcs, 3sigma of 30 samples",{low},mV,schematic\n'
+            f'offset,"ff_hot_wcs, 3sigma of 30 samples",{high},mV,schematic\n')
+
+
+@pytest.mark.parametrize("low, high", [(-3.0, 5.0), (5.0, -3.0)])
+def test_offset_statistics_in_both_orders(low, high):
+    assert crossings.offset_statistics(values_csv(low, high), "ff_hot_wcs") == (1.0, 4.0)
+
+
+def test_offset_statistics_refuse_a_missing_bound():
+    text = values_csv(-3.0, 5.0).rsplit("\n", 2)[0] + "\n"
+    with pytest.raises(RuntimeError, match="found 1 values"):
+        crossings.offset_statistics(text, "ff_hot_wcs")
+    with pytest.raises(RuntimeError, match="found 0 values"):
+        crossings.offset_statistics(values_csv(-3.0, 5.0), "ss_cold_bcs")
+
+
+LOCKED = {"dc.supply_current_ua": {"max": 150}, "dc.offset_mv": {"min": -6.0, "max": 6.0},
+          "step.settle_us": {"max": 2.0}}
+PASSING = {"supply_current_ua": 150.0, "offset_mean_mv": 0.0, "offset_3sigma_mv": 6.0, "settle_us": 2.0}
+
+
+@pytest.mark.parametrize("change, missed", [
+    ({}, []),
+    ({"supply_current_ua": 150.01}, ["total current"]),
+    ({"offset_mean_mv": 0.01}, ["offset"]),
+    ({"offset_mean_mv": -0.01}, ["offset"]),
+    ({"settle_us": 2.001}, ["settling"]),
+])
+def test_misses_just_past_each_limit(change, missed):
+    assert crossings.misses({**PASSING, **change}, LOCKED) == missed
+
+
+def test_read_rows_refuses_a_missing_step():
+    output = "dc ff_hot_wcs: supply_current_ua=50.0, offset_mv=1e-7\n"
+    with pytest.raises(RuntimeError, match="no step.settle_us, step.overshoot_pct, step.settle_half_pct_us at ff_hot_wcs"):
+        crossings.read_rows(output, values_csv(-3.0, 5.0), ["ff_hot_wcs"])
+
+
+def test_read_rows():
+    output = ("dc ff_hot_wcs: supply_current_ua=50.0, offset_mv=1e-7\n"
+              "step ff_hot_wcs: settle_us=1.5, overshoot_pct=2.0, settle_half_pct_us=1.7\n")
+    row = crossings.read_rows(output, values_csv(-3.0, 5.0), ["ff_hot_wcs"])["ff_hot_wcs"]
+    assert row == {"supply_current_ua": 50.0, "offset_mean_mv": 1.0, "offset_3sigma_mv": 4.0, "settle_us": 1.5,
+                   "overshoot_pct": 2.0, "settle_half_pct_us": 1.7}
+
+
+# edits of the sources
+def test_edits_still_apply_to_the_sources():
+    gmc_filter = (variant.ROOT / "src" / "bakrune" / "blocks" / "gmc_filter.py").read_text()
+    bias_gen = (variant.ROOT / "src" / "bakrune" / "blocks" / "bias_gen.py").read_text()
+    assert len(re.findall("^" + re.escape(missing_caps.LINE) + "$", gmc_filter, re.MULTILINE)) == 1
+    assert len(re.findall(startup_without_ms3.MS3, bias_gen)) == 1

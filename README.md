@@ -27,9 +27,9 @@ Two commands cover the work:
     make          # builds every view of every cell under build/
     make check    # runs the tests, the kit's KLayout LVS and signoff run
 
-`make` writes `build/gds/CELL.gds` and `build/views/CELL.{spice,cdl,lef}`. The views committed under `views/` must equal the built ones, and signoff's `rebuilt` check compares them. After you change a description, run `make update-views` and commit the views with it. GDS files are never committed.
+`make` writes `build/gds/CELL.gds` and `build/views/CELL.{spice,cdl,lef}`. Every cell is first written into a staging folder under `build/`, and the `gds` and `views` folders are replaced only when every cell has been built, so a failed build leaves the last good one in place and a removed cell leaves no view behind. GDS files are written without time stamps, so two builds of the same tree are byte-identical. The views committed under `views/` must equal the built ones, and signoff's `rebuilt` check compares them. After you change a description, run `make update-views`, which replaces the committed views by the built ones, and commit them with the change. GDS files are never committed.
 
-`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every built cell against its CDL view. It fails on a mismatch, a missing file or a run that does not finish with a status line. `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs what is missing, runs `make check` with the time of each step, and prints `signoff/pending`.
+`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs what is missing, runs `make check` with the time of each step, and prints `signoff/pending`.
 
 ## Primitives
 
@@ -42,7 +42,7 @@ Two commands cover the work:
 | `CapArray` | cap_cmim units of one size in a grid, several capacitors per array, optionally common-centroid and with a dummy ring |
 | `ResistorArray` | rppd units side by side in series or parallel, with a dummy at each end, inside a ptap ring on the bulk net |
 
-Each primitive checks its fields when it is built. An off-grid size, a finger that the kit cannot contact, a length over 10 um, an unknown model or a pattern that leaves a device out or is not common-centroid raises a `ValueError` that names the field, and nothing is written.
+Each primitive checks its fields when it is built. An off-grid size, a finger that the kit cannot contact, a length over 10 um, an unknown model or a pattern that leaves a device out or is not common-centroid raises a `ValueError` that names the field, and the build writes nothing. A subcircuit refuses repeated port or device names, and any two names that differ only in case, because ngspice reads names without case while LVS keeps them apart.
 
     from klayout import db
     from bakrune.netlist import Unit
@@ -54,13 +54,17 @@ Each primitive checks its fields when it is built. An off-grid size, a finger th
     cell = pair.layout(db.Layout())
     print(pair.abstract())
 
-Every unit is a single-finger kit PCell, flattened into the cell. Its gate gets a contacted poly pad above the channel. Source and drain stripes drop on Metal1 to Metal2 tracks below each row, gates rise to Metal2 tracks above it, and Metal3 trunks on the left side of the cell join the tracks of each net and carry the pins. Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
+Every unit is a single-finger kit PCell, flattened into the cell. The library reads the PCell's diffusion, gate, stripes and contacts before it places anything, because a finger under 0.3 um wide gets 0.3 um diffusion heads. The gate gets a contacted poly pad above the diffusion, and a gate shorter than 0.3 um gets a square poly pad that carries the contact. Source and drain stripes drop on Metal1 to Metal2 tracks below each row, gates rise to Metal2 tracks above it, and Metal3 trunks on the left side of the cell join the tracks of each net and carry the pins. Every via lands on square pads sized by the width and area rules of its metals (0.30 um on Metal1, 0.38 um on Metal2 and Metal3). Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
+
+An array's outline includes the well of its ntap ring (or the implant of its ptap ring). Arrays stacked by `primitives.array.stack` keep 0.62 um between wells of one net (NW.b), 1.8 um between wells of two nets (NW.b1) and 0.24 um from a well to a ptap array (NW.f).
+
+`bakrune.examples` holds small cells of each primitive that signoff judges like the blocks: a MatchedPair and a Mirror of 0.15/10, 0.29/0.13 and 0.3/0.13 um units, nmos and pmos, a capacitor array, a resistor array and two stacked pmos arrays on wells of one net and of two nets. `make views` builds them, and they are listed in the signoff configuration.
 
 ## Cells
 
 ### meyer_core
 
-The detector core holds the source followers M1 and M2 (4 units of 10/2 um each, ABBA over BAAB, dummies at the row ends), the sinks MB1 and MB2 (4 units of 1/10 um each) mirrored from the reference MS (1 unit, pattern ABA/BRB/ABA), the replica MR (one pair unit, diode-connected, stacked on MS), and the hold capacitors C1 and C2 (4 cap_cmim units of 18.25 um each, 2 pF, top plates on OP and ON, pattern ABBA/BAAB). The reference current fed into VB flows through MR and MS, so it must be a quarter of each side's bias current, and the pair's sources then sit at the sinks' gate voltage. Each array has its own ptap guard ring on VSS.
+The detector core holds the source followers M1 and M2 (4 units of 10/2 um each, ABBA over BAAB, dummies at the row ends), the sinks MB1 and MB2 (4 units of 1/10 um each) mirrored from the reference MS (1 unit, pattern ABA/BRB/ABA), the bias diode MV (one pair unit, diode-connected, stacked on MS), and the hold capacitors C1 and C2 (4 cap_cmim units of 18.25 um each, 2 pF, top plates on OP and ON, pattern ABBA/BAAB). The reference current fed into VB flows through MV and MS, so it must be a quarter of each side's bias current, and the pair's sources then sit at the sinks' gate voltage. M2 is the replica of the detector: with no input ON equals OP, so OP - ON carries only the rectified signal. MV sets only the common-mode level. Each array has its own ptap guard ring on VSS.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -114,19 +118,23 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 |---|---|---|
 | `dc` | operating point, no RF | `supply_current_ua`, `offset_mv` (OUTP - OUTN) |
 | `law` | one transient at 2.4 GHz: no input for 0.3 us, then -40 to -20 dBm in 5 dB steps of 1.5 us | `law_error_db`, from `benches/law_post.py` |
-| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.8 us, back to -30 dBm at 5 us, end at 8.2 us | `settle_us`, from `benches/step_post.py` |
+| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.8 us, back to -30 dBm at 5 us, end at 8.2 us | `settle_us`, `settle_half_pct_us` and `overshoot_pct`, from `benches/step_post.py` |
 | `psrr` | AC on VDD at 1 MHz | `psrr_db`, -20 log10 of OUTP - OUTN against the ripple |
 | `flat` | three transients at -30 dBm, at 1, 2.4 and 6 GHz (tt only) | `flatness_db` |
 | `drift` | three transients at -30 dBm, at -40, 27 and 125 C (tt only) | `drift_db` |
 | `startup` | one transient with three copies: a 1 us supply ramp, a 10 ms ramp, and full supply from the zero-current state | `started` |
 
-`settle_us` is the later of the two times after which the output stays within 1 % of its step, with each final value averaged over the last 100 ns of its 3.2 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. Besides the locked rows, the configuration holds two rows of the project's own: `startup` (`started` at least 1 at every corner) and `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB).
+`settle_us` is the later of the two times after which the output stays within 1 % of its step, with each final value averaged over the last 100 ns of its 3.2 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the larger overshoot of the two steps past their final values, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest.
+
+Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels, and the configuration switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. Besides the locked rows, the configuration holds two rows of the project's own: `startup` (`started` at least 1 at every corner) and `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB).
 
 `python -m bakrune.analysis.meyer --corner tt` prints the hand analysis of the detector at a corner: n_e from M1's source transconductance and second derivative, K = 1/(4 n_e V_T), the gate ratio |V_gs/V_in| at 2.4 GHz, the slope from RFIN and the square-law limit. While you design, `signoff sim signoff/meyer_detector.toml law --schematic` runs one bench alone.
 
 ## Studies
 
-The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them.
+The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them. `studies/ripple.sp` measures the 2.4 GHz ripple on each node of the filter at -20 dBm, run the same way.
+
+`studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`.
 
 ## Open items
 
