@@ -5,15 +5,71 @@ export OMP_NUM_THREADS = 1
 # Use the sources of this tree, also where an editable install points elsewhere
 export PYTHONPATH := $(CURDIR)/src
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV = .venv
 BUILD ?= build
 CONFIG = signoff/meyer_detector.toml
+GOALS := $(or $(MAKECMDGOALS),all)
 
-.PHONY: all views update-views test klayout-lvs signoff check clean
+# tools that make cannot install, by goal
+TOOLS_views =
+TOOLS_update-views =
+TOOLS_test = ngspice klayout
+TOOLS_klayout-lvs = klayout
+TOOLS_signoff = signoff ngspice magic netgen klayout
+TOOLS_check = signoff ngspice magic netgen klayout
+HINT_ngspice = install Debian's ngspice package
+HINT_klayout = install KLayout 0.30 (Debian's klayout package)
+HINT_magic = install Debian's magic package
+HINT_netgen = install Debian's netgen-lvs package
+HINT_signoff = install the sign-off tool that the README names
+
+# Stop before any work when the kit or a tool is missing, with one line that names it
+ifneq ($(filter-out clean,$(GOALS)),)
+ifeq ($(PDK_ROOT),)
+$(error missing kit: PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2, the IHP Open PDK)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
+$(error missing kit: $(PDK_ROOT)/ihp-sg13g2 not found; install the IHP Open PDK there or point PDK_ROOT at it)
+endif
+endif
+$(foreach tool,$(sort $(foreach goal,$(GOALS),$(TOOLS_$(goal)))),\
+	$(if $(shell command -v $(tool) 2>/dev/null),,$(error missing tool: $(tool) is not on PATH; $(HINT_$(tool)))))
+
+# An interpreter given on the command line is used as it is. Otherwise the project's own
+# environment is made on first use and kept while pyproject.toml stays the same.
+ifeq ($(origin PYTHON),command line)
+SETUP =
+else
+PYTHON = $(VENV)/bin/python
+SETUP = venv
+BASE_PYTHON = $(firstword $(foreach candidate,python3.11 python3 python3.12 python3.13,\
+	$(shell $(candidate) -c 'import sys, venv; sys.exit(sys.version_info < (3, 11))' 2>/dev/null && echo $(candidate))))
+ifneq ($(filter-out clean,$(GOALS)),)
+ifeq ($(wildcard $(VENV)/.installed),)
+ifeq ($(BASE_PYTHON),)
+$(error missing tool: Python 3.11 or newer with its venv module; install Debian's python3 and python3-venv packages)
+endif
+endif
+endif
+endif
+
+.PHONY: all views update-views test klayout-lvs signoff check clean venv
 
 all: views
 
-views:
+# make the project's Python environment, the same install as CI's
+venv:
+	@wanted="$$(sha256sum pyproject.toml | cut -d ' ' -f 1)"; \
+	if [ -x $(VENV)/bin/python ] && [ "$$(cat $(VENV)/.installed 2>/dev/null)" = "$$wanted" ]; then exit 0; fi; \
+	base="$(BASE_PYTHON)"; \
+	[ -n "$$base" ] || { echo "missing tool: Python 3.11 or newer with its venv module"; exit 1; }; \
+	echo "setting up $(VENV) with $$($$base --version)"; \
+	rm -rf $(VENV) && $$base -m venv $(VENV) \
+		&& $(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]' \
+		&& echo "$$wanted" > $(VENV)/.installed \
+		|| { echo "setting up $(VENV) failed"; rm -rf $(VENV); exit 1; }
+
+views: $(SETUP)
 	$(PYTHON) -m bakrune.build --out $(BUILD)
 
 # replace the committed views by the freshly built ones, dropping views of removed cells
@@ -21,7 +77,7 @@ update-views: views
 	rm -f views/*.spice views/*.cdl views/*.lef
 	cp $(BUILD)/views/*.spice $(BUILD)/views/*.cdl $(BUILD)/views/*.lef views/
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 klayout-lvs: views
@@ -31,7 +87,7 @@ signoff: views
 	signoff run $(CONFIG)
 
 # run each step in order and print its time
-check:
+check: $(SETUP)
 	@for step in views test klayout-lvs signoff; do \
 		start=$$(date +%s); \
 		echo "== $$step"; \

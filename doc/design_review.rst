@@ -9,9 +9,9 @@ that test or run is in the repository and "to come" until then. Rows 1 to 12
 are the findings of the design review of the first release. Rows 13 to 15 come
 from a second review of the plan, which worked from reading alone and
 simulated nothing. Rows 16 to 28 were found while the first cells were built,
-and rows 29 to 41 come from a review of those cells (the kit's DRC and LVS run
+rows 29 to 41 come from a review of those cells (the kit's DRC and LVS run
 on them, independent decks and a 300-sample Monte Carlo) and from their
-repair.
+repair, and row 42 from a first build on a fresh clone.
 
 .. list-table::
    :header-rows: 1
@@ -537,6 +537,21 @@ repair.
        does in Applications of RF Power Detectors, section 2.2. The bias
        diode is now MV in an array named ``bias_diode``.
      - The studies named, and the rebuilt check on the renamed views.
+     - exists
+   * - 42
+     - On a fresh clone ``make`` ran on whatever ``python3`` the machine had,
+       and ``make check`` stopped at once because that interpreter had no
+       pytest. The environment needed two more commands that the user had to
+       find in the README first, and a missing tool showed up only as a
+       failure deep inside a step.
+     - blocks a new user
+     - The Makefile makes ``.venv`` with the project's dependencies on first
+       use and reuses it while ``pyproject.toml`` is unchanged. Before any
+       work it checks the kit and the tools that each goal needs, and stops
+       with one line that names what is missing and how to get it.
+       ``.ci/run`` installs the Debian packages that are missing and calls
+       ``make check``.
+     - ``tests/test_setup.py``, and the fresh-clone run under Runs.
      - exists
 
 Runs

@@ -4,32 +4,30 @@ Bakrune is a Python library of typed layout primitives for the IHP SG13G2 1.2 V 
 
 ## Requirements
 
-These must be installed on the machine:
+These must be installed on the machine before you start:
 
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS (Magic and Netgen), extraction, LEF, benches and faults |
-| KLayout and its Python module | drawing, and the kit's DRC and LVS decks |
-| Magic, Netgen, ngspice | called by `signoff` |
+| KLayout 0.30 | the kit's DRC and LVS decks |
+| Magic, Netgen, ngspice | called by `signoff`, and ngspice by the tests |
+| Python 3.11 or newer, with its `venv` module | the build and the tests |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device PCells, layer table, rules and models |
 
 `signoff` is required. A block is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is still on the list of open items in `signoff/pending`.
 
-Set up Python 3.11 or newer once:
-
-    python3 -m venv .venv
-    .venv/bin/pip install -e '.[test]'
-
 ## Building and checking
 
-Two commands cover the work:
+Two commands cover the work, from a fresh clone:
 
     make          # builds every view of every cell under build/
     make check    # runs the tests, the kit's KLayout LVS and signoff run
 
+The first command that needs Python makes the project's environment in `.venv` (klayout, numpy and pytest from PyPI, and the project itself), and later commands reuse it until `pyproject.toml` changes. A command that needs a tool or the kit that is missing stops before any work, with one line that names it. `make PYTHON=python3 ...` runs on an interpreter of your choice instead.
+
 `make` writes `build/gds/CELL.gds` and `build/views/CELL.{spice,cdl,lef}`. Every cell is first written into a staging folder under `build/`, and the `gds` and `views` folders are replaced only when every cell has been built, so a failed build leaves the last good one in place and a removed cell leaves no view behind. GDS files are written without time stamps, so two builds of the same tree are byte-identical. The views committed under `views/` must equal the built ones, and signoff's `rebuilt` check compares them. After you change a description, run `make update-views`, which replaces the committed views by the built ones, and commit them with the change. GDS files are never committed.
 
-`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs what is missing, runs `make check` with the time of each step, and prints `signoff/pending`.
+`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs the Debian packages that are missing, runs `make check` with the time of each step, and prints `signoff/pending`.
 
 ## Primitives
 
