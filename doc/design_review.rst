@@ -830,3 +830,19 @@ Crossings, on the schematic (row 7)
     The offset column is 3 sigma of 30 samples; the worst mean plus 3 sigma
     is 4.42 mV at ss, 1.08 V. No crossing misses a row. The study ran on the
     schematic only and must be repeated on the extracted top cell.
+
+CI time after the repairs (rows 35 to 42)
+    ``bash .ci/run`` on a clean clone of main at commit c829816, with a copy
+    of the shared lock beside it, an empty HOME and the job pinned to two
+    cores with ``taskset -c 0,1``, ended with SIGNOFF OPEN and exit 0 in
+    46 min 47 s: install 9 s, views 1 s, tests 3 min 9 s, the kit's KLayout
+    LVS on 16 cells 40 s, and signoff 42 min 48 s (drc 15 s, pex 15 s, spec
+    24 min, faults 18.8 min).
+
+Fresh clone (row 42)
+    In an empty folder with an empty HOME, ``git clone`` of main at commit
+    ee06831, then ``make`` and ``make check`` with nothing else typed,
+    pinned to six cores with ``taskset -c 2-7``. ``make`` made ``.venv``
+    and built every cell in 10 s. ``make check`` passed in 21 min 42 s and
+    ended with SIGNOFF OPEN, with lock not applicable because no shared
+    lock lay beside that clone.
