@@ -248,7 +248,9 @@ def test_ngspice_runs_on_one_thread(tmp_path):
     values = meyer.run_ngspice("* divider\nVa a 0 1\nRa a b 1k\nRb b 0 1k\n.control\nset numdgt=12\nop\n"
                                "let half = v(b)\nprint half\n.endc\n.end\n", tmp_path)
     assert values == {"half": pytest.approx(0.5, abs=1e-12)}
-    assert (tmp_path / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+    init = (tmp_path / ".spiceinit").read_text()
+    assert init.rstrip().endswith("set num_threads=1")
+    assert f"\n{meyer.NO_TRANSIENT_OP}\n" in init
 
 
 @pytest.mark.parametrize("stdout, reason", [

@@ -92,26 +92,18 @@ def test_pmos_array_without_a_ring_has_one_well():
     assert region(cell, "NWell").bbox() == devices.box(0, 0, drawn.outline.right, drawn.outline.top)
 
 
-def test_pmos_arrays_of_one_net_keep_nw_b():
+@pytest.mark.parametrize("upper, space, rule", [("VDD", ARRAY_GAP, "NW_b"), ("VDDB", None, "NW_b1")],
+                         ids=["one-net", "two-nets"])
+def test_stacked_pmos_wells_keep_their_rule(upper, space, rule):
     layout = db.Layout()
-    cell, placed = stacked(layout, array("A", "sg13_lv_pmos", "VDD"), array("B", "sg13_lv_pmos", "VDD"))
+    cell, placed = stacked(layout, array("A", "sg13_lv_pmos", "VDD"), array("B", "sg13_lv_pmos", upper))
     wells = region(cell, "NWell")
-    space = least_space(wells)
-    print(f"one net: {wells.count()} wells {space} um apart", flush=True)
+    found = least_space(wells)
+    print(f"wells on VDD and {upper}: {wells.count()} wells {found} um apart", flush=True)
     assert wells.count() == 2
-    assert space == pytest.approx(ARRAY_GAP)
-    assert space >= tech.rule("NW_b")
-
-
-def test_pmos_arrays_of_two_nets_keep_nw_b1():
-    layout = db.Layout()
-    cell, placed = stacked(layout, array("A", "sg13_lv_pmos", "VDD"), array("B", "sg13_lv_pmos", "VDDB"))
-    wells = region(cell, "NWell")
-    space = least_space(wells)
-    print(f"two nets: {wells.count()} wells {space} um apart", flush=True)
-    assert wells.count() == 2
-    assert space == pytest.approx(tech.rule("NW_b1"))
-    assert [drawn.well for drawn in placed] == ["VDD", "VDDB"]
+    assert found == pytest.approx(space if space is not None else tech.rule(rule))
+    assert found >= tech.rule(rule)
+    assert [drawn.well for drawn in placed] == ["VDD", upper]
 
 
 def test_well_keeps_nw_f_from_an_nmos_ring_in_either_order():

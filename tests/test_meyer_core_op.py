@@ -1,12 +1,8 @@
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from bakrune import tech
+from bakrune.analysis import meyer
 from bakrune.blocks.meyer_core import MeyerCore
 
 CASES = Path(__file__).parent / "cases"
@@ -17,28 +13,15 @@ TIMEOUT = 120
 
 
 def operating_point(tmp_path: Path, process: str, temp: int) -> dict[str, float]:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     netlist = tmp_path / "meyer_core.spice"
     netlist.write_text(MeyerCore().subcircuit("spice"))
-    deck = tmp_path / "op.sp"
-    deck.write_text((CASES / "meyer_core_op.sp").read_text().format(process=process, passives=PASSIVES[process], temp=temp, netlist=netlist))
-    # run on one thread, and let a failed operating point stop the run instead of falling back on a transient
-    init = (tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (tmp_path / ".spiceinit").write_text(init + "\nset num_threads=1\noptran 1 1 1 0 1u 0\n")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env, capture_output=True, text=True,
-                             timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice took more than {TIMEOUT} s")
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "aborted" not in run.stdout + run.stderr, run.stdout + run.stderr
-    values = dict(re.findall(r"^(\S+) = (\S+)$", run.stdout, re.MULTILINE))
-    names = ["v(vb)", "v(op)", "v(on)", "v(xcore.nr)", "i(vdd)", "i(vss)"]
+    deck = (CASES / "meyer_core_op.sp").read_text().format(process=process, passives=PASSIVES[process], temp=temp,
+                                                          netlist=netlist)
+    values = meyer.run_ngspice(deck, tmp_path, timeout=TIMEOUT)
+    names = ["vb_v", "op_v", "on_v", "nr_v", "vdd_i", "vss_i"]
     missing = [name for name in names if name not in values]
-    assert not missing, f"ngspice printed no {missing}:\n{run.stdout}"
-    return {name: float(values[name]) for name in names}
+    assert not missing, f"ngspice printed no {missing}"
+    return values
 
 
 @pytest.mark.parametrize("process, temp", CORNERS)
@@ -47,7 +30,7 @@ def test_sinks_carry_four_times_the_reference(tmp_path, process, temp):
     point = operating_point(tmp_path, process, temp)
 
     # hand value: each sink mirrors 4 reference units, so the drains draw 2 * 4 * Iref
-    drain_current = -point["i(vdd)"]
+    drain_current = -point["vdd_i"]
     assert drain_current == pytest.approx(8 * REFERENCE, rel=0.05)
-    assert abs(point["v(op)"] - point["v(on)"]) < 1e-6
-    assert abs(point["v(op)"] - point["v(xcore.nr)"]) < 0.03
+    assert abs(point["op_v"] - point["on_v"]) < 1e-6
+    assert abs(point["op_v"] - point["nr_v"]) < 0.03

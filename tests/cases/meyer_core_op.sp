@@ -13,6 +13,17 @@ Vg2 g2 vb 0
 Xcore vdd vss g1 g2 vb op on meyer_core
 .control
 op
-print v(vb) v(op) v(on) v(xcore.nr) i(vdd) i(vss)
+let vb_v = v(vb)
+let op_v = v(op)
+let on_v = v(on)
+let nr_v = v(xcore.nr)
+let vdd_i = i(vdd)
+let vss_i = i(vss)
+print vb_v
+print op_v
+print on_v
+print nr_v
+print vdd_i
+print vss_i
 .endc
 .end

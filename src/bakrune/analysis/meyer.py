@@ -22,6 +22,7 @@ STEP = 5e-3
 CORNERS = {"tt": ("tt", "typ", 27.0), "ss_cold": ("ss", "wcs", -40.0), "ff_hot": ("ff", "bcs", 125.0)}
 VIEWS = ("rf_input", "meyer_core", "bias_gen", "gmc_filter", "meyer_detector")
 TIMEOUT_S = 600
+NO_TRANSIENT_OP = "optran 1 1 1 0 1u 0"
 PRINTED = re.compile(r"^(\w+) = (\S*)[ \t]*$", re.MULTILINE)
 FAILURES = ("error", "no such command", "transient op started")
 
@@ -123,8 +124,9 @@ def run_ngspice(deck: str, folder: Path, timeout: float = TIMEOUT_S) -> dict[str
         raise RuntimeError(f"{init} not found")
 
     # Hold ngspice to one thread. It takes its thread count from num_threads, never from
-    # OMP_NUM_THREADS, and runs two by default.
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    # OMP_NUM_THREADS, and runs two by default. Switch its transient fallback off, so that a
+    # failed operating point stops the run as it does in the sign-off runs.
+    (folder / ".spiceinit").write_text(init.read_text() + f"\n{NO_TRANSIENT_OP}\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from bakrune import devices, tech
 from bakrune.netlist import Mos, Unit
-from bakrune.primitives.base import check_name
+from bakrune.primitives.base import check_name, check_type
 from bakrune.primitives.guard_ring import GuardRing
 
 DUMMY = "D"
@@ -242,8 +242,7 @@ def join_pads(cell: db.Cell, centres: list[float], y: float, side: float) -> Non
 
 def check_array_fields(array: UnitArray) -> None:
     check_name("name", array.name)
-    if not isinstance(array.unit, Unit):
-        raise ValueError(f"unit: {array.unit!r} is not a Unit")
+    check_type("unit", array.unit, Unit)
     for field_name in ("bulk", "dummy_net"):
         check_name(field_name, getattr(array, field_name))
     if not isinstance(array.guard_ring, bool):

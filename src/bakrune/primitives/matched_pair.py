@@ -6,7 +6,7 @@ import klayout.db as db
 
 from bakrune.netlist import Port, Unit, check_count
 from bakrune.primitives.array import DUMMY, Terminals, UnitArray, bulk_use, check_common_centroid, parse_pattern
-from bakrune.primitives.base import Described, check_name
+from bakrune.primitives.base import Described, check_name, check_type
 from bakrune import wiring
 
 
@@ -26,8 +26,7 @@ class MatchedPair(Described):
 
     def __post_init__(self):
         check_name("name", self.name)
-        if not isinstance(self.unit, Unit):
-            raise ValueError(f"unit: {self.unit!r} is not a Unit")
+        check_type("unit", self.unit, Unit)
         for field_name in ("a", "b"):
             terminals = getattr(self, field_name)
             if not isinstance(terminals, Terminals):

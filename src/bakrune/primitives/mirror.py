@@ -6,7 +6,7 @@ import klayout.db as db
 
 from bakrune.netlist import Port, Unit, check_count
 from bakrune.primitives.array import DUMMY, Terminals, UnitArray, bulk_use, check_common_centroid, parse_pattern
-from bakrune.primitives.base import Described, check_name
+from bakrune.primitives.base import Described, check_name, check_type
 from bakrune import wiring
 
 OUTPUT_LETTERS = "ABCEFGHJKLMNPQSTUVWXYZ"
@@ -43,8 +43,7 @@ class Mirror(Described):
         check_name("reference", self.reference)
         for field_name in ("gate", "source", "bulk"):
             check_name(field_name, getattr(self, field_name))
-        if not isinstance(self.unit, Unit):
-            raise ValueError(f"unit: {self.unit!r} is not a Unit")
+        check_type("unit", self.unit, Unit)
         if not self.outputs or len(self.outputs) > len(OUTPUT_LETTERS):
             raise ValueError(f"outputs: {len(self.outputs)} outputs, not 1 to {len(OUTPUT_LETTERS)}")
         for output in self.outputs:
