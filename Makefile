@@ -15,6 +15,7 @@ TOOLS_views =
 TOOLS_update-views =
 TOOLS_test = ngspice klayout
 TOOLS_klayout-lvs = klayout
+TOOLS_guard-check = klayout
 TOOLS_signoff = signoff ngspice magic netgen klayout
 TOOLS_check = signoff ngspice magic netgen klayout
 HINT_ngspice = install Debian's ngspice package
@@ -53,7 +54,7 @@ endif
 endif
 endif
 
-.PHONY: all views update-views test klayout-lvs signoff check clean venv
+.PHONY: all views update-views test klayout-lvs guard-check signoff check clean venv
 
 all: views
 
@@ -83,12 +84,15 @@ test: $(SETUP)
 klayout-lvs: views
 	$(PYTHON) -m bakrune.checks.klayout_lvs --gds $(BUILD)/gds --netlists $(BUILD)/views --runs $(BUILD)/klayout_lvs
 
+guard-check: views
+	$(PYTHON) -m bakrune.checks.guard_ring --gds $(BUILD)/gds --lef $(BUILD)/views
+
 signoff: views
 	signoff run $(CONFIG)
 
 # run each step in order and print its time
 check: $(SETUP)
-	@for step in views test klayout-lvs signoff; do \
+	@for step in views guard-check test klayout-lvs signoff; do \
 		start=$$(date +%s); \
 		echo "== $$step"; \
 		$(MAKE) --no-print-directory $$step || { echo "step $$step failed"; exit 1; }; \

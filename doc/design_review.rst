@@ -11,7 +11,8 @@ from a second review of the plan, which worked from reading alone and
 simulated nothing. Rows 16 to 28 were found while the first cells were built,
 rows 29 to 41 come from a review of those cells (the kit's DRC and LVS run
 on them, independent decks and a 300-sample Monte Carlo) and from their
-repair, and row 42 from a first build on a fresh clone.
+repair, row 42 from a first build on a fresh clone, and rows 43 to 50 from
+the floorplan and the layouts of rf_input and bias_gen.
 
 .. list-table::
    :header-rows: 1
@@ -552,6 +553,97 @@ repair, and row 42 from a first build on a fresh clone.
        ``.ci/run`` installs the Debian packages that are missing and calls
        ``make check``.
      - ``tests/test_setup.py``, and the fresh-clone run under Runs.
+     - exists
+   * - 43
+     - Stacked in one column with trunks on the left, meyer_core was 9,760.8
+       um2 and 36 % empty right of its transistor arrays, and a trial of the
+       other cells in that habit came to about 60,000 um2 for the detector
+       against the 40,000 um2 limit.
+     - misses the area row
+     - ``bakrune.floorplan`` places arrays in columns, pairs of arrays side by
+       side, trunks in channels, Metal4 buses and capacitor grids over the
+       columns. meyer_core is now 5,524.9 um2 with C1 and C2 over its
+       transistors.
+     - signoff's ``meyer_core.area_um2``, and ``tests/test_floorplan.py``.
+     - exists
+   * - 44
+     - In the first floorplan the channel wires were drawn from each array's
+       tracks before the columns were moved into place, so every wire landed
+       in the column's own frame. meyer_core came out with VDD, VSS, OP, ON
+       and VB on one net, and every guard ring on it.
+     - shorts the supplies
+     - Each channel entry keeps its array and reads the array's final place
+       when it is drawn.
+     - signoff's lvs and the guard-ring rule on meyer_core, and
+       ``tests/test_floorplan.py``.
+     - exists
+   * - 45
+     - A bus on another net was placed 0.21 um (M4.b) from the ground plate
+       under a coupling capacitor. The plate is wider than 5 um, so the kit
+       asks 0.6 um (M4.f), and rf_input failed DRC twice.
+     - fails DRC
+     - Buses keep the wide-metal space from other nets' Metal4, and the plate
+       is cut back by the same space around a bus of another net.
+     - signoff's drc on rf_input, and ``tests/test_floorplan.py``.
+     - exists
+   * - 46
+     - The plate was cut around each via stack of the capacitor grid, and two
+       cuts that met at a corner left a notch in the plate (M4.b) in
+       example_cap_over.
+     - fails DRC
+     - The cuts that touch are merged into the box around them before the
+       plate is drawn.
+     - signoff's drc on example_cap_over, and ``tests/test_floorplan.py``.
+     - exists
+   * - 47
+     - With one Via1 cut per head (9 ohm at typical in the kit's extraction
+       rules) and a 0.2 um ground track of about 90 squares (8 ohm), the
+       termination's wiring would add several ohm to its 50 ohm. A first
+       repair put a 4 by 5 Via1 array under each head, which breaks V1.b1
+       (416 markers).
+     - moves the input match
+     - A parallel resistor array gets head-wide straps and three rows of
+       five Via1 cuts under each head (0.15 ohm for each end of the four
+       units), and rf_input carries RFIN, RFD, G1, G2 and VSS as 2 um wide
+       nets.
+     - signoff's drc on rf_input; the match itself is measured on the top
+       cell's R/C extraction.
+     - to come
+   * - 48
+     - The Metal4 plate under each coupling capacitor lies under its Metal5
+       bottom plate, which is on RFIN (or RFD). At 67 aF/um2 over about
+       1,500 um2 that is about 100 fF from RFIN to VSS, 660 ohm at 2.4 GHz
+       beside the 50 ohm termination, a return loss of about 28 dB by hand.
+     - moves the input match
+     - None yet. The top plate carries the gate, which must see the least
+       capacitance, and the plate keeps the capacitor off the resistors
+       under it. The return loss is to be read from the top cell's R/C
+       extraction.
+     - The top cell's input return loss after extraction.
+     - to come
+   * - 49
+     - With a straight netlist the bias reference had no common-centroid
+       pattern and no dummies: MN1 and MN2, which set the current through
+       ln(K), and the mirror MP1, MP2 and MP3 could drift apart across the
+       cell.
+     - moves the bias current
+     - MN1 and MN2 sit in BBABB with dummies, the mirror in ABA/BCB/ABA with
+       dummies, and the start-up devices each in their own ring. The fields
+       ``core_pattern`` and ``mirror_pattern`` are checked for counts and
+       centroid.
+     - signoff's lvs on bias_gen, and the field checks in
+       ``tests/test_primitives.py``.
+     - exists
+   * - 50
+     - Nothing checked that every transistor lies inside a closed guard ring
+       on a supply: a ring with a gap, a ring of the wrong tap type or a ring
+       on a signal net passes DRC and LVS.
+     - leaves latch-up and substrate noise unchecked
+     - ``make guard-check`` runs the project's own rule on every built cell
+       in CI, and the fault ``deleted_guard_ring`` leaves the pair's ring
+       out of meyer_core, which the rule must report.
+     - ``tests/test_guard_check.py`` and the fault entry
+       ``deleted_guard_ring``.
      - exists
 
 Runs

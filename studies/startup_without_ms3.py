@@ -9,7 +9,7 @@ import variant
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COPIES = ("dead", "fast", "slow")
-MS3 = r',\s*Mos\("MS3",[^)]*\)'
+MS3 = r',\s*single\("kick", self\.start_kick, Terminals\("MS3",[^)]*\), "VSS"\)'
 
 
 def prepare(work: Path) -> Path:

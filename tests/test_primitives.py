@@ -122,6 +122,12 @@ BAD = [
     pytest.param(lambda: BiasGen(ratio=1), "ratio", id="bias-ratio-one"),
     pytest.param(lambda: BiasGen(mirror_units=0), "mirror_units", id="bias-no-mirror"),
     pytest.param(lambda: BiasGen(start_pull=None), "start_pull", id="bias-no-start-pull"),
+    pytest.param(lambda: BiasGen(core_pattern="BBBBA"), "core_pattern", id="bias-core-off-centre"),
+    pytest.param(lambda: BiasGen(core_pattern="BBAB"), "core_pattern", id="bias-core-short-of-ratio"),
+    pytest.param(lambda: BiasGen(ratio=6), "core_pattern", id="bias-ratio-without-its-pattern"),
+    pytest.param(lambda: BiasGen(core_pattern=5), "core_pattern", id="bias-core-not-a-string"),
+    pytest.param(lambda: BiasGen(mirror_pattern="AAA/BCB/ABB"), "mirror_pattern", id="bias-mirror-off-centre"),
+    pytest.param(lambda: BiasGen(mirror_pattern="ABA/BBB/ABA"), "mirror_pattern", id="bias-mirror-no-output"),
     pytest.param(lambda: MeyerCore(sinks=None), "sinks", id="core-no-sinks"),
     pytest.param(lambda: MeyerDetector(filter=MeyerCore()), "filter", id="detector-core-as-filter"),
 ]

@@ -12,8 +12,7 @@ from bakrune.primitives import GuardRing
 
 CORE = MeyerCore()
 PORT_NAMES = [port.name for port in CORE.ports()]
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
+PIN_LAYERS = {"Metal3": ((30, 2), (30, 25)), "Metal4": ((50, 2), (50, 25))}
 ACTIV = (1, 0)
 
 
@@ -62,10 +61,11 @@ def test_lef_size_is_the_layout_box(cell, lef):
     assert (float(size[1]), float(size[2])) == pytest.approx((box.width(), box.height()), abs=1e-4)
 
 
-def test_lef_pins_every_port_on_metal3(lef):
+def test_lef_pins_buses_on_metal4_and_the_rest_on_metal3(lef):
     pins = pin_layers(lef)
     assert list(pins) == PORT_NAMES
-    assert all("Metal3" in layers for layers in pins.values())
+    assert pins["VDD"] == ["Metal4"] and pins["VSS"] == ["Metal4"]
+    assert all(layers == ["Metal3"] for name, layers in pins.items() if name not in ("VDD", "VSS"))
 
 
 def test_lef_has_obstructions(lef):
@@ -89,14 +89,19 @@ def test_lone_guard_ring_pin_is_clear_of_obstructions():
         assert a2 <= x1 or a1 >= x2 or b2 <= y1 or b1 >= y2, line
 
 
-def test_gds_labels_sit_on_metal3_pins(gds):
+def test_gds_labels_sit_on_pins_of_their_metal(gds):
     top = gds.top_cell()
-    pins = list(db.Region(top.begin_shapes_rec(gds.layer(*METAL3_PIN))).each())
-    texts = db.Texts(top.begin_shapes_rec(gds.layer(*METAL3_TEXT)))
+    pinned = {}
+    for metal, (pin_layer, text_layer) in PIN_LAYERS.items():
+        pins = list(db.Region(top.begin_shapes_rec(gds.layer(*pin_layer))).each())
+        texts = db.Texts(top.begin_shapes_rec(gds.layer(*text_layer)))
 
-    # collect the labels that land on a pin
-    pinned = {text.string for text in texts.each() if any(pin.inside(text.position()) for pin in pins)}
-    assert set(PORT_NAMES) <= pinned
+        # collect the labels that land on a pin
+        for text in texts.each():
+            if any(pin.inside(text.position()) for pin in pins):
+                pinned.setdefault(text.string, []).append(metal)
+    assert set(PORT_NAMES) <= set(pinned)
+    assert pinned["VDD"] == ["Metal4"] and pinned["OP"] == ["Metal3"]
 
 
 def test_gds_starts_at_the_origin(gds):

@@ -230,6 +230,10 @@ def cut_rules(cut: str) -> tuple[float, float, float]:
     return tech.rule("Vn_a"), tech.rule("Vn_c1"), tech.rule("Vn_c1")
 
 
+def cut_space(cut: str) -> float:
+    return {"TopVia1": tech.rule("TV1_b"), "Via1": tech.rule("V1_b")}.get(cut, tech.rule("Vn_b"))
+
+
 def pad_side(metal: str, least: float) -> float:
     """Return the side of the smallest square pad of at least least um that meets the width and area rules of metal."""
     if metal == "Metal1":
@@ -245,22 +249,53 @@ def pad_side(metal: str, least: float) -> float:
     return math.ceil(side / step - 1e-9) * step
 
 
-def via_stack(cell: db.Cell, lower: str, upper: str, x: float, y: float) -> dict[str, float]:
-    """Stack one cut of every via from metal lower up to metal upper at (x, y) and return each pad's side."""
+def cuts_across(cut: str, width: float, enclosure: float) -> int:
+    """Return how many cuts fit in a row across width um of metal with the given enclosure, at least one."""
+    size = cut_rules(cut)[0]
+    return max(1, int((width - 2 * enclosure - size) / cut_pitch(cut) + 1e-9) + 1)
+
+
+def cut_pitch(cut: str) -> float:
+    """Return the centre distance of two cuts in a row, kept even on the grid so that both centres stay on it."""
+    size = cut_rules(cut)[0]
+    step = 2 * tech.rule("grid")
+    return math.ceil((size + cut_space(cut)) / step - 1e-9) * step
+
+
+def via_stack(cell: db.Cell, lower: str, upper: str, x: float, y: float, cuts: int = 1,
+              rows: int = 1) -> dict[str, float]:
+    """Stack a grid of rows by cuts cuts of every via from metal lower up to metal upper, centred at (x, y).
+
+    Return the height of each metal's pad; a pad of one cut is square.
+    """
     first, last = METAL_STACK.index(lower), METAL_STACK.index(upper)
     if first >= last:
         raise ValueError(f"upper: {upper} is not above {lower}")
+    for name, count in (("cuts", cuts), ("rows", rows)):
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise ValueError(f"{name}: {count!r} is not a positive count")
 
     # cuts, and the enclosure each metal needs
-    needed: dict[str, float] = {}
+    spans: dict[str, tuple[float, float]] = {}
     for index in range(first, last):
-        size, below, above = cut_rules(CUT_STACK[index])
-        rect(cell, CUT_STACK[index], centred(x, y, size, size))
+        cut = CUT_STACK[index]
+        size, below, above = cut_rules(cut)
+        pitch = cut_pitch(cut)
+        for row in range(rows):
+            for position in range(cuts):
+                offset_x = (position - (cuts - 1) / 2) * pitch
+                offset_y = (row - (rows - 1) / 2) * pitch
+                rect(cell, cut, centred(x + offset_x, y + offset_y, size, size))
         for metal, enclosure in ((METAL_STACK[index], below), (METAL_STACK[index + 1], above)):
-            needed[metal] = max(needed.get(metal, 0.0), size + 2 * enclosure)
+            width = (cuts - 1) * pitch + size + 2 * enclosure
+            height = (rows - 1) * pitch + size + 2 * enclosure
+            old_width, old_height = spans.get(metal, (0.0, 0.0))
+            spans[metal] = (max(old_width, width), max(old_height, height))
 
-    # square pads
-    sides = {metal: pad_side(metal, least) for metal, least in needed.items()}
-    for metal, side in sides.items():
-        rect(cell, metal, centred(x, y, side, side))
-    return sides
+    # pads, square for one cut
+    heights = {}
+    for metal, (width, height) in spans.items():
+        side = pad_side(metal, min(width, height))
+        heights[metal] = max(side, pad_side(metal, height))
+        rect(cell, metal, centred(x, y, max(side, pad_side(metal, width)), heights[metal]))
+    return heights

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from bakrune import wiring
+from bakrune.floorplan import Floorplan
 from bakrune.netlist import Port, Unit
 from bakrune.primitives import CapArray, CapSpec, MatchedPair, Mirror, Output, ResistorArray, Terminals, UnitArray
 from bakrune.primitives.array import stack
@@ -75,6 +76,30 @@ class StackedWells(Described):
         wiring.trunks(cell, [track for drawn in placed for track in drawn.tracks], self.ports(), 0)
 
 
+@dataclass(frozen=True)
+class CapOver(Described):
+    """A capacitor with both plates on signal nets over a transistor row and a resistor row, on a grounded plate."""
+
+    name: str = "example_cap_over"
+    transistors: UnitArray = field(default_factory=lambda: UnitArray(
+        "under_mos", Unit("sg13_lv_nmos", 2.0, 1.0), ("DAAD",), (("A", Terminals("MA", "DA", "GA", "VSS")),),
+        "VSS", "VSS"))
+    resistors: ResistorArray = field(default_factory=lambda: ResistorArray(
+        "under_res", w=1.0, l=4.0, units=2, connection="series", plus="RA", minus="RB"))
+    cover: CapArray = field(default_factory=lambda: CapArray("cover", 10.0, 10.0, (CapSpec("CA", "PA", "NA", 2),)))
+
+    def ports(self) -> tuple[Port, ...]:
+        return (Port("PA"), Port("NA"), Port("DA"), Port("GA"), Port("RA"), Port("RB"), Port("VSS", "inout", "ground"))
+
+    def devices(self):
+        return self.transistors.devices() + self.resistors.devices() + self.cover.devices()
+
+    def draw(self, cell: db.Cell) -> None:
+        plan = Floorplan(self.ports())
+        plan.column(self.transistors, self.resistors, cover=self.cover, plate=True)
+        plan.draw(cell)
+
+
 def cells() -> list:
     transistors = [build(model, size) for build in (pair, mirror) for model in MODELS for size in SIZES]
-    return transistors + [caps(), resistors(), StackedWells()]
+    return transistors + [caps(), resistors(), StackedWells(), CapOver()]

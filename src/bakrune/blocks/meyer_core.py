@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from bakrune import wiring
+from bakrune.floorplan import Floorplan
 from bakrune.netlist import Port, Unit
 from bakrune.primitives import CapArray, CapSpec, MatchedPair, Mirror, Output, Terminals, UnitArray
 from bakrune.primitives.base import Described, check_name, check_type
@@ -13,6 +13,7 @@ PAIR_UNIT = Unit("sg13_lv_nmos", w=10.0, l=2.0)
 SINK_UNIT = Unit("sg13_lv_nmos", w=1.0, l=10.0)
 HOLD_SIDE = 18.25
 ARRAY_GAP = 1.0
+RF_NETS = ("G1", "G2")
 
 
 @dataclass(frozen=True)
@@ -53,10 +54,8 @@ class MeyerCore(Described):
         return self.pair.devices() + self.bias_diode.devices() + self.sinks.devices() + self.hold.devices()
 
     def draw(self, cell: db.Cell) -> None:
-        tracks = []
-        y = 0.0
-        for array in (self.sinks.array(), self.bias_diode, self.pair.array(), self.hold):
-            drawn = array.place(cell, 0, y)
-            tracks += drawn.tracks
-            y = drawn.outline.top + ARRAY_GAP
-        wiring.trunks(cell, tracks, self.ports(), 0)
+        plan = Floorplan(self.ports(), wide=RF_NETS, gap=ARRAY_GAP)
+        plan.column(self.sinks.array(), (self.pair.array(), self.bias_diode), cover=self.hold)
+        for net in ("VSS", "VDD", "NR"):
+            plan.bus(net)
+        plan.draw(cell)

@@ -2,11 +2,17 @@
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
+from bakrune.floorplan import Floorplan
 from bakrune.netlist import Port
 from bakrune.primitives import CapArray, CapSpec, ResistorArray
 from bakrune.primitives.base import Described, check_name, check_type
 
 COUPLING_SIDE = 18.25
+
+# RF nets, and the ground that returns the termination's current
+WIDE_NETS = ("RFIN", "RFD", "G1", "G2", "VSS")
 
 
 def termination(name: str, node: str) -> ResistorArray:
@@ -36,7 +42,6 @@ class RfInput(Described):
     cc2: CapArray = field(default_factory=lambda: coupling("CC2", "G2", "RFD"))
     rb1: ResistorArray = field(default_factory=lambda: gate_bias("rb1", "G1"))
     rb2: ResistorArray = field(default_factory=lambda: gate_bias("rb2", "G2"))
-    has_layout = False
 
     def __post_init__(self):
         check_name("name", self.name)
@@ -52,3 +57,12 @@ class RfInput(Described):
     def devices(self):
         parts = (self.rt, self.cc1, self.rb1, self.rt_dummy, self.cc2, self.rb2)
         return [device for part in parts for device in part.devices()]
+
+    def draw(self, cell: db.Cell) -> None:
+        # the two gate networks as mirror images, each under its coupling capacitor
+        plan = Floorplan(self.ports(), wide=WIDE_NETS)
+        plan.column(self.rt, self.rb1, cover=self.cc1, plate=True)
+        plan.column((None, self.rt_dummy), (None, self.rb2), cover=self.cc2, cover_side="right", plate=True)
+        for net in ("VSS", "VB"):
+            plan.bus(net)
+        plan.draw(cell)

@@ -12,6 +12,8 @@ from bakrune.primitives.guard_ring import GuardRing
 DUMMY = "D"
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.2
+TRACK_SPACE = TRACK_PITCH - TRACK_WIDTH
+WIDE_WIDTH = 2.0
 UNIT_GAP = 0.8
 CLEARANCE = 0.6
 GATE_STUB = 0.2
@@ -31,6 +33,7 @@ class Track:
     y: float
     left: float
     right: float
+    width: float = TRACK_WIDTH
 
 
 @dataclass
@@ -40,6 +43,38 @@ class Drawn:
     tracks: list[Track] = field(default_factory=list)
     outline: db.DBox | None = None
     well: str | None = None
+
+
+def track_width(net: str, wide) -> float:
+    """Return the width of a track: RF nets get wide straps."""
+    return WIDE_WIDTH if net in wide else TRACK_WIDTH
+
+
+def track_cuts(net: str, wide) -> int:
+    return 2 if net in wide else 1
+
+
+def spread(nets, start: float, wide=(), direction: int = 1) -> tuple[dict[str, float], float]:
+    """Place tracks side by side from the centre start, and return their centres and where a plain last one would sit.
+
+    Plain tracks keep TRACK_PITCH. A wide track keeps its near edge where a plain one
+    would have it, and pushes the tracks after it out.
+    """
+    edge = start - direction * TRACK_WIDTH / 2
+    centres = {}
+    for index, net in enumerate(nets):
+        width = track_width(net, wide)
+        if index:
+            edge += direction * TRACK_SPACE
+        centres[net] = edge + direction * width / 2
+        edge += direction * width
+    return centres, edge - direction * TRACK_WIDTH / 2
+
+
+def draw_tracks(cell: db.Cell, tracks: list, layer: str = "Metal2") -> None:
+    for track in tracks:
+        devices.rect(cell, layer, devices.box(track.left, track.y - track.width / 2, track.right,
+                                              track.y + track.width / 2))
 
 
 def outline_gap(lower: str | None, upper: str | None, gap: float) -> float:
@@ -147,8 +182,11 @@ class UnitArray:
         """Return the net of the NWell around a pmos array, or None for an nmos array."""
         return self.bulk if self.unit.ring == "ntap" else None
 
-    def place(self, cell: db.Cell, x0: float, y0: float) -> Drawn:
-        """Draw the array with the lower left corner of its outline at (x0, y0) and return its tracks."""
+    def place(self, cell: db.Cell, x0: float, y0: float, wide=()) -> Drawn:
+        """Draw the array with the lower left corner of its outline at (x0, y0) and return its tracks.
+
+        Tracks of the nets in wide are wide straps with two cuts per via.
+        """
         nets = dict(self.terminals)
         unit = self.unit
         geometry = devices.mos_geometry(unit.model, unit.w, unit.l)
@@ -176,10 +214,10 @@ class UnitArray:
             if ring and index == 0 and ring.net not in sd_nets:
                 sd_nets.insert(0, ring.net)
 
-            sd_y = {net: y + k * TRACK_PITCH for k, net in enumerate(reversed(sd_nets))}
-            device_y = y + (len(sd_nets) - 1) * TRACK_PITCH + CLEARANCE
+            sd_y, sd_last = spread(reversed(sd_nets), y, wide)
+            device_y = sd_last + CLEARANCE
             gate_base = device_y + geometry.gate_top + CLEARANCE
-            gate_y = {net: gate_base + k * TRACK_PITCH for k, net in enumerate(gate_nets)}
+            gate_y, gate_last = spread(gate_nets, gate_base, wide)
 
             spans: dict[float, list[float]] = {}
             pads: dict[float, float] = {}
@@ -195,7 +233,8 @@ class UnitArray:
                     devices.rect(cell, "Metal1", devices.box(x + stripe_x - shape.stripe_width / 2, track_y,
                                                              x + stripe_x + shape.stripe_width / 2,
                                                              device_y + shape.stripe_top))
-                    pads[track_y] = devices.via_stack(cell, "Metal1", "Metal2", x + stripe_x, track_y)["Metal2"]
+                    pads[track_y] = devices.via_stack(cell, "Metal1", "Metal2", x + stripe_x, track_y,
+                                                      track_cuts(net, wide))["Metal2"]
                     spans.setdefault(track_y, []).append(x + stripe_x)
 
                 # gate pad up to its track
@@ -203,14 +242,16 @@ class UnitArray:
                 track_y = gate_y[pins[1]]
                 devices.rect(cell, "Metal1", devices.box(gate_x - GATE_STUB / 2, device_y + shape.gate_y,
                                                          gate_x + GATE_STUB / 2, track_y))
-                pads[track_y] = devices.via_stack(cell, "Metal1", "Metal2", gate_x, track_y)["Metal2"]
+                pads[track_y] = devices.via_stack(cell, "Metal1", "Metal2", gate_x, track_y,
+                                                  track_cuts(pins[1], wide))["Metal2"]
                 spans.setdefault(track_y, []).append(gate_x)
 
             for track_y, side in pads.items():
                 join_pads(cell, spans[track_y], track_y, side)
             for net, track_y in list(sd_y.items()) + list(gate_y.items()):
-                drawn.tracks.append(Track(net, track_y, x0, max(spans.get(track_y, [left + inset])) + 0.3))
-            y = gate_base + (len(gate_nets) - 1) * TRACK_PITCH + CLEARANCE + TRACK_PITCH
+                drawn.tracks.append(Track(net, track_y, x0, max(spans.get(track_y, [left + inset])) + 0.3,
+                                          track_width(net, wide)))
+            y = gate_last + CLEARANCE + TRACK_PITCH
 
         width = inset * 2 + len(self.rows[0]) * pitch_x - UNIT_GAP
         top = y - TRACK_PITCH + inset - CLEARANCE
@@ -221,9 +262,7 @@ class UnitArray:
             for track in drawn.tracks:
                 if track.net == ring.net:
                     devices.via_stack(cell, "Metal1", "Metal2", tie_x, track.y)
-        for track in drawn.tracks:
-            devices.rect(cell, "Metal2", devices.box(track.left, track.y - TRACK_WIDTH / 2,
-                                                     track.right, track.y + TRACK_WIDTH / 2))
+        draw_tracks(cell, drawn.tracks)
         drawn.outline = db.DBox(x0, y0, left + width + margin, top + margin)
 
         # one well under every unit of a pmos array without a ring

@@ -7,7 +7,8 @@ import klayout.db as db
 
 from bakrune import devices, tech, wiring
 from bakrune.netlist import Cmim, Port, check_count, check_size
-from bakrune.primitives.array import DUMMY, TRACK_PITCH, TRACK_WIDTH, Drawn, Track, check_common_centroid, parse_pattern
+from bakrune.primitives.array import (DUMMY, WIDE_WIDTH, Drawn, Track, check_common_centroid, draw_tracks, parse_pattern,
+                                      spread, track_cuts, track_width)
 from bakrune.primitives.base import Described, check_name
 
 # skip D, which marks a dummy
@@ -125,8 +126,14 @@ class CapArray(Described):
         unique = list(dict.fromkeys(nets))
         return tuple(Port(net, "inout", "ground" if net == self.dummy_net else "analog") for net in unique)
 
-    def place(self, cell: db.Cell, x0: float, y0: float) -> Drawn:
-        """Draw the grid with its lower left corner at (x0, y0) and return its tracks."""
+    def place(self, cell: db.Cell, x0: float, y0: float, wide=(), layer: str = "Metal2") -> Drawn:
+        """Draw the grid with its lower left corner at (x0, y0) and return its tracks.
+
+        The tracks run on layer, Metal2 or, for a grid over other arrays, Metal3. Nets in
+        wide get wide straps and two cuts per via.
+        """
+        if layer not in ("Metal2", "Metal3"):
+            raise ValueError(f"layer: {layer!r} is not Metal2 or Metal3")
         layout = cell.layout()
         w, l = self.unit_w, self.unit_l
         unit = devices.pcell(layout, "cmim", {"w": devices.um(w), "l": devices.um(l)})
@@ -136,8 +143,15 @@ class CapArray(Described):
         # size the stacks, from the lower left corner of MIM
         island = devices.pad_side("Metal5", tech.rule("TV1_a") + 2 * tech.rule("TV1_c"))
         strap = devices.pad_side("Metal5", tech.rule("Vn_a") + 2 * tech.rule("Vn_c1"))
-        pad = devices.pad_side("Metal2", tech.rule("Vn_a") + 2 * tech.rule("Vn_c1"))
+        pad = devices.pad_side(layer, tech.rule("Vn_a") + 2 * tech.rule("Vn_c1"))
         stub = tech.rule("TM1_a")
+
+        # widen every stack of a grid that carries a wide net
+        if any(net in wide for spec in self.capacitors for net in (spec.top, spec.bottom)):
+            pair_span = devices.cut_pitch("TopVia1") + tech.rule("TV1_a")
+            island = max(WIDE_WIDTH, devices.pad_side("Metal5", pair_span + 2 * tech.rule("TV1_c")))
+            strap = WIDE_WIDTH
+            stub = max(WIDE_WIDTH, devices.pad_side("TopMetal1", pair_span + 2 * tech.rule("TV1_d")))
         first_y = bottom_plate.bottom - METAL_GAP - island / 2
         stub_bottom = first_y - tech.rule("TV1_a") / 2 - tech.rule("TV1_d")
 
@@ -173,10 +187,11 @@ class CapArray(Described):
         for row in reversed(rows):
             top_nets = [self.plates(letter)[0] for letter in row]
             nets = list(dict.fromkeys(top_nets + [self.plates(letter)[1] for letter in row]))
-            offsets = {net: first_y - index * TRACK_PITCH for index, net in enumerate(nets)}
+            offsets, _ = spread(nets, first_y, wide, direction=-1)
             lowest_metal5 = min([offsets[net] - island / 2 for net in top_nets]
                                 + [offsets[self.plates(letter)[1]] - strap / 2 for letter in row])
-            lowest = min(lowest_metal5, stub_bottom, min(offsets.values()) - pad / 2)
+            lowest = min(lowest_metal5, stub_bottom,
+                         min(offsets[net] - max(pad, track_width(net, wide)) / 2 for net in nets))
 
             # clear the row below
             if mim_top is None:
@@ -204,27 +219,29 @@ class CapArray(Described):
                 devices.rect(cell, "TopMetal1", devices.box(stack_x - stub / 2, mim_bottom + stub_bottom,
                                                             stack_x + stub / 2, mim_bottom + top_plate.center().y))
                 size = tech.rule("TV1_a")
-                devices.rect(cell, "TopVia1", devices.centred(stack_x, via_y, size, size))
+                cuts = track_cuts(top_net, wide)
+                for position in range(cuts):
+                    offset = (position - (cuts - 1) / 2) * devices.cut_pitch("TopVia1")
+                    devices.rect(cell, "TopVia1", devices.centred(stack_x + offset, via_y, size, size))
                 devices.rect(cell, "Metal5", devices.box(stack_x - island / 2, track_y - island / 2,
                                                          stack_x + island / 2, via_y + island / 2))
-                devices.via_stack(cell, "Metal2", "Metal5", stack_x, track_y)
+                devices.via_stack(cell, layer, "Metal5", stack_x, track_y, cuts)
                 spans.setdefault(top_net, []).append(stack_x)
 
                 # take the bottom plate down
                 stack_x, track_y = x + bottom_x, mim_bottom + offsets[bottom_net]
                 devices.rect(cell, "Metal5", devices.box(stack_x - strap / 2, track_y,
                                                          stack_x + strap / 2, mim_bottom))
-                devices.via_stack(cell, "Metal2", "Metal5", stack_x, track_y)
+                devices.via_stack(cell, layer, "Metal5", stack_x, track_y, track_cuts(bottom_net, wide))
                 spans.setdefault(bottom_net, []).append(stack_x)
 
             for net, offset in offsets.items():
-                drawn.tracks.append(Track(net, mim_bottom + offset, x0, max(spans[net]) + TRACK_END))
+                drawn.tracks.append(Track(net, mim_bottom + offset, x0, max(spans[net]) + TRACK_END,
+                                          track_width(net, wide)))
 
         # draw the tracks
         cell.flatten(1, True)
-        for track in drawn.tracks:
-            devices.rect(cell, "Metal2", devices.box(track.left, track.y - TRACK_WIDTH / 2,
-                                                     track.right, track.y + TRACK_WIDTH / 2))
+        draw_tracks(cell, drawn.tracks, layer)
         width = 2 * edge + (len(rows[0]) - 1) * pitch_x + right - left
         drawn.outline = db.DBox(x0, y0, x0 + width, mim_top + over_top + edge)
         return drawn

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from bakrune import devices, tech, wiring
 from bakrune.netlist import Port, Rppd, check_count, check_size
-from bakrune.primitives.array import CLEARANCE, TRACK_PITCH, TRACK_WIDTH, Drawn, Track
+from bakrune.primitives.array import CLEARANCE, WIDE_WIDTH, Drawn, Track, draw_tracks, spread, track_cuts, track_width
 from bakrune.primitives.base import Described, check_name
 from bakrune.primitives.guard_ring import GuardRing
 
@@ -73,8 +73,11 @@ class ResistorArray(Described):
         """Tell whether the minus end is the lower head of its unit."""
         return self.connection == "series" and self.units % 2 == 0
 
-    def place(self, cell: db.Cell, x0: float, y0: float) -> Drawn:
-        """Draw the row in its ptap ring with its outline's lower left corner at (x0, y0) and return its tracks."""
+    def place(self, cell: db.Cell, x0: float, y0: float, wide=()) -> Drawn:
+        """Draw the row in its ptap ring with its outline's lower left corner at (x0, y0) and return its tracks.
+
+        The ends on nets in wide get straps as wide as their heads and a row of cuts across them.
+        """
         layout = cell.layout()
         unit = devices.pcell(layout, "rppd", {"w": devices.um(self.w), "l": devices.um(self.l), "b": 0})
         extent = box_um(unit.bbox())
@@ -94,11 +97,11 @@ class ResistorArray(Described):
         # place the tracks below and above the row
         below = list(dict.fromkeys([self.bulk, self.plus] + ([self.minus] if self.minus_below() else [])))
         above = [] if self.minus_below() else [self.minus]
-        below_y = {net: bottom + inset + index * TRACK_PITCH for index, net in enumerate(below)}
-        body_y = bottom + inset + (len(below) - 1) * TRACK_PITCH + CLEARANCE - extent.bottom
+        below_y, below_last = spread(below, bottom + inset, wide)
+        body_y = below_last + CLEARANCE - extent.bottom
         above_base = body_y + extent.top + CLEARANCE
-        above_y = {net: above_base + index * TRACK_PITCH for index, net in enumerate(above)}
-        top = (above_base + (len(above) - 1) * TRACK_PITCH if above else body_y + extent.top) + inset
+        above_y, above_last = spread(above, above_base, wide)
+        top = (above_last if above else body_y + extent.top) + inset
 
         # put a dummy at each end
         dummy = [None] if self.dummies else []
@@ -132,24 +135,33 @@ class ResistorArray(Described):
             # bring the array ends to their tracks
             ends = []
             if self.connection == "parallel" or index == 0:
-                ends.append((lower, below_y[self.plus]))
+                ends.append((lower, self.plus, below_y[self.plus]))
             if self.connection == "parallel" or index == self.units - 1:
-                ends.append((lower, below_y[self.minus]) if self.minus_below() else (upper, above_y[self.minus]))
-            for head, track_y in ends:
+                ends.append((lower, self.minus, below_y[self.minus]) if self.minus_below()
+                            else (upper, self.minus, above_y[self.minus]))
+            for head, net, track_y in ends:
                 centre = head.center().x
-                devices.rect(cell, "Metal1", devices.box(centre - STUB_WIDTH / 2, track_y,
-                                                         centre + STUB_WIDTH / 2, head.center().y))
-                devices.via_stack(cell, "Metal1", "Metal2", centre, track_y)
+
+                # A parallel array is a low resistance, so its heads get full straps and rows of cuts.
+                full = net in wide or self.connection == "parallel"
+                stub = min(max(STUB_WIDTH, head.width()), WIDE_WIDTH) if full else STUB_WIDTH
+                cuts, rows = track_cuts(net, wide), 1
+                if full:
+                    cuts = max(cuts, devices.cuts_across("Via1", stub, tech.rule("V1_c1")))
+                    # keep the array at three rows, where V1.b1 would widen the spacing
+                    rows = min(devices.cuts_across("Via1", track_width(net, wide), tech.rule("V1_c1")),
+                               int(tech.rule("V1_b1_nr")))
+                pads = devices.via_stack(cell, "Metal1", "Metal2", centre, track_y, cuts, rows)
+                devices.rect(cell, "Metal1", devices.box(centre - stub / 2, track_y - pads["Metal1"] / 2,
+                                                         centre + stub / 2, head.center().y))
                 spans.setdefault(track_y, []).append(centre)
 
         # draw the tracks
         cell.flatten(1, True)
         drawn = Drawn()
         for net, track_y in list(below_y.items()) + list(above_y.items()):
-            drawn.tracks.append(Track(net, track_y, x0, max(spans[track_y]) + TRACK_END))
-        for track in drawn.tracks:
-            devices.rect(cell, "Metal2", devices.box(track.left, track.y - TRACK_WIDTH / 2,
-                                                     track.right, track.y + TRACK_WIDTH / 2))
+            drawn.tracks.append(Track(net, track_y, x0, max(spans[track_y]) + TRACK_END, track_width(net, wide)))
+        draw_tracks(cell, drawn.tracks)
         drawn.outline = db.DBox(x0, y0, left + width + margin, top + margin)
         return drawn
 

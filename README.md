@@ -21,13 +21,13 @@ These must be installed on the machine before you start:
 Two commands cover the work, from a fresh clone:
 
     make          # builds every view of every cell under build/
-    make check    # runs the tests, the kit's KLayout LVS and signoff run
+    make check    # runs the guard-ring rule, the tests, the kit's KLayout LVS and signoff run
 
 The first command that needs Python makes the project's environment in `.venv` (klayout, numpy and pytest from PyPI, and the project itself), and later commands reuse it until `pyproject.toml` changes. A command that needs a tool or the kit that is missing stops before any work, with one line that names it. `make PYTHON=python3 ...` runs on an interpreter of your choice instead.
 
 `make` writes `build/gds/CELL.gds` and `build/views/CELL.{spice,cdl,lef}`. Every cell is first written into a staging folder under `build/`, and the `gds` and `views` folders are replaced only when every cell has been built, so a failed build leaves the last good one in place and a removed cell leaves no view behind. GDS files are written without time stamps, so two builds of the same tree are byte-identical. The views committed under `views/` must equal the built ones, and signoff's `rebuilt` check compares them. After you change a description, run `make update-views`, which replaces the committed views by the built ones, and commit them with the change. GDS files are never committed.
 
-`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs the Debian packages that are missing, runs `make check` with the time of each step, and prints `signoff/pending`.
+`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make guard-check` runs the project's own guard-ring rule (`bakrune.checks.guard_ring`) on every laid-out cell: every MOS gate must lie wholly inside a hole of a closed ring of tap diffusion of its own type (ptap outside NWell around nmos, ntap in the same NWell around pmos), and that ring must be tied, through contacts, vias and metal, only to nets that the cell's LEF gives as POWER or GROUND pins. A miss prints `guard ring missing` with the cell and the gate's place in um, and the check fails. A missing or unreadable GDS, LEF or netlist fails too, and so does a cell without gates whose netlist holds a transistor. `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs the Debian packages that are missing, runs `make check` with the time of each step, and prints `signoff/pending`.
 
 ## Primitives
 
@@ -52,17 +52,34 @@ Each primitive checks its fields when it is built. An off-grid size, a finger th
     cell = pair.layout(db.Layout())
     print(pair.abstract())
 
-Every unit is a single-finger kit PCell, flattened into the cell. The library reads the PCell's diffusion, gate, stripes and contacts before it places anything, because a finger under 0.3 um wide gets 0.3 um diffusion heads. The gate gets a contacted poly pad above the diffusion, and a gate shorter than 0.3 um gets a square poly pad that carries the contact. Source and drain stripes drop on Metal1 to Metal2 tracks below each row, gates rise to Metal2 tracks above it, and Metal3 trunks on the left side of the cell join the tracks of each net and carry the pins. Every via lands on square pads sized by the width and area rules of its metals (0.30 um on Metal1, 0.38 um on Metal2 and Metal3). Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
+Every unit is a single-finger kit PCell, flattened into the cell. The library reads the PCell's diffusion, gate, stripes and contacts before it places anything, because a finger under 0.3 um wide gets 0.3 um diffusion heads. The gate gets a contacted poly pad above the diffusion, and a gate shorter than 0.3 um gets a square poly pad that carries the contact. Source and drain stripes drop on Metal1 to Metal2 tracks below each row, and gates rise to Metal2 tracks above it. Every via lands on pads sized by the width and area rules of its metals (0.30 um on Metal1, 0.38 um on Metal2 and Metal3 for one cut). Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
 
 An array's outline includes the well of its ntap ring (or the implant of its ptap ring). Arrays stacked by `primitives.array.stack` keep 0.62 um between wells of one net (NW.b), 1.8 um between wells of two nets (NW.b1) and 0.24 um from a well to a ptap array (NW.f).
 
-`bakrune.examples` holds small cells of each primitive that signoff judges like the blocks: a MatchedPair and a Mirror of 0.15/10, 0.29/0.13 and 0.3/0.13 um units, nmos and pmos, a capacitor array, a resistor array and two stacked pmos arrays on wells of one net and of two nets. `make views` builds them, and they are listed in the signoff configuration.
+### Floorplan
+
+The blocks are drawn on `bakrune.floorplan.Floorplan`, which places arrays in columns and wires them:
+
+    plan = Floorplan(ports, wide=("G1", "G2"))
+    plan.column(sinks, (pair, bias_diode), cover=hold)
+    plan.bus("VSS")
+    plan.draw(cell)
+
+- A column stacks levels bottom up. A level is one array, whose tracks leave to the left, or a pair of arrays side by side whose tracks leave to the left and to the right (either may be `None`). Levels keep the well rules above, and so do the arrays of a level and the arrays that face each other across a channel.
+- The channel beside each column holds one Metal3 trunk per net that enters it. Nets that enter from the left get the left trunks and nets from the right the right ones, and two entries of different nets that come closer than M2.b or M4.b on one layer stop the build with the channel and the nets named.
+- A bus runs a net across the whole cell on Metal4 (2 um wide) and joins its trunk in every channel. Without a `y` the bus takes the lowest place clear of other nets' Metal4 by the wide-metal space (0.6 um), above the cell if none is free. A net with trunks in two channels and no bus stops the build. A port with a bus is pinned on the bus, any other port on its first trunk.
+- A `CapArray` can cover a column. Its tracks then run on Metal3 over the arrays, drop to Metal4 at the channel's edge and reach their trunks on Metal4. With `plate=True` a Metal4 plate on the ground net lies under it, cut clear of its via stacks, and is tied down to the ground tracks of the arrays below it, so that a capacitor with both plates on signal nets does not couple into the devices.
+- The nets in `wide` get 2 um straps on every track, trunk and wire of the channel, and at least two cuts at every via level. A parallel resistor array, such as the termination, gets head-wide straps and three rows of Via1 cuts under each head.
+
+`bakrune.examples` holds small cells of each primitive that signoff judges like the blocks: a MatchedPair and a Mirror of 0.15/10, 0.29/0.13 and 0.3/0.13 um units, nmos and pmos, a capacitor array, a resistor array, two stacked pmos arrays on wells of one net and of two nets, and `example_cap_over`, a capacitor with both plates on signal nets over a transistor row and a resistor row on a grounded plate. `make views` builds them, and they are listed in the signoff configuration.
 
 ## Cells
 
 ### meyer_core
 
 The detector core holds the source followers M1 and M2 (4 units of 10/2 um each, ABBA over BAAB, dummies at the row ends), the sinks MB1 and MB2 (4 units of 1/10 um each) mirrored from the reference MS (1 unit, pattern ABA/BRB/ABA), the bias diode MV (one pair unit, diode-connected, stacked on MS), and the hold capacitors C1 and C2 (4 cap_cmim units of 18.25 um each, 2 pF, top plates on OP and ON, pattern ABBA/BAAB). The reference current fed into VB flows through MV and MS, so it must be a quarter of each side's bias current, and the pair's sources then sit at the sinks' gate voltage. M2 is the replica of the detector: with no input ON equals OP, so OP - ON carries only the rectified signal. MV sets only the common-mode level. Each array has its own ptap guard ring on VSS.
+
+The layout is one floorplan column: the sinks at the bottom, the pair beside the bias diode above them, and the hold capacitors over both. The bottom plates of C1 and C2 are on VSS, so they shield the devices without a plate of their own. The pair's tracks and the trunks of G1 and G2 are 2 um wide with two cuts per via, and VDD, VSS and NR run on Metal4 buses. The cell is 95.24 x 58.01 um, 5,524.9 um2 in signoff's report (figure `meyer_core.area_um2`), against 9,760.8 um2 when every array was stacked in one column.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -74,7 +91,9 @@ The detector core holds the source followers M1 and M2 (4 units of 10/2 um each,
 
 ### rf_input
 
-The input network terminates RFIN in Rt (4 parallel rppd units of 2/1.275 um, 50 ohm at typ) and couples it to G1 through Cc (4 cap_cmim units of 18.25 um, 2 pF, top plate on the gate). The gate is biased from VB through Rb (4 series rppd units of 0.5/9.55 um, 20 kohm). G2 sees the same network on a dummy termination, so that both gates have the same impedance. The cell has no layout yet.
+The input network terminates RFIN in Rt (4 parallel rppd units of 2/1.275 um, 50 ohm at typ) and couples it to G1 through Cc (4 cap_cmim units of 18.25 um, 2 pF, top plate on the gate). The gate is biased from VB through Rb (4 series rppd units of 0.5/9.55 um, 20 kohm). G2 sees the same network on a dummy termination, so that both gates have the same impedance.
+
+The layout has two columns drawn as mirror images. Each holds its termination and its Rb chain under its Cc array, with a Metal4 plate on VSS between them, and its tracks leave on the outer side. RFIN, RFD, G1, G2 and VSS are wide nets (2 um straps, two cuts per via). Each head of the termination has a 2 um strap and 15 Via1 cuts (three rows of five), which at 9 ohm per cut (Magic's extraction rules of the kit, typical) gives 0.6 ohm per head and 0.15 ohm for each end of the four parallel units. The 2 um Metal2 track that joins the four heads is 9 squares long, 0.8 ohm end to end at 88 mohm/sq and less for current that enters along its length. VSS and VB join the two sides on Metal4 buses. The cell holds no transistor and keeps signoff's capacitance-only extraction, so its wiring resistance and the match are measured on the top cell's R/C extraction. It is 103.68 x 54.64 um, 5,665.1 um2 in signoff's report.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -85,7 +104,9 @@ The input network terminates RFIN in Rt (4 parallel rppd units of 2/1.275 um, 50
 
 ### bias_gen
 
-A beta multiplier in weak inversion sets I = n V_T ln(4) / R, with R a chain of 6 rppd units (30 kohm) and MN2 four times MN1. Its gm is then set by R alone, and the current rises with temperature. A PMOS mirror (units of 1/4 um) feeds the loop and sends a quarter of the loop current out of IREF into the replica at VB. The start-up branch holds node X high through a weak PMOS while NB is dead, and X pulls PB down until MS2 senses current in NB and releases it. The cell has no layout yet.
+A beta multiplier in weak inversion sets I = n V_T ln(4) / R, with R a chain of 6 rppd units (30 kohm) and MN2 four times MN1. Its gm is then set by R alone, and the current rises with temperature. A PMOS mirror (units of 1/4 um) feeds the loop and sends a quarter of the loop current out of IREF into the replica at VB. The start-up branch holds node X high through a weak PMOS while NB is dead, and X pulls PB down until MS2 senses current in NB and releases it.
+
+The layout is one floorplan column, bottom up: the resistor chain, MN1 and MN2 (pattern BBABB with A for MN1, dummies at the ends), MS2, MS3, MS1 and the PMOS mirror (MP1, MP2 and MP3 in ABA/BCB/ABA, dummies at the row ends, ntap ring on VDD). Each start-up device sits in its own ring. VDD, VSS and PB run on Metal4 buses. The cell is 35.30 x 76.48 um, 2,699.7 um2 in signoff's report.
 
 | Port | Direction | Description |
 |---|---|---|
