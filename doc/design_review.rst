@@ -11,8 +11,9 @@ from a second review of the plan, which worked from reading alone and
 simulated nothing. Rows 16 to 28 were found while the first cells were built,
 rows 29 to 41 come from a review of those cells (the kit's DRC and LVS run
 on them, independent decks and a 300-sample Monte Carlo) and from their
-repair, row 42 from a first build on a fresh clone, and rows 43 to 50 from
-the floorplan and the layouts of rf_input and bias_gen.
+repair, row 42 from a first build on a fresh clone, rows 43 to 50 from
+the floorplan and the layouts of rf_input and bias_gen, and rows 51 to 57 from
+the layout of gmc_filter and its figures after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -645,6 +646,77 @@ the floorplan and the layouts of rf_input and bias_gen.
      - ``tests/test_guard_check.py`` and the fault entry
        ``deleted_guard_ring``.
      - exists
+   * - 51
+     - Stacked in one column, gmc_filter came to 41,131 um2, more than the
+       detector's limit.
+     - misses the area row
+     - The OUTP chain is drawn on a floorplan of two columns around one
+       channel, and the OUTN chain is its mirror image. Each Miller
+       capacitor lies over its section's driver, mirror and pair. The cell
+       is 20,430.8 um2, still over the 12,000 um2 aimed for, because every
+       array keeps its own ring and the levels of a column are stacked.
+     - signoff's ``gmc_filter.area_um2``, and
+       ``tests/test_gmc_filter_layout.py``, which holds the two chains to
+       mirror images on every layer.
+     - exists
+   * - 52
+     - The floorplan tied the plate under a Miller capacitor to a ground
+       track right under the part of a capacitor track that runs on into
+       the channel, so the tie's Metal3 pad touched that track (a short of
+       VSS to a section's first-stage node, and M3.b).
+     - shorts a signal to ground
+     - Plate ties keep clear of every Metal3 drawn so far, not only of the
+       capacitor's own grid.
+     - signoff's drc and lvs on gmc_filter.
+     - exists
+   * - 53
+     - A bus via and an entry via on one trunk stood 0.06 um apart and left
+       a Metal3 notch (M3.b) once the filter's small arrays lost their
+       dummies.
+     - fails DRC
+     - Pads along a trunk that stand closer than M3.b are joined.
+     - signoff's drc on gmc_filter.
+     - exists
+   * - 54
+     - Every shorted dummy costs as much simulation time as a working
+       device. With dummies on every array of the filter, the step bench on
+       the schematic took 70.6 s of one core per simulated us, against
+       50.6 s without them.
+     - slows CI
+     - The pair and the mirror keep their dummies, the driver and the
+       current sources go without (62.4 s per simulated us).
+     - The bench cost runs under Runs.
+     - exists
+   * - 55
+     - On signoff's extracted filter the 4 mV step overshoots 5.8 % at tt
+       (3.3 % on the schematic) and 1.9 % at ss_cold (0.5 %), so the 1 %
+       settling time at ss_cold grows from 1.05 to 1.42 us.
+     - eats the settling row's margin
+     - None yet, because the settling row is still met on the filter alone.
+       The cause is the wiring capacitance of the section nodes, see Runs.
+       The row is measured on the extracted top cell.
+     - ``studies/filter_extracted.py``, recorded under Runs.
+     - exists
+   * - 56
+     - The step bench on the detector with the extracted filter costs 212 s
+       of one core per simulated us, three times the schematic's, which
+       would put the RF benches of an extracted top cell far past CI's
+       60 minutes.
+     - blocks CI after extraction
+     - None yet. The top cell's CI budget is planned from this figure.
+     - The bench cost runs under Runs.
+     - to come
+   * - 57
+     - The Miller capacitor's size was never chosen against settling,
+       noise, offset and bench time side by side.
+     - hides the filter's margins
+     - The size study keeps 4 units (2 pF). Smaller capacitors do not
+       settle faster at ff_hot, raise overshoot to 12.7 % (1.5 pF) and
+       32.7 % (1 pF), cut the phase margin to 57 and 46 degrees, raise the
+       output noise by 21 % and 68 %, and save no bench time. Every missing
+       capacitor case is still caught at every size.
+     - ``studies/miller_size.py``, recorded under Runs.
+     - exists
 
 Runs
 ----
@@ -938,3 +1010,72 @@ Fresh clone (row 42)
     and built every cell in 10 s. ``make check`` passed in 21 min 42 s and
     ended with SIGNOFF OPEN, with lock not applicable because no shared
     lock lay beside that clone.
+
+Miller capacitor size (row 57)
+    ``studies/miller_size.py`` runs the detector's schematic with each
+    section's capacitor at 4, 3 and 2 units (2, 1.5 and 1 pF) in copies of
+    the project at dcea616, and ``studies/section_loop.py`` breaks one
+    section's loop by double injection inside the detector. The slowest
+    corner of each figure is given.
+
+    ===== ============= ============= ============= ============ ==============
+    Units 1 % (us)      0.5 % (us)    Overshoot     Least PM     Noise, 1 kHz
+                                                                 to 10 MHz
+    ===== ============= ============= ============= ============ ==============
+    4     1.331 ff_hot  1.462 ss_cold 3.96 % tt     63.4 deg tt  208 uV ff_hot
+    3     1.330 ff_hot  1.455 ff_hot  12.7 % tt     57.1 deg tt  249 uV ff_hot
+    2     1.382 ff_hot  1.588 tt      32.7 % tt     46.2 deg tt  341 uV ff_hot
+    ===== ============= ============= ============= ============ ==============
+
+    The offset sigma is 1.21 to 1.23 mV at every size (30 samples), because
+    the capacitor carries no DC. The four Miller arrays take 7,227 um2 at 4
+    units, 7,325 um2 at 3 (padded to a 2 by 2 grid) and 3,701 um2 at 2.
+    Every step run took about 220,000 time points whatever the size, so no
+    size saves bench time. The four missing-capacitor cases read the
+    bench's 3.2 us window at every corner at 3 and at 2 units. The measured
+    unity-gain frequency is 0.92 of gm1/(2 pi C) at tt and 0.69 to 0.76 at
+    ff_hot.
+
+Filter after extraction (row 55)
+    ``studies/filter_extracted.py`` runs ``studies/filter_ac.sp`` and
+    ``studies/filter_step.sp`` at tt and ss_cold on the schematic and on the
+    netlist of ``signoff extract signoff/meyer_detector.toml gmc_filter``
+    (R and C).
+
+    ======== ========== ============ ============= ============= =============
+    Corner   Netlist    -3 dB (MHz)  Peaking (dB)  Overshoot (%) 1 % (us)
+    ======== ========== ============ ============= ============= =============
+    tt       schematic  0.909        0.003         3.32          1.219
+    tt       extracted  0.929        0.003         5.79          1.293
+    ss_cold  schematic  0.675        0.002         0.51          1.050
+    ss_cold  extracted  0.703        0.002         1.92          1.424
+    ======== ========== ============ ============= ============= =============
+
+    The -3 dB frequency moves by 2.2 and 4.2 %, and neither netlist peaks.
+    The overshoot changes by more than 10 %. The extraction gives the
+    section outputs 244 fF (MIDP) and 194 fF (OUTP) of wiring capacitance,
+    most of it the Miller capacitor's bottom plate over the grounded plate,
+    and the first-stage nodes 68 to 84 fF (X) and 48 to 70 fF (Y). With
+    these as lumped capacitors on the schematic the step overshoots 6.07 %
+    at tt and 2.14 % at ss_cold and settles in 1.293 and 1.435 us, within
+    0.3 points and 0.01 us of the extracted netlist. The section outputs
+    alone give 3.80 % at tt, so the first-stage nodes, which set the
+    mirror's pole and the second stage's input, cause most of it. The 1 %
+    time at ss_cold grows by 36 % because the overshoot now leaves the 1 %
+    band, so the time is read where the output comes back into it (row 40).
+
+Bench cost with the extracted filter (rows 54 and 56)
+    The tt step deck that signoff wrote (8.2 us simulated) was run with
+    ``ngspice -b`` pinned to one core with ``taskset``, on the detector's
+    schematic cells and with the gmc_filter subcircuit swapped for
+    signoff's extracted one, while other runs used the other cores.
+
+    ============================================== ============ ==========
+    Filter in the detector                         CPU (s)      s per us
+    ============================================== ============ ==========
+    schematic, no dummies in the filter            415          50.6
+    schematic, dummies on every filter array       579          70.6
+    extracted, dummies on every filter array       1,740        212
+    schematic, dummies on the pair and mirror only 512          62.4
+    ============================================== ============ ==========
+

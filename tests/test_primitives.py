@@ -109,6 +109,8 @@ BAD = [
     # filter section and blocks
     pytest.param(lambda: Section("P1", tail_units=0), "tail_units", id="section-no-tail"),
     pytest.param(lambda: Section("P1", mirror_series=0), "mirror_series", id="section-no-mirror"),
+    pytest.param(lambda: Section("P1", mirror_series=3), "mirror_series", id="section-odd-mirror-stack"),
+    pytest.param(lambda: Section("P1", pair_units=3), "pair_units", id="section-odd-pair"),
     pytest.param(lambda: Section("P1", capacitor_units=-1), "capacitor_units", id="section-negative-capacitor"),
     pytest.param(lambda: Section("P1", driver="sg13_lv_nmos"), "driver", id="section-driver-not-a-unit"),
     pytest.param(lambda: Section("1P"), "name", id="section-bad-name"),

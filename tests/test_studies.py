@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies"))
 
 import crossings  # noqa: E402
+import filter_extracted  # noqa: E402
 import law_tolerance  # noqa: E402
 import missing_caps  # noqa: E402
 import startup_without_ms3  # noqa: E402
@@ -183,3 +184,50 @@ def test_edits_still_apply_to_the_sources():
     bias_gen = (variant.ROOT / "src" / "bakrune" / "blocks" / "bias_gen.py").read_text()
     assert len(re.findall("^" + re.escape(missing_caps.LINE) + "$", gmc_filter, re.MULTILINE)) == 1
     assert len(re.findall(startup_without_ms3.MS3, bias_gen)) == 1
+
+
+# filter_extracted
+STEP_OUTPUT = ("final               =  4.001309e-03 from=  2.900000e-06 to=  3.000000e-06\n"
+               "peak                =  6.067791e+00 at=  1.157500e-06\n"
+               "t1                  =  9.702222e-07\n")
+
+
+def test_filter_figures_take_the_later_band_crossing_in_either_order():
+    early, late = "tlast               =  1.1e-06\n", "tlast2              =  1.5e-06\n"
+    for extra in (early + late, late.replace("tlast2", "tlast ") + early.replace("tlast ", "tlast2")):
+        found = filter_extracted.figures("filter_step.sp", STEP_OUTPUT + extra)
+        assert found["settle_us"] == pytest.approx(1.3)
+        assert found["overshoot_pct"] == pytest.approx(6.067791)
+
+
+def test_filter_figures_without_an_overshoot_use_the_first_crossing():
+    found = filter_extracted.figures("filter_step.sp", STEP_OUTPUT.replace("6.067791e+00", "-1.0e-01"))
+    assert found == {"overshoot_pct": 0.0, "settle_us": pytest.approx(0.9702222 - 0.2)}
+
+
+def test_filter_figures_read_the_ac_run():
+    found = filter_extracted.figures("filter_ac.sp", "peak = 2.8e-03 at= 1e4\nf3 = 9.093e+05\n")
+    assert found == {"f3_mhz": pytest.approx(0.9093), "peaking_db": pytest.approx(0.0028)}
+
+
+@pytest.mark.parametrize("output", ["", "peak = 2.8e-03\n", "f3 = failed\npeak = 1\n"])
+def test_filter_figures_refuse_a_missing_or_garbled_measure(output):
+    with pytest.raises(ValueError, match="no "):
+        filter_extracted.figures("filter_ac.sp", output)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_filter_deck_takes_the_corner_and_the_netlist(corner, tmp_path):
+    deck = filter_extracted.deck_for("filter_step.sp", corner, tmp_path / "x.spice")
+    settings = filter_extracted.CORNERS[corner]
+    assert f".lib cornerMOSlv.lib {settings['mos']}\n" in deck
+    assert f".lib cornerRES.lib {settings['res']}\n" in deck and f".temp {settings['temp']}\n" in deck
+    assert f".include {tmp_path / 'x.spice'}\n" in deck and "../views/gmc_filter.spice" not in deck
+
+
+def test_filter_deck_refuses_a_deck_that_changed(monkeypatch, tmp_path):
+    (tmp_path / "studies").mkdir()
+    (tmp_path / "studies" / "filter_step.sp").write_text("title\n.lib cornerMOSlv.lib mos_ff\n")
+    monkeypatch.setattr(filter_extracted, "ROOT", tmp_path)
+    with pytest.raises(RuntimeError, match="expected one"):
+        filter_extracted.deck_for("filter_step.sp", "tt", tmp_path / "x.spice")

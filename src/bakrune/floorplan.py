@@ -420,7 +420,8 @@ class Floorplan:
         devices.shapes(cell, "Metal4").insert(plate)
 
         # tie the plate down to the ground tracks of the arrays under it
-        metal3 = cover.region("Metal3")
+        # keep clear of the cover's tracks, also where they run on into the channel
+        metal3 = cover.region("Metal3") + db.Region(devices.shapes(cell, "Metal3"))
         box = cover.box()
         ties = 0
         for placed in [p for level in column.levels for p in level]:
@@ -466,6 +467,7 @@ class Floorplan:
                 width = self._trunk_width(net)
                 trunk = devices.box(x - width / 2, low, x + width / 2, high)
                 devices.rect(cell, "Metal3", trunk)
+                fill_notches(cell, trunk)
                 if net in bus_nets or net in labelled or all(port.name != net for port in self.ports):
                     continue
                 devices.label(cell, "Metal3", net, trunk)
@@ -481,6 +483,17 @@ class Floorplan:
         missing = [port.name for port in self.ports if port.name not in labelled]
         if missing:
             raise ValueError(f"{cell.name}: ports {', '.join(missing)} reach no trunk")
+
+
+def fill_notches(cell: db.Cell, trunk: db.Box) -> None:
+    """Join the via pads along a trunk that stand closer than M3.b, which would leave a notch between them."""
+    space = tech.to_dbu(tech.rule("Mn_b"))
+    reach = tech.to_dbu(WIDE_WIDTH / 2) if trunk.width() >= tech.to_dbu(WIDE_WIDTH) else tech.to_dbu(0.4)
+    centre = trunk.center().x
+    band = db.Region(db.Box(centre - reach, trunk.bottom - space, centre + reach, trunk.top + space))
+    own = db.Region(devices.shapes(cell, "Metal3")) & band
+    closed = own.sized(space // 2 + 1).sized(-(space // 2 + 1)) & band
+    devices.shapes(cell, "Metal3").insert(closed - own)
 
 
 def hole_boxes(holes: db.Region, rounds: int = 20) -> db.Region:

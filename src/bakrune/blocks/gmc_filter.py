@@ -2,8 +2,14 @@
 
 from dataclasses import dataclass, field
 
-from bakrune.netlist import Mos, Port, Unit, check_count, check_unique
-from bakrune.primitives import CapArray, CapSpec, ResistorArray
+import klayout.db as db
+
+from bakrune import devices as drawing
+from bakrune import tech
+from bakrune.floorplan import Floorplan
+from bakrune.netlist import Port, Unit, check_count, check_unique
+from bakrune.primitives import CapArray, CapSpec, ResistorArray, Terminals, UnitArray
+from bakrune.primitives.array import DUMMY, check_common_centroid, parse_pattern
 from bakrune.primitives.base import Described, check_name, check_type
 
 PAIR_UNIT = Unit("sg13_lv_pmos", w=10.0, l=8.0)
@@ -12,6 +18,8 @@ DRIVER_UNIT = Unit("sg13_lv_nmos", w=8.0, l=2.5)
 SOURCE_UNIT = Unit("sg13_lv_pmos", w=1.0, l=4.0)
 OUTPUT_UNIT = Unit("sg13_lv_pmos", w=4.0, l=4.0)
 MILLER_SIDE = 18.25
+HALF_GAP = 1.0
+MIRROR_LETTERS = "ABCEFGHJKLMNPQRSTUVWXYZ"
 
 
 @dataclass(frozen=True)
@@ -41,29 +49,79 @@ class Section:
                            "capacitor_units"):
             check_count(field_name, getattr(self, field_name))
 
+        # the pair and the mirror stacks are drawn common-centroid, two rows of them
+        for field_name in ("pair_units", "mirror_series"):
+            if getattr(self, field_name) % 2:
+                raise ValueError(f"{field_name}: {getattr(self, field_name)} is odd, so it has no common-centroid rows")
+        self.check_patterns()
+
     def miller(self, first: str, output: str) -> CapArray:
         return CapArray(f"c{self.name.lower()}", MILLER_SIDE, MILLER_SIDE,
                         (CapSpec(f"C{self.name}", first, output, self.capacitor_units),))
 
-    def devices(self, signal_in: str, signal_out: str) -> list:
+    def arrays(self, signal_in: str, signal_out: str) -> dict[str, UnitArray]:
+        """Return the section's transistor arrays; the pair and the mirror have dummies at their row ends."""
         prefix = self.name
         tail, diode, first = f"{prefix}_T", f"{prefix}_Y", f"{prefix}_X"
-        devices = [Mos(f"MT{prefix}_{index}", SOURCE_UNIT, tail, "PB", "VDD", "VDD")
-                   for index in range(1, self.tail_units + 1)]
-        for index in range(1, self.pair_units + 1):
-            devices += [Mos(f"MA{prefix}_{index}", self.pair, first, signal_in, tail, "VDD"),
-                        Mos(f"MB{prefix}_{index}", self.pair, diode, signal_out, tail, "VDD")]
+
+        # The driver and the current sources match nothing across the chains, so they go without
+        # dummies: each dummy costs as much simulation time as a working device.
+        def row_array(name, unit, count, terminals, bulk):
+            return UnitArray(f"{prefix.lower()}_{name}", unit, ("A" * count,), (("A", terminals),), bulk, bulk)
+
+        # the pair in rows AB... over BA...
+        half = self.pair_units // 2
+        pair_rows = (DUMMY + "AB" * half + DUMMY, DUMMY + "BA" * half + DUMMY)
+        pair = UnitArray(f"{prefix.lower()}_pair", self.pair, pair_rows,
+                         (("A", Terminals(f"MA{prefix}", first, signal_in, tail)),
+                          ("B", Terminals(f"MB{prefix}", diode, signal_out, tail))), "VDD", "VDD")
 
         # mirror devices as series stacks, because the offset they add falls with their length
-        for device, top in (("MD", diode), ("MM", first)):
-            nodes = [top] + [f"{top}{index}" for index in range(1, self.mirror_series)] + ["VSS"]
-            devices += [Mos(f"{device}{prefix}_{index + 1}", self.mirror, nodes[index], diode, nodes[index + 1], "VSS")
-                        for index in range(self.mirror_series)]
-        devices += [Mos(f"MN{prefix}_{index}", self.driver, signal_out, first, "VSS", "VSS")
-                    for index in range(1, self.driver_units + 1)]
-        devices += [Mos(f"MP{prefix}_{index}", OUTPUT_UNIT, signal_out, "PB", "VDD", "VDD")
-                    for index in range(1, self.source_units + 1)]
+        terminals, rows = [], []
+        letters = iter(MIRROR_LETTERS)
+        for index in range(self.mirror_series):
+            row = []
+            for device, top in (("MD", diode), ("MM", first)):
+                nodes = [top] + [f"{top}{step}" for step in range(1, self.mirror_series)] + ["VSS"]
+                letter = next(letters)
+                terminals.append((letter, Terminals(f"{device}{prefix}_{index + 1}", nodes[index], diode,
+                                                    nodes[index + 1])))
+                row.append(letter)
+            rows.append(DUMMY + "".join(row if index % 2 == 0 else reversed(row)) + DUMMY)
+        mirror = UnitArray(f"{prefix.lower()}_mirror", self.mirror, tuple(rows), tuple(terminals), "VSS", "VSS")
+
+        return {
+            "mirror": mirror,
+            "driver": row_array("driver", self.driver, self.driver_units,
+                                Terminals(f"MN{prefix}", signal_out, first, "VSS"), "VSS"),
+            "tail": row_array("tail", SOURCE_UNIT, self.tail_units, Terminals(f"MT{prefix}", tail, "PB", "VDD"), "VDD"),
+            "source": row_array("source", OUTPUT_UNIT, self.source_units,
+                                Terminals(f"MP{prefix}", signal_out, "PB", "VDD"), "VDD"),
+            "pair": pair,
+        }
+
+    def check_patterns(self) -> None:
+        arrays = self.arrays("IN", "OUT")
+        pair = tuple(row.strip(DUMMY) for row in arrays["pair"].rows)
+        check_common_centroid("pair_units", pair, ["A", "B"])
+
+        # each stack as a whole: MD units become d and MM units m
+        names = {letter: terminals.name[:2] for letter, terminals in arrays["mirror"].terminals}
+        stacks = tuple("".join({"MD": "d", "MM": "m"}[names[letter]] for letter in row.strip(DUMMY))
+                       for row in arrays["mirror"].rows)
+        check_common_centroid("mirror_series", stacks, ["d", "m"])
+
+    def devices(self, signal_in: str, signal_out: str) -> list:
+        prefix = self.name
+        first = f"{prefix}_X"
+        devices = [device for array in self.arrays(signal_in, signal_out).values() for device in array.devices()]
         return devices + self.miller(first, signal_out).devices()
+
+    def levels(self, signal_in: str, signal_out: str, side: str) -> list:
+        """Return the floorplan levels of the section, bottom up, with every array leaving on side."""
+        arrays = self.arrays(signal_in, signal_out)
+        order = ("driver", "mirror", "pair", "tail", "source")
+        return [(arrays[name], None) if side == "left" else (None, arrays[name]) for name in order]
 
 
 @dataclass(frozen=True)
@@ -80,7 +138,6 @@ class GmcFilter(Described):
     input_n: ResistorArray = ResistorArray("rinn", w=0.5, l=9.55, units=4, connection="series", plus="ON", minus="INN")
     sections: tuple[Section, ...] = field(default_factory=lambda: (Section("P1"), Section("P2"),
                                                                    Section("N1"), Section("N2")))
-    has_layout = False
 
     def __post_init__(self):
         check_name("name", self.name)
@@ -103,3 +160,41 @@ class GmcFilter(Described):
         first_p, second_p, first_n, second_n = self.sections
         return (self.input_p.devices() + first_p.devices("INP", "MIDP") + second_p.devices("MIDP", "OUTP")
                 + self.input_n.devices() + first_n.devices("INN", "MIDN") + second_n.devices("MIDN", "OUTN"))
+
+    def half(self, chain: str) -> tuple:
+        """Return the ports, input resistor and the two sections with their nets of one chain."""
+        first_p, second_p, first_n, second_n = self.sections
+        if chain == "P":
+            return (("OP", "OUTP"), self.input_p, (first_p, "INP", "MIDP"), (second_p, "MIDP", "OUTP"))
+        return (("ON", "OUTN"), self.input_n, (first_n, "INN", "MIDN"), (second_n, "MIDN", "OUTN"))
+
+    def draw(self, cell: db.Cell) -> None:
+        # draw the OUTP chain, and the OUTN chain as its mirror image, each on its own floorplan
+        layout = cell.layout()
+        halves = []
+        for chain in ("P", "N"):
+            (signal_in, signal_out), resistor, first, second = self.half(chain)
+            ports = (Port(signal_in, "input"), Port(signal_out, "output"), Port("PB", "input"),
+                     Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"))
+            plan = Floorplan(ports, gap=1.0)
+            section, section_in, section_out = first
+            plan.column(*section.levels(section_in, section_out, "right"), (None, resistor),
+                        cover=section.miller(f"{section.name}_X", section_out), cover_side="right", plate=True)
+            section, section_in, section_out = second
+            plan.column(*section.levels(section_in, section_out, "left"),
+                        cover=section.miller(f"{section.name}_X", section_out), plate=True)
+            for net in ("VSS", "VDD", "PB"):
+                plan.bus(net)
+            half = layout.create_cell(f"{cell.name}__{chain.lower()}")
+            outline = plan.draw(half)
+            halves.append((half, outline, plan.buses))
+
+        # put the OUTN chain mirrored about the right edge of the OUTP chain
+        (left, outline, buses), (right, _, _) = halves
+        width = outline.right
+        cell.insert(db.CellInstArray(left.cell_index(), db.Trans()))
+        axis = tech.to_dbu(2 * width + HALF_GAP)
+        cell.insert(db.CellInstArray(right.cell_index(), db.Trans(db.Trans.M90, axis, 0)))
+        for bus in buses:
+            drawing.rect(cell, "Metal4", drawing.box(width - 1.0, bus.y - bus.width / 2, width + HALF_GAP + 1.0,
+                                                     bus.y + bus.width / 2))

@@ -116,7 +116,9 @@ The layout is one floorplan column, bottom up: the resistor chain, MN1 and MN2 (
 
 ### gmc_filter
 
-The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 20 kohm rppd resistor, which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/8 um per side, wells on VDD, 1 uA tail) drives an NMOS mirror of two series units of 1/10 um per device, and the second stage is an NMOS driver (2 units of 8/2.5 um) on an 8 uA PMOS source. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS unit on PB from bias_gen, so gm1/C follows 1/(RC) of the reference. The cell has no layout yet.
+The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 20 kohm rppd resistor, which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/8 um per side, wells on VDD, 1 uA tail) drives an NMOS mirror of two series units of 1/10 um per device, and the second stage is an NMOS driver (2 units of 8/2.5 um) on an 8 uA PMOS source. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS unit on PB from bias_gen, so gm1/C follows 1/(RC) of the reference.
+
+The layout draws the OUTP chain on its own floorplan and places the OUTN chain as its mirror image about a vertical axis, so the two chains have the same wiring and the same parasitics (the extracted wiring capacitance of every net of one chain equals that of its twin to 0.1 fF). In each chain the first section's column leaves to the right and the second's to the left, into one channel between them. A column stacks, bottom up, the driver, the mirror (the two stacks of 1/10 um units in a cross-quad, AB over BA, dummies at the row ends), the pair (AB over BA, dummies at the row ends), the tail and the source, and the first column holds the input resistor on top. Each section's Miller capacitor lies over its own driver, mirror and pair on a Metal4 plate on VSS, and VDD, VSS and PB run on Metal4 buses that join across the axis. The cell is 222.80 x 93.50 um, 20,831.8 um2 in signoff's report, against the 12,000 um2 aimed for: every array keeps its own guard ring and dummies, and the levels of one column are stacked one above the other.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -151,7 +153,7 @@ Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`,
 
 ## Studies
 
-The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them. `studies/ripple.sp` measures the 2.4 GHz ripple on each node of the filter at -20 dBm, run the same way.
+The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them. `studies/ripple.sp` measures the 2.4 GHz ripple on each node of the filter at -20 dBm, run the same way. `studies/filter_extracted.py` runs those two decks at tt and ss_cold on the schematic filter and on signoff's extracted one (`signoff extract signoff/meyer_detector.toml gmc_filter` first). `studies/miller_size.py` compares Miller capacitors of 4, 3 and 2 units on settling, overshoot, the loop of one section (`studies/section_loop.py`), offset, output noise (`studies/detector_noise.sp`) and area, and reruns the missing-capacitor cases at each size.
 
 `studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`.
 
