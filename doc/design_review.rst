@@ -698,8 +698,9 @@ the layout of gmc_filter and its figures after extraction.
      - ``studies/filter_extracted.py``, recorded under Runs.
      - exists
    * - 56
-     - The step bench on the detector with the extracted filter costs 212 s
-       of one core per simulated us, three times the schematic's, which
+     - The step bench on the detector with the extracted filter costs 152 s
+       of one core per simulated us, 2.4 times the schematic's (212 s with
+       the first layout, which had dummies on every filter array), which
        would put the RF benches of an extracted top cell far past CI's
        60 minutes.
      - blocks CI after extraction
@@ -1077,5 +1078,6 @@ Bench cost with the extracted filter (rows 54 and 56)
     schematic, dummies on every filter array       579          70.6
     extracted, dummies on every filter array       1,740        212
     schematic, dummies on the pair and mirror only 512          62.4
+    extracted, dummies on the pair and mirror only 1,244        152
     ============================================== ============ ==========
 

@@ -9,7 +9,7 @@ from bakrune import tech
 from bakrune.floorplan import Floorplan
 from bakrune.netlist import Port, Unit, check_count, check_unique
 from bakrune.primitives import CapArray, CapSpec, ResistorArray, Terminals, UnitArray
-from bakrune.primitives.array import DUMMY, check_common_centroid, parse_pattern
+from bakrune.primitives.array import DUMMY, check_common_centroid
 from bakrune.primitives.base import Described, check_name, check_type
 
 PAIR_UNIT = Unit("sg13_lv_pmos", w=10.0, l=8.0)
@@ -176,7 +176,7 @@ class GmcFilter(Described):
             (signal_in, signal_out), resistor, first, second = self.half(chain)
             ports = (Port(signal_in, "input"), Port(signal_out, "output"), Port("PB", "input"),
                      Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"))
-            plan = Floorplan(ports, gap=1.0)
+            plan = Floorplan(ports)
             section, section_in, section_out = first
             plan.column(*section.levels(section_in, section_out, "right"), (None, resistor),
                         cover=section.miller(f"{section.name}_X", section_out), cover_side="right", plate=True)
