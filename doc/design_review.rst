@@ -718,7 +718,26 @@ the layout of gmc_filter and its figures after extraction.
        capacitor case is still caught at every size.
      - ``studies/miller_size.py``, recorded under Runs.
      - exists
-
+   * - 58
+     - CI took 62 min 11 s on a clean clone pinned to two cores at the
+       commit that laid out gmc_filter, past its 60 minutes, and nothing
+       stopped a job that ran over. The dummies of the filter's pair and
+       mirror raised the schematic step bench from 50.6 to 62.4 s of one
+       core per simulated us, and signoff's spec and faults run it six
+       times for 8.2 us each.
+     - blocks CI
+     - The step bench times one step up, held 3 us, from 1.5 us to 4.5 us,
+       in place of 8.2 us with a step down. The step down settles within
+       0.003 us of the step up at every corner, and the up figures of the
+       short form equal those of the long one. ``studies/step_both.sp``
+       keeps both steps for the crossings study. A larger largest time step
+       in the law bench saves nothing (60 and 80 ps cost as much CPU as
+       40 ps) and moves the -35 dBm level by 2 % at 80 ps, so the benches
+       keep 40 ps. ``.ci/limit`` stops ``make check`` when the hour is over
+       and names the step it was in.
+     - The step bench and the time step runs under Runs, and
+       ``tests/test_ci_limit.py``, ``tests/test_settling.py``.
+     - exists
 Runs
 ----
 
@@ -1081,3 +1100,37 @@ Bench cost with the extracted filter (rows 54 and 56)
     extracted, dummies on the pair and mirror only 1,244        152
     ============================================== ============ ==========
 
+Step bench in its CI form (row 58)
+    ``signoff sim signoff/meyer_detector.toml step --schematic`` ran the
+    bench with both steps (runs in /tmp/bk/st/run) and the bench with the
+    step up alone (/tmp/bk/st/one), and ``benches/step_post.py`` printed
+    each step. The step up reads the same in both forms.
+
+    ========= ============ ============== ================== =============
+    Corner    Up (us)      Down (us)      Up, short form     Overshoot up
+    ========= ============ ============== ================== =============
+    tt        1.258        1.261          1.258              3.87 %
+    ss_cold   1.066        1.063          1.066              0.76 %
+    ff_hot    1.331        1.330          1.331              3.09 %
+    ========= ============ ============== ================== =============
+
+    In the long form the -30 dBm level averaged over the 100 ns before
+    1.5 us lies within 0.05 % of the step of its value at 1.8 us at every
+    corner, so the short form starts the step at 1.5 us.
+
+Largest time step of the law bench (row 58)
+    The law deck that signoff wrote at tt was run with ``ngspice -b`` at
+    largest steps of 40, 60 and 80 ps, one core each while other runs used
+    the machine, with the user CPU time from ``/usr/bin/time``.
+
+    ========== =========== ============== ==============
+    Step (ps)  CPU (s)     -40 dBm (uV)   -35 dBm (uV)
+    ========== =========== ============== ==============
+    40         640         47.258         149.38
+    60         625         47.242         149.33
+    80         676         47.193         152.48
+    ========== =========== ============== ==============
+
+    ngspice's own truncation error control already keeps the step under
+    40 ps, so a larger bound saves no time, and at 80 ps the -35 dBm level
+    moves by 2 %. The benches keep 40 ps.

@@ -12,6 +12,8 @@ import variant
 
 SAMPLES = 30
 CONFIG = "signoff/crossings.toml"
+STEP_DECK = 'deck = "benches/step.sp"'
+BOTH_STEPS_DECK = 'deck = "studies/step_both.sp"'
 
 
 @dataclass(frozen=True)
@@ -41,6 +43,11 @@ def prepare(work: Path, crossings) -> Path:
     """Copy the project and write a configuration that adds the crossings as corners."""
     copy = variant.copy_project(work / "project")
     config = (copy / "signoff" / "meyer_detector.toml").read_text()
+
+    # time both steps, up and down
+    if config.count(STEP_DECK) != 1:
+        raise RuntimeError(f"expected one bench with {STEP_DECK} in the configuration")
+    config = config.replace(STEP_DECK, BOTH_STEPS_DECK)
     (copy / CONFIG).write_text(config + "".join(crossing.corner() for crossing in crossings))
     return copy
 

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "settling"
 
 T_UP, T_DOWN, T_END = 2e-6, 5.5e-6, 9e-6
+WINDOWS = [("up", T_UP, T_DOWN), ("down", T_DOWN, T_END)]
 ONE_PERCENT_X = 6.6384
 HALF_PERCENT_X = 7.4301
 LOW_V, HIGH_V = 0.5e-3, 5e-3
@@ -67,7 +68,7 @@ def settled_us(wave: list, start: float, end: float, **options) -> float:
 
 
 def bench_us(wave: list) -> float:
-    figure = settling.settle_us(wave, T_UP, T_DOWN, T_END)
+    figure = settling.settle_us(wave, WINDOWS)
     print(f"bench figure {figure:.4f} us")
     return figure
 
@@ -127,7 +128,7 @@ def test_step_down_overshoots_below_its_final_value():
 def test_larger_overshoot_wins_in_either_order(zeta_up, zeta_down):
     # zeta = 0.5 overshoots 16.30 %, zeta = 0.7 overshoots 4.60 %
     wave = ringing_wave(zeta_up, zeta_down)
-    steps = settling.time_steps(wave, T_UP, T_DOWN, T_END)
+    steps = settling.time_steps(wave, WINDOWS)
     for step, zeta in zip(steps, (zeta_up, zeta_down)):
         print(f"{step.name}: zeta {zeta}, overshoot {step.overshoot_pct:.4f} %")
         assert step.overshoot_pct == pytest.approx(peak_pct(zeta), rel=1e-3)
@@ -136,7 +137,7 @@ def test_larger_overshoot_wins_in_either_order(zeta_up, zeta_down):
 
 @pytest.mark.parametrize("tau_up_us, tau_down_us", [(0.2, 0.15), (0.15, 0.2)])
 def test_slower_half_percent_wins_in_either_order(tau_up_us, tau_down_us):
-    steps = settling.time_steps(bench_wave(tau_up_us * 1e-6, tau_down_us * 1e-6), T_UP, T_DOWN, T_END)
+    steps = settling.time_steps(bench_wave(tau_up_us * 1e-6, tau_down_us * 1e-6), WINDOWS)
     figures = settling.figures(steps)
     print(figures)
     assert figures["settle_half_pct_us"] == pytest.approx(HALF_PERCENT_X * 0.2, rel=0.01)
@@ -237,7 +238,21 @@ def test_empty_window_fails():
 
 
 def test_good_log_reads_the_times():
-    assert settling.read_times((CASES / "good_log.txt").read_text()) == (T_UP, T_DOWN, T_END)
+    assert settling.read_times((CASES / "good_log.txt").read_text()) == WINDOWS
+
+
+def test_one_step_log_reads_one_window():
+    assert settling.read_times("step_times t_up=1.5e-06 t_end=4.5e-06\n") == [("up", 1.5e-6, 4.5e-6)]
+
+
+@pytest.mark.parametrize("end_us, passed", [(4.5, True), (4.499, False)])
+def test_one_step_hold_just_past_the_limit_fails(end_us, passed):
+    windows = settling.read_times(f"step_times t_up=1.5e-06 t_end={end_us * 1e-6:.6g}\n")
+    if passed:
+        settling.check_holds(windows)
+    else:
+        with pytest.raises(ValueError, match="up level is held 2.999 us"):
+            settling.check_holds(windows)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -246,6 +261,9 @@ def test_good_log_reads_the_times():
     ("step_times t_up=2e-06 t_down=2e-06 t_end=9e-06\n", "not increasing"),
     ("step_times t_up=0 t_down=5.5e-06 t_end=9e-06\n", "not increasing"),
     ("step_times t_up=2e-06 t_down=5.5e-06 t_end=1e999\n", "out of range"),
+    ("step_times t_up=4e-06 t_end=2e-06\n", "not increasing"),
+    ("step_times t_up=2e-06 t_down=5.5e-06\n", "not a readable step_times line"),
+    ("step_times t_end=9e-06\n", "not a readable step_times line"),
     ((CASES / "garbled_log.txt").read_text(), "not a readable step_times line"),
 ])
 def test_unreadable_log_fails(text, reason):
@@ -288,6 +306,20 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
     assert float(found.group(2)) == 0.0
     assert float(found.group(3)) == pytest.approx(HALF_PERCENT_X * 0.25, rel=0.01)
     assert "up at 2 us" in output.err and "down at 5.5 us" in output.err
+
+
+def test_main_times_a_single_up_step(tmp_path, monkeypatch, capsys):
+    # The bench's CI form holds -20 dBm for 3 us after one up step at 2 us
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("step_times t_up=2e-06 t_end=5e-06\n")
+    write_wave(tmp_path / "step.txt", [row for row in bench_wave(0.25e-6, 0.2e-6) if row[0] <= 5e-6 + 1e-15])
+
+    assert settling.main([]) == 0
+    output = capsys.readouterr()
+    found = re.fullmatch(r"settle_us = (\S+)\novershoot_pct = (\S+)\nsettle_half_pct_us = (\S+)\n", output.out)
+    assert found, output.out
+    assert float(found.group(1)) == pytest.approx(ONE_PERCENT_X * 0.25, rel=0.01)
+    assert "up at 2 us" in output.err and "down" not in output.err
 
 
 def test_main_prints_the_larger_overshoot(tmp_path, monkeypatch, capsys):

@@ -16,7 +16,7 @@ BAND = 0.01
 HALF_BAND = 0.005
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-TIMES_LINE = re.compile(rf"step_times t_up=({NUMBER}) t_down=({NUMBER}) t_end=({NUMBER})")
+TIMES_LINE = re.compile(rf"step_times t_up=({NUMBER})(?: t_down=({NUMBER}))? t_end=({NUMBER})")
 VALUE = re.compile(NUMBER)
 
 
@@ -35,7 +35,8 @@ def microseconds(seconds: float) -> str:
     return f"{seconds * 1e6:.4g} us"
 
 
-def read_times(log_text: str) -> tuple:
+def read_times(log_text: str) -> list[tuple[str, float, float]]:
+    """Return the window of each step, as (name, start, end): an up step, and a down step when t_down is given."""
     times = []
     for number, line in enumerate(log_text.splitlines(), 1):
         if not line.startswith("step_times"):
@@ -45,7 +46,7 @@ def read_times(log_text: str) -> tuple:
         found = TIMES_LINE.fullmatch(line.rstrip())
         if not found:
             raise ValueError(f"line {number} is not a readable step_times line: {line!r}")
-        values = tuple(float(value) for value in found.groups())
+        values = tuple(float(value) for value in found.groups() if value is not None)
         if not all(math.isfinite(value) for value in values):
             raise ValueError(f"line {number} holds a time out of range: {line!r}")
         times.append(values)
@@ -55,17 +56,22 @@ def read_times(log_text: str) -> tuple:
     if len(times) > 1:
         raise ValueError(f"{len(times)} step_times lines in the log, expected one")
 
-    t_up, t_down, t_end = times[0]
-    if not 0 < t_up < t_down < t_end:
-        raise ValueError(f"step times t_up={t_up:g} t_down={t_down:g} t_end={t_end:g} are not increasing from zero")
-    return t_up, t_down, t_end
+    values = times[0]
+    if not all(earlier < later for earlier, later in zip((0.0,) + values, values)):
+        names = ("t_up", "t_down", "t_end") if len(values) == 3 else ("t_up", "t_end")
+        shown = " ".join(f"{name}={value:g}" for name, value in zip(names, values))
+        raise ValueError(f"step times {shown} are not increasing from zero")
+    if len(values) == 2:
+        return [("up", values[0], values[1])]
+    return [("up", values[0], values[1]), ("down", values[1], values[2])]
 
 
-def check_holds(t_up: float, t_down: float, t_end: float) -> None:
+def check_holds(windows: list[tuple[str, float, float]]) -> None:
     # Allow a picosecond for times that ngspice printed in decimal
-    for name, hold in (("up", t_down - t_up), ("down", t_end - t_down)):
-        if hold < MIN_HOLD_S - 1e-12:
-            raise ValueError(f"the {name} level is held {microseconds(hold)}, shorter than {microseconds(MIN_HOLD_S)}")
+    for name, start, end in windows:
+        if end - start < MIN_HOLD_S - 1e-12:
+            raise ValueError(f"the {name} level is held {microseconds(end - start)}, "
+                             f"shorter than {microseconds(MIN_HOLD_S)}")
 
 
 def read_wave(text: str) -> list:
@@ -173,13 +179,13 @@ def overshoot_pct(wave: list, start: float, end: float, average: float = AVERAGE
     return max(peak, 0.0) / abs(final - initial) * 100
 
 
-def settle_us(wave: list, t_up: float, t_down: float, t_end: float) -> float:
-    return max(settle_time(wave, t_up, t_down), settle_time(wave, t_down, t_end)) * 1e6
+def settle_us(wave: list, windows: list[tuple[str, float, float]]) -> float:
+    return max(settle_time(wave, start, end) for _, start, end in windows) * 1e6
 
 
-def time_steps(wave: list, t_up: float, t_down: float, t_end: float) -> list[Step]:
+def time_steps(wave: list, windows: list[tuple[str, float, float]]) -> list[Step]:
     steps = []
-    for name, start, end in (("up", t_up, t_down), ("down", t_down, t_end)):
+    for name, start, end in windows:
         initial, final = step_levels(wave, start, end)
         steps.append(Step(name, start, initial, final, settle_time(wave, start, end),
                           settle_time(wave, start, end, band=HALF_BAND), overshoot_pct(wave, start, end)))
@@ -187,7 +193,7 @@ def time_steps(wave: list, t_up: float, t_down: float, t_end: float) -> list[Ste
 
 
 def figures(steps: list[Step]) -> dict[str, float]:
-    """The bench's figures, each the worse of the two steps."""
+    """The bench's figures, each the worst of the steps."""
     return {"settle_us": max(step.settle_s for step in steps) * 1e6,
             "overshoot_pct": max(step.overshoot_pct for step in steps),
             "settle_half_pct_us": max(step.half_settle_s for step in steps) * 1e6}
@@ -213,14 +219,14 @@ def read_file(path: Path) -> str:
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else list(argv)
 
-    # Read the run and time both steps
+    # Read the run and time each step
     try:
         folder = run_folder(args)
-        t_up, t_down, t_end = read_times(read_file(folder / LOG_NAME))
-        check_holds(t_up, t_down, t_end)
+        windows = read_times(read_file(folder / LOG_NAME))
+        check_holds(windows)
         wave = read_wave(read_file(folder / WAVE_NAME))
-        check_coverage(wave, t_up, t_end)
-        steps = time_steps(wave, t_up, t_down, t_end)
+        check_coverage(wave, windows[0][1], windows[-1][2])
+        steps = time_steps(wave, windows)
     except (OSError, ValueError) as error:
         print(f"step: {error}", file=sys.stderr, flush=True)
         return 1

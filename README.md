@@ -27,7 +27,7 @@ The first command that needs Python makes the project's environment in `.venv` (
 
 `make` writes `build/gds/CELL.gds` and `build/views/CELL.{spice,cdl,lef}`. Every cell is first written into a staging folder under `build/`, and the `gds` and `views` folders are replaced only when every cell has been built, so a failed build leaves the last good one in place and a removed cell leaves no view behind. GDS files are written without time stamps, so two builds of the same tree are byte-identical. The views committed under `views/` must equal the built ones, and signoff's `rebuilt` check compares them. After you change a description, run `make update-views`, which replaces the committed views by the built ones, and commit them with the change. GDS files are never committed.
 
-`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make guard-check` runs the project's own guard-ring rule (`bakrune.checks.guard_ring`) on every laid-out cell: every MOS gate must lie wholly inside a hole of a closed ring of tap diffusion of its own type (ptap outside NWell around nmos, ntap in the same NWell around pmos), and that ring must be tied, through contacts, vias and metal, only to nets that the cell's LEF gives as POWER or GROUND pins. A miss prints `guard ring missing` with the cell and the gate's place in um, and the check fails. A missing or unreadable GDS, LEF or netlist fails too, and so does a cell without gates whose netlist holds a transistor. `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs the Debian packages that are missing, runs `make check` with the time of each step, and prints `signoff/pending`.
+`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make guard-check` runs the project's own guard-ring rule (`bakrune.checks.guard_ring`) on every laid-out cell: every MOS gate must lie wholly inside a hole of a closed ring of tap diffusion of its own type (ptap outside NWell around nmos, ntap in the same NWell around pmos), and that ring must be tied, through contacts, vias and metal, only to nets that the cell's LEF gives as POWER or GROUND pins. A miss prints `guard ring missing` with the cell and the gate's place in um, and the check fails. A missing or unreadable GDS, LEF or netlist fails too, and so does a cell without gates whose netlist holds a transistor. `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs the Debian packages that are missing, runs `make check` with the time of each step, and prints `signoff/pending`. The job must end within 60 minutes on two cores, so `.ci/limit` stops `make check` when the hour is over, prints the step it was in and fails the job.
 
 ## Primitives
 
@@ -139,13 +139,13 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 |---|---|---|
 | `dc` | operating point, no RF | `supply_current_ua`, `offset_mv` (OUTP - OUTN) |
 | `law` | one transient at 2.4 GHz: no input for 0.3 us, then -40 to -20 dBm in 5 dB steps of 1.5 us | `law_error_db`, from `benches/law_post.py` |
-| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.8 us, back to -30 dBm at 5 us, end at 8.2 us | `settle_us`, `settle_half_pct_us` and `overshoot_pct`, from `benches/step_post.py` |
+| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.5 us, end at 4.5 us | `settle_us`, `settle_half_pct_us` and `overshoot_pct`, from `benches/step_post.py` |
 | `psrr` | AC on VDD at 1 MHz | `psrr_db`, -20 log10 of OUTP - OUTN against the ripple |
 | `flat` | three transients at -30 dBm, at 1, 2.4 and 6 GHz (tt only) | `flatness_db` |
 | `drift` | three transients at -30 dBm, at -40, 27 and 125 C (tt only) | `drift_db` |
 | `startup` | one transient with three copies: a 1 us supply ramp, a 10 ms ramp, and full supply from the zero-current state | `started` |
 
-`settle_us` is the later of the two times after which the output stays within 1 % of its step, with each final value averaged over the last 100 ns of its 3.2 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the larger overshoot of the two steps past their final values, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest.
+`settle_us` is the time after which the output stays within 1 % of its step, with the final value averaged over the last 100 ns of the 3 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the overshoot past the final value, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest. The bench times the step up alone, because the detector's output follows the input power linearly and the step down settles as fast: on the schematic, the two differ by 0.003 us or less at every corner (design review, Runs). `studies/step_both.sp` holds both steps, and `studies/crossings.py` runs it in place of the bench. The -30 dBm level before the step settles within 0.05 % of the step by 1.5 us.
 
 Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels, and the configuration switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. Besides the locked rows, the configuration holds two rows of the project's own: `startup` (`started` at least 1 at every corner) and `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB).
 
