@@ -16,6 +16,7 @@ TOOLS_update-views =
 TOOLS_test = ngspice klayout
 TOOLS_klayout-lvs = klayout
 TOOLS_guard-check = klayout
+TOOLS_antenna = klayout
 TOOLS_signoff = signoff ngspice magic netgen klayout
 TOOLS_check = signoff ngspice magic netgen klayout
 HINT_ngspice = install Debian's ngspice package
@@ -54,7 +55,7 @@ endif
 endif
 endif
 
-.PHONY: all views update-views test klayout-lvs guard-check signoff check clean venv
+.PHONY: all views update-views test klayout-lvs guard-check antenna signoff check clean venv
 
 all: views
 
@@ -87,12 +88,15 @@ klayout-lvs: views
 guard-check: views
 	$(PYTHON) -m bakrune.checks.guard_ring --gds $(BUILD)/gds --lef $(BUILD)/views
 
+antenna: views
+	$(PYTHON) -m bakrune.checks.antenna --gds $(BUILD)/gds --runs $(BUILD)/antenna
+
 signoff: views
 	signoff run $(CONFIG)
 
 # run each step in order and print its time
 check: $(SETUP)
-	@for step in views guard-check test klayout-lvs signoff; do \
+	@for step in views guard-check antenna test klayout-lvs signoff; do \
 		start=$$(date +%s); \
 		echo "== $$step"; \
 		$(MAKE) --no-print-directory $$step || { echo "step $$step failed"; exit 1; }; \

@@ -738,6 +738,17 @@ the layout of gmc_filter and its figures after extraction.
      - The step bench and the time step runs under Runs, and
        ``tests/test_ci_limit.py``, ``tests/test_settling.py``.
      - exists
+   * - 59
+     - Nothing checked the antenna rules. signoff's drc runs none, while the
+       specification asks for no error on the kit's full DRC deck.
+     - fails the kit's DRC deck
+     - ``make antenna`` runs the kit's antenna deck alone on every built
+       cell in CI and fails on any marker, an unreadable report or a
+       time-out. No cell gives a marker.
+     - ``tests/test_antenna.py``: a gate on Metal1 at twice the limit and on
+       Metal2 at 1.01 times fails, at 0.99 times passes.
+     - exists
+
 Runs
 ----
 

@@ -4,10 +4,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from bakrune import wiring
+from bakrune import devices, wiring
 from bakrune.floorplan import Floorplan
 from bakrune.netlist import Port, Unit
-from bakrune.primitives import CapArray, CapSpec, MatchedPair, Mirror, Output, ResistorArray, Terminals, UnitArray
+from bakrune.primitives import (CapArray, CapSpec, MatchedPair, Mirror, Output, ResistorArray, ShieldedRoute, Terminals,
+                                UnitArray)
 from bakrune.primitives.array import stack
 from bakrune.primitives.base import Described
 
@@ -100,6 +101,63 @@ class CapOver(Described):
         plan.draw(cell)
 
 
+@dataclass(frozen=True)
+class RouteToLoad(Described):
+    """A shielded route from the port RF to a termination on VSS.
+
+    The points are moved so that the route ends on the termination's trunk, which its last segment reaches
+    heading right. Signoff compares no cell without a device, so the route ends on a parallel rppd array.
+    """
+
+    name: str
+    points: tuple[tuple[float, float], ...]
+    load: ResistorArray = field(default_factory=lambda: ResistorArray(
+        "load", w=2.0, l=1.275, units=4, connection="parallel", plus="RF", minus="VSS"))
+    strap: float = 1.0
+
+    def route(self) -> ShieldedRoute:
+        return ShieldedRoute(f"{self.name}_route", "RF", self.points)
+
+    def ports(self) -> tuple[Port, ...]:
+        return (Port("RF", "input", "analog"), Port("VSS", "inout", "ground"))
+
+    def devices(self):
+        return self.load.devices()
+
+    def draw(self, cell: db.Cell) -> None:
+        drawn = self.load.place(cell, 0, 0)
+        ground = Port("VSS", "inout", "ground")
+        wiring.trunks(cell, drawn.tracks, (ground,), 0)
+
+        # trunks stand a pitch apart left of the load, the ground first
+        ground_x, signal_x = -wiring.TRUNK_PITCH, -2 * wiring.TRUNK_PITCH
+        signal_y = devices.snap(next(track.y for track in drawn.tracks if track.net == "RF"))
+        ground_y = min(track.y for track in drawn.tracks if track.net == "VSS")
+
+        # end the route on the signal trunk and pin its free end
+        route = self.route()
+        last_x, last_y = route.points[-1]
+        points = [(x - last_x + signal_x, y - last_y + signal_y) for x, y in route.points]
+        route.place(cell, points)
+        lead = route.leads(points)[0]
+        devices.label(cell, route.layer, "RF", devices.box(lead.left, lead.bottom, lead.right, lead.top))
+
+        # strap the upper plate over the signal trunk down to the ground trunk
+        upper = route.metals()[1]
+        plate_end = route.leads(points)[1].left
+        half = self.strap / 2
+        devices.rect(cell, upper, devices.box(plate_end - self.strap, signal_y - half,
+                                              ground_x + half, signal_y + half))
+        devices.rect(cell, upper, devices.box(ground_x - half, ground_y - half, ground_x + half, signal_y + half))
+        devices.via_stack(cell, route.layer, upper, ground_x, ground_y)
+
+
+# Both routes are 60 um long, the second with a bend each way.
+def routes() -> list[RouteToLoad]:
+    return [RouteToLoad("example_route_straight", ((0.0, 0.0), (60.0, 0.0))),
+            RouteToLoad("example_route_bend", ((0.0, 0.0), (20.0, 0.0), (20.0, 20.0), (40.0, 20.0)))]
+
+
 def cells() -> list:
     transistors = [build(model, size) for build in (pair, mirror) for model in MODELS for size in SIZES]
-    return transistors + [caps(), resistors(), StackedWells(), CapOver()]
+    return transistors + [caps(), resistors(), StackedWells(), CapOver()] + routes()

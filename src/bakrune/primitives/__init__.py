@@ -4,6 +4,7 @@ from bakrune.primitives.guard_ring import GuardRing
 from bakrune.primitives.matched_pair import MatchedPair
 from bakrune.primitives.mirror import Mirror, Output
 from bakrune.primitives.resistor_array import ResistorArray
+from bakrune.primitives.shielded_route import Ends, ShieldedRoute
 
-__all__ = ["CapArray", "CapSpec", "GuardRing", "MatchedPair", "Mirror", "Output", "ResistorArray", "Terminals",
-           "UnitArray"]
+__all__ = ["CapArray", "CapSpec", "Ends", "GuardRing", "MatchedPair", "Mirror", "Output", "ResistorArray",
+           "ShieldedRoute", "Terminals", "UnitArray"]

@@ -21,13 +21,15 @@ These must be installed on the machine before you start:
 Two commands cover the work, from a fresh clone:
 
     make          # builds every view of every cell under build/
-    make check    # runs the guard-ring rule, the tests, the kit's KLayout LVS and signoff run
+    make check    # runs the guard-ring rule, the antenna rules, the tests, the kit's KLayout LVS and signoff run
 
 The first command that needs Python makes the project's environment in `.venv` (klayout, numpy and pytest from PyPI, and the project itself), and later commands reuse it until `pyproject.toml` changes. A command that needs a tool or the kit that is missing stops before any work, with one line that names it. `make PYTHON=python3 ...` runs on an interpreter of your choice instead.
 
 `make` writes `build/gds/CELL.gds` and `build/views/CELL.{spice,cdl,lef}`. Every cell is first written into a staging folder under `build/`, and the `gds` and `views` folders are replaced only when every cell has been built, so a failed build leaves the last good one in place and a removed cell leaves no view behind. GDS files are written without time stamps, so two builds of the same tree are byte-identical. The views committed under `views/` must equal the built ones, and signoff's `rebuilt` check compares them. After you change a description, run `make update-views`, which replaces the committed views by the built ones, and commit them with the change. GDS files are never committed.
 
 `make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make guard-check` runs the project's own guard-ring rule (`bakrune.checks.guard_ring`) on every laid-out cell: every MOS gate must lie wholly inside a hole of a closed ring of tap diffusion of its own type (ptap outside NWell around nmos, ntap in the same NWell around pmos), and that ring must be tied, through contacts, vias and metal, only to nets that the cell's LEF gives as POWER or GROUND pins. A miss prints `guard ring missing` with the cell and the gate's place in um, and the check fails. A missing or unreadable GDS, LEF or netlist fails too, and so does a cell without gates whose netlist holds a transistor. `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs the Debian packages that are missing, runs `make check` with the time of each step, and prints `signoff/pending`. The job must end within 60 minutes on two cores, so `.ci/limit` stops `make check` when the hour is over, prints the step it was in and fails the job.
+
+`make antenna` runs the antenna rules of the kit's KLayout DRC deck alone (`run_drc.py --antenna_only`, deep mode, one thread) on every laid-out cell of the build's list, with a run folder per cell under `build/antenna/`. Signoff runs no antenna rules, so this is the project's only antenna check. For every gate, the deck compares the GatPoly over field, the contacts, the metal summed from Metal1 up to each level and the vias summed from Via1 up to each level on the gate's net with the gate area, against the limits of section 7.1 (Antenna Rules) of the kit's layout rules. A net without a protection diode must carry less than 200 times its gate area in metal (Ant.b). Any marker in the deck's report fails the cell and is printed as `antenna marker` with the cell, the rule and the gate's box in um. A missing or garbled GDS fails too, and so do a report that is missing, unreadable, written for another top cell or short of any of the deck's 31 rules, a deck that exits with an error or is killed, and a cell that takes longer than 120 s. The deck cannot be limited by count, so the time-out is in seconds, about 30 times the slowest cell today. The whole check takes one to two minutes, 2 to 5 s a cell, most of it in starting KLayout.
 
 ## Primitives
 
@@ -39,6 +41,7 @@ The first command that needs Python makes the project's environment in `.venv` (
 | `GuardRing` | a closed ring of plain tap diffusion, ptap around NMOS or ntap in n-well around PMOS, tied to its net |
 | `CapArray` | cap_cmim units of one size in a grid, several capacitors per array, optionally common-centroid and with a dummy ring |
 | `ResistorArray` | rppd units side by side in series or parallel, with a dummy at each end, inside a ptap ring on the bulk net |
+| `ShieldedRoute` | a signal on one metal along a Manhattan path, between grounded neighbours and under and over grounded plates, open at both ends |
 
 Each primitive checks its fields when it is built. An off-grid size, a finger that the kit cannot contact, a length over 10 um, an unknown model or a pattern that leaves a device out or is not common-centroid raises a `ValueError` that names the field, and the build writes nothing. A subcircuit refuses repeated port or device names, and any two names that differ only in case, because ngspice reads names without case while LVS keeps them apart.
 
@@ -55,6 +58,33 @@ Each primitive checks its fields when it is built. An off-grid size, a finger th
 Every unit is a single-finger kit PCell, flattened into the cell. The library reads the PCell's diffusion, gate, stripes and contacts before it places anything, because a finger under 0.3 um wide gets 0.3 um diffusion heads. The gate gets a contacted poly pad above the diffusion, and a gate shorter than 0.3 um gets a square poly pad that carries the contact. Source and drain stripes drop on Metal1 to Metal2 tracks below each row, and gates rise to Metal2 tracks above it. Every via lands on pads sized by the width and area rules of its metals (0.30 um on Metal1, 0.38 um on Metal2 and Metal3 for one cut). Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
 
 An array's outline includes the well of its ntap ring (or the implant of its ptap ring). Arrays stacked by `primitives.array.stack` keep 0.62 um between wells of one net (NW.b), 1.8 um between wells of two nets (NW.b1) and 0.24 um from a well to a ptap array (NW.f).
+
+### Shielded routes
+
+A `ShieldedRoute` carries one signal along a Manhattan path of points on one metal. Grounded neighbours run beside it on the same metal, and grounded plates cover it on the metals directly below and above. Neighbours and plates follow every bend with square corners. Along each neighbour, at most 5 um apart, a row of two cuts at each via level ties it to both plates, so all shields form one net. That net must be a ground net (`VSS`, or a name that starts with `VSS` or `GND`), and never the signal. You can route on Metal2 to TopMetal1, because Metal1 has no metal below it and TopMetal2 none above.
+
+The shields stop `lead` um short of each end of the path, so you reach the signal at both tips on its own metal. The cell's views pin the signal on both leads and the shield on the upper plate, and its subcircuit has the ports of the signal and the shield and no device.
+
+| Field | Default | Least value |
+|---|---|---|
+| `layer` | `Metal3` | Metal2 to TopMetal1 |
+| `width` | 2 um | the layer's width rule (0.2 um, 1.64 um on TopMetal1) |
+| `space` | 1 um | the layer's space for the wider of signal and neighbour (0.21 um, 0.24 um over 0.39 um wide, 0.6 um over 10 um wide, 1.64 um on TopMetal1) |
+| `neighbour_width` | 1 um | a cut of each via level and its enclosures (0.29 um on Metal2 to Metal4, 0.62 um on Metal5, 1.9 um on TopMetal1) |
+| `plate_width` | the least | both neighbours and the enclosures of the tie cuts, at most 30 um (Slt.c) |
+| `lead` | 2 um | `space` |
+
+Widths are multiples of 10 nm, so that their halves stay on the 5 nm grid. Every segment must keep at least a plate width under its shield, and two segments that do not meet must stay a plate width apart.
+
+To draw a route into a cell of your own, call `place`. It draws along the route's own points, or along the points you give, and returns the tips as `Ends(first, last)` in um. `leads()` gives the boxes of the open ends and `length()` the length of the signal, leads included:
+
+    route = ShieldedRoute("rfin_route", "RFIN", ((0, 0), (40, 0), (40, 25)))
+    ends = route.place(cell)
+    ends = route.place(cell, [(0, 40), (40, 40), (40, 65)])
+
+Two routes with the same length and widths have the same signal area, so their capacitance to the shield differs only at the bends. In a cell of your own the shields are joined only to each other, so you must tie them to your ground net, for example by a strap on the upper plate. Other metal must keep the layer's space from the plates, and the wide-metal space from a plate over 10 um wide.
+
+`example_route_straight` and `example_route_bend` are routes of 60 um, the second with a bend each way. Each runs from the port RF into a termination of four parallel rppd units on VSS, whose trunk it meets on Metal3, and a Metal4 strap ties its upper plate to the VSS trunk. Signoff compares no cell without a device, so the route is judged inside these cells.
 
 ### Floorplan
 
