@@ -1,8 +1,11 @@
 Meyer detector start-up from a fast ramp, a slow ramp and the zero-current state
-* Three copies run side by side: xfast on a 1 us supply ramp, xslow on a 10 ms ramp,
-* and xdead at full supply from the zero-current state. The run starts with uic, so
-* every node starts at 0 V but those that .ic sets (PB at VDD, NB at VSS); an initial
-* operating point with .ic held the nodes only at some corners.
+* Three copies: xfast on a 1 us supply ramp and xslow on a 10 ms ramp, which start
+* with uic from every node at 0 V, and xdead at full supply from the zero-current state
+* (PB at VDD, NB at VSS). In an extracted netlist .ic reaches a net's other pieces only
+* without uic, so xdead runs in a second transient from an operating point with .ic
+* held, and its supply current at t = 0 must lie under a quarter of imin, or the copy
+* did not start from the zero-current state and started reads 0. The bound sits above
+* the leakage of the dead detector, 0.61 uA at ff_hot.
 * started = 1 when, 10 us after its supply is up, every copy draws at least imin
 * (the two sinks' designed 2 uA each), holds OUTP at least 0.2 V above VSS and
 * OUTP - OUTN within 1 mV of zero.
@@ -29,33 +32,45 @@ xdead rfin outp_dead outn_dead vdd_dead vss meyer_detector
 Cloadp_dead outp_dead vss 1p
 Cloadn_dead outn_dead vss 1p
 .ic v(xdead.pb)={vdd} v(xdead.xbias.nb)=0
+* With PB at VDD and NB at VSS every branch of xdead is off, and the operating point
+* with .ic held found no solution at ss_cold until each node had a 1 Tohm path to ground.
+.option rshunt=1e12
 
 .control
+* the supply ramps, from every node at 0 V
 tran 100n 10.02m 0 1u uic
 let current_fast = -i(vfast)
 let current_slow = -i(vslow)
-let current_dead = -i(vdead)
 let out_fast = v(outp_fast) - v(outn_fast)
 let out_slow = v(outp_slow) - v(outn_slow)
-let out_dead = v(outp_dead) - v(outn_dead)
-meas tran dead_current find current_dead at=10u
-meas tran dead_out find out_dead at=10u
-meas tran dead_level find v(outp_dead) at=10u
 meas tran fast_current find current_fast at=11u
 meas tran fast_out find out_fast at=11u
 meas tran fast_level find v(outp_fast) at=11u
 meas tran slow_current find current_slow at=10.01m
 meas tran slow_out find out_slow at=10.01m
 meas tran slow_level find v(outp_slow) at=10.01m
-
-let started = 1
-if dead_current < 4u or abs(dead_out) > 1m or dead_level < 0.2
-  let started = 0
-end
+let ramps = 1
 if fast_current < 4u or abs(fast_out) > 1m or fast_level < 0.2
-  let started = 0
+  let ramps = 0
 end
 if slow_current < 4u or abs(slow_out) > 1m or slow_level < 0.2
+  let ramps = 0
+end
+set ramps_started = $&ramps
+
+* the zero-current state, from an operating point with .ic held
+tran 10n 10u 0 100n
+let current_dead = -i(vdead)
+let out_dead = v(outp_dead) - v(outn_dead)
+meas tran dead_start find current_dead at=0
+meas tran dead_current find current_dead at=10u
+meas tran dead_out find out_dead at=10u
+meas tran dead_level find v(outp_dead) at=10u
+let dead_start_ua = dead_start * 1e6
+echo "dead_start_ua = $&dead_start_ua"
+
+let started = $ramps_started
+if dead_start > 1u or dead_current < 4u or abs(dead_out) > 1m or dead_level < 0.2
   let started = 0
 end
 echo "started = $&started"

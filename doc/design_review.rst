@@ -748,6 +748,86 @@ the layout of gmc_filter and its figures after extraction.
      - ``tests/test_antenna.py``: a gate on Metal1 at twice the limit and on
        Metal2 at 1.01 times fails, at 0.99 times passes.
      - exists
+   * - 60
+     - rf_input brought G1 out on its left edge and G2 on its right, so the
+       two gate routes to meyer_core could not have the same length or run
+       the same way.
+     - unequal gate parasitics
+     - rf_input is one column whose tracks all leave to the right, under one
+       grid of both coupling capacitors (CC1 in the upper row, CC2 in the
+       lower), and Rb is drawn as 8 units of 0.5/4.775 um in place of 4 of
+       0.5/9.55 um, which keeps its squares and lowers the column to
+       53.10 um. The gate routes are straight and of equal length.
+     - ``tests/test_meyer_detector_layout.py``, and signoff's lvs of the top
+       cell under Runs.
+     - exists
+   * - 61
+     - The top cell is 39,200 um2, under the 40,000 um2 limit but far from
+       the 25,000 um2 aimed for. gmc_filter takes 20,431 um2 of it, and
+       bias_gen, 76.48 um tall, does not fit the upper row, so it stands
+       beside the filter and leaves 3,800 um2 empty.
+     - misses the area aim
+     - None yet. A denser gmc_filter (12,000 um2 was aimed for) would let
+       bias_gen join the upper row.
+     - The area figure of signoff's report under Runs, and
+       ``tests/test_meyer_detector_layout.py``.
+     - to come
+   * - 62
+     - ``make klayout-lvs`` gave the kit's deck the top cell's own CDL alone,
+       whose X lines call the blocks' subcircuits, so the kit's LVS could
+       not match a cell made of cells.
+     - blocks the kit's LVS of the top cell
+     - The check gathers the CDL of every cell of the build that a netlist
+       calls, at any depth, into the run folder.
+     - ``tests/test_klayout_lvs.py`` (gathered netlists, a kit device left
+       alone, an unreadable instance line or called netlist fails).
+     - exists
+   * - 63
+     - On an extracted netlist .ic reaches the other pieces of a net only
+       without uic, so the startup bench's zero-current copy, started with
+       uic, would begin with most of PB and of the inner supply at 0 V and
+       could start without its start-up device.
+     - hides a start-up failure after extraction
+     - The zero-current copy runs in its own 10 us transient from an
+       operating point with .ic held, and its supply current at t = 0 must
+       stay under a quarter of imin (the dead detector leaks 0.61 uA at
+       ff_hot). That operating point found no solution at ss_cold until
+       every node had a 1 Tohm path to ground (``.option rshunt``).
+     - The startup bench, recorded under Runs.
+     - exists
+   * - 64
+     - On the R/C-extracted top cell the step bench costs about 590 s of one
+       core per simulated us, 8 times the schematic's on the same machine,
+       and 245 s with ngspice's KLU solver. The rows at three corners would
+       take CI far past its hour.
+     - blocks sign-off of the rows after extraction in CI
+     - None yet. The configuration gives signoff no layout of the top cell,
+       so CI holds the rows to the schematic, and the rows on the extracted
+       top cell are run outside CI.
+     - The bench cost and the extracted rows under Runs.
+     - to come
+   * - 65
+     - The input return loss at 2.4 GHz falls from 23.9 dB on the schematic
+       to 10.1 dB on the extracted top cell: 292 fF of wiring on RFIN, 15 ohm
+       from the landing to the route's far end and 9 ohm on to Rt, and Rt's
+       current returns over 12 ohm of VSS wiring to the VSS pins on
+       bias_gen.
+     - degrades the input match
+     - The RFIN route is 4 um wide with 2 x 2 TopVia2 cuts at the landing,
+       which gives 10.5 dB. A ground landing beside RFIN, tied to the route's
+       shields, would give Rt's current a short return, and is still to come.
+     - The ``rl`` bench and ``studies/return_loss_hand.py``, under Runs.
+     - to come
+   * - 66
+     - The CI run at the commit that added ShieldedRoute and the antenna
+       rules reached ``.ci/limit``'s hour in signoff's faults (60 min 00 s)
+       while six other simulations shared the machine. Its law runs took
+       570 to 650 s and its step runs 400 to 440 s of wall time.
+     - blocks CI on a loaded machine
+     - The flat and drift benches read their outputs at 2 us in place of
+       2.5 us. CI is timed with nothing else running.
+     - The CI runs under Runs.
+     - exists
 
 Runs
 ----
@@ -1145,3 +1225,51 @@ Largest time step of the law bench (row 58)
     ngspice's own truncation error control already keeps the step under
     40 ps, so a larger bound saves no time, and at 80 ps the -35 dBm level
     moves by 2 %. The benches keep 40 ps.
+
+Start-up with the zero-current copy apart (row 63)
+    ``signoff sim signoff/meyer_detector.toml startup --schematic`` on the
+    schematic (runs in /tmp/bk/su) gave ``started = 1`` at every corner,
+    with the zero-current copy drawing 0.009 uA (tt), 0.0002 uA (ss_cold)
+    and 0.61 uA (ff_hot) at t = 0 and 39.3, 26.6 and 61.9 uA 10 us later.
+    Before the 1 Tohm paths were added, its operating point failed at
+    ss_cold.
+
+Bench cost on the extracted top cell (row 64)
+    The tt step deck that signoff wrote (4.5 us) was run with ``ngspice -b``
+    on one core each, on the schematic cells and on signoff's R/C
+    extraction of the top cell (3,399 resistors, 1,419 capacitors and
+    235 devices), while CI and other runs used the rest of the machine.
+
+    ============================== ========== ===========================
+    Netlist and solver             s per us   Settling (us)
+    ============================== ========== ===========================
+    schematic                      102        1.258
+    schematic, KLU                 90         1.259
+    extracted                      about 590  stopped after 0.2 us
+    extracted, KLU                 245        from the extracted rows run
+    ============================== ========== ===========================
+
+    With KLU the schematic's step wave stays within 0.15 uV of the run
+    without it, and the law bench's -40 dBm level within 0.001 %
+    (47.2578 against 47.2577 uV), at the same CPU time (651 against 640 s).
+
+Return loss (row 65)
+    ``signoff sim`` of the ``rl`` bench on the schematic and, with a
+    configuration that gives signoff the top cell's layout, on its R/C
+    extraction, with ``studies/return_loss_hand.py`` on the same extraction:
+
+    ========================= ============= ============= ===============
+    Netlist                   tt (dB)       ss_cold (dB)  ff_hot (dB)
+    ========================= ============= ============= ===============
+    schematic                 23.94         22.75         21.69
+    extracted, 2 um route     10.13         9.64          10.67
+    extracted, 4 um route     10.46         9.95          11.01
+    by hand, 4 um route       10.18
+    ========================= ============= ============= ===============
+
+    At tt the extracted cell's input is 67.7 - 32.0j ohm, and the hand
+    calculation, which solves the extracted resistors of RFIN and VSS with
+    the extracted capacitance of RFIN, Rt's four units of 199.3 ohm and the
+    schematic's gate branch of 169 fF, gives 69.6 - 33.1j ohm. Without the
+    VSS wiring it gives 56.7 - 18.1j ohm, so the return path through VSS
+    to the pins on bias_gen is a third of the loss of match.

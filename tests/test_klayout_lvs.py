@@ -224,3 +224,34 @@ def test_stale_run_folder_is_emptied(built, tmp_path, capsys):
 def test_read_status(case, passed):
     verdict = klayout_lvs.read_status((CASES / f"{case}.txt").read_text())
     assert verdict.passed is passed, verdict.reason
+
+
+def write_cdl(folder: Path, name: str, body: str) -> None:
+    (folder / f"{name}.cdl").write_text(f".subckt {name} A B\n{body}.ends\n")
+
+
+def test_gathered_netlist_holds_called_cells_at_any_depth(tmp_path):
+    write_cdl(tmp_path, "top", "Xleft A B middle\nXright B A middle\n")
+    write_cdl(tmp_path, "middle", "Xunit A B leaf m=1\nRr A B VSS rppd w=1u l=2u b=0\n")
+    write_cdl(tmp_path, "leaf", "MN A B A A sg13_lv_nmos w=1u l=1u\n")
+    text = klayout_lvs.gather_netlist("top", tmp_path)
+    print(text)
+    assert [line for line in text.splitlines() if line.startswith(".subckt")] == [
+        ".subckt top A B", ".subckt middle A B", ".subckt leaf A B"]
+
+
+def test_gathered_netlist_leaves_kit_devices(tmp_path):
+    write_cdl(tmp_path, "cell", "Xc A B cap_cmim w=5u l=5u\n")
+    assert klayout_lvs.gather_netlist("cell", tmp_path) == (tmp_path / "cell.cdl").read_text()
+
+
+def test_unreadable_called_netlist_fails(tmp_path):
+    write_cdl(tmp_path, "top", "Xbroken\n")
+    with pytest.raises(ValueError, match="unreadable instance line"):
+        klayout_lvs.gather_netlist("top", tmp_path)
+
+    # a called cell whose netlist is not text
+    write_cdl(tmp_path, "top", "Xchild A B child\n")
+    (tmp_path / "child.cdl").write_bytes(b"\xff\xfe\x00garbled")
+    with pytest.raises(ValueError):
+        klayout_lvs.gather_netlist("top", tmp_path)

@@ -2,12 +2,40 @@
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
+from bakrune import devices, tech, views
 from bakrune.blocks.bias_gen import BiasGen
 from bakrune.blocks.gmc_filter import GmcFilter
 from bakrune.blocks.meyer_core import MeyerCore
 from bakrune.blocks.rf_input import RfInput
 from bakrune.netlist import Instance, Port
+from bakrune.primitives.array import WIDE_WIDTH
 from bakrune.primitives.base import Described, check_name, check_type
+from bakrune.primitives.shielded_route import ShieldedRoute
+
+# Placement, in um: the filter and bias_gen in the lower row, rf_input and meyer_core in the upper
+ROW_GAP = 1.0
+BIAS_GAP = 2.0
+ZONE = 30.0
+RF_RISE = 4.9
+GATE_PITCH = 10.4
+RFIN_RISE = 12.0
+
+# Nets in the band over the filter's top, where it has nothing on Metal3 and up
+BAND_Y = 87.0
+FILTER_IN_Y = 82.0
+FOLD_STEP = 1.2
+ROUTE_LAYER = "Metal4"
+RF_LEAD = 4.0
+RF_WIDTH = 4.0
+LANDING = 8.0
+STRAP = 1.0
+SUPPLY_STRAP = 1.0
+VB_X = 233.0
+SUPPLY_STRAPS = {"VSS": 226.0, "VDD": 228.5, "PB": 231.0}
+VSS_TIE_INSET = 1.5
+TEXT_LAYERS = tuple(f"{metal}.{purpose}" for metal in views.METALS for purpose in ("pin", "text"))
 
 
 @dataclass(frozen=True)
@@ -19,7 +47,6 @@ class MeyerDetector(Described):
     core: MeyerCore = field(default_factory=MeyerCore)
     bias: BiasGen = field(default_factory=BiasGen)
     filter: GmcFilter = field(default_factory=GmcFilter)
-    has_layout = False
 
     def __post_init__(self):
         check_name("name", self.name)
@@ -47,3 +74,254 @@ class MeyerDetector(Described):
             connections = tuple(nets[child.name][port.name] for port in child.ports())
             instances.append(Instance(tag, child.name, connections))
         return instances
+
+    def routes(self) -> dict[str, ShieldedRoute]:
+        """The RF input's route and the two gate routes, each with its points in the top cell."""
+        return self.plan()["routes"]
+
+    def plan(self) -> dict:
+        """Place the blocks and return their origins, pins and the shielded routes."""
+        layout = db.Layout()
+        blocks = {}
+        for child in self.children():
+            cell = child.layout(layout)
+            blocks[child.name] = (cell, pins(cell))
+        filter_cell, filter_pins = blocks[self.filter.name]
+        bias_cell, _ = blocks[self.bias.name]
+        rf_cell, rf_pins = blocks[self.rf_input.name]
+        core_cell, core_pins = blocks[self.core.name]
+
+        # the lower row, then the upper row with the zone of the routes between rf_input and meyer_core
+        filter_box = filter_cell.dbbox()
+        origins = {self.filter.name: (0.0, 0.0),
+                   self.bias.name: (filter_box.right + BIAS_GAP, 0.0)}
+        row = filter_box.top + ROW_GAP
+        rf_x = 0.0
+        core_x = rf_cell.dbbox().right + ZONE
+        origins[self.rf_input.name] = (rf_x, row + RF_RISE)
+        origins[self.core.name] = (core_x, row)
+
+        def at(name: str, pin: db.DBox) -> db.DBox:
+            x, y = origins[name]
+            return pin.moved(db.DVector(x, y))
+
+        rf_edge = rf_x + rf_cell.dbbox().right
+        rf_g1, rf_g2, rf_in = (at(self.rf_input.name, rf_pins[net]) for net in ("G1", "G2", "RFIN"))
+        core_g1, core_g2 = (at(self.core.name, core_pins[net]) for net in ("G1", "G2"))
+
+        # The gate routes run straight across the zone. G1 leaves rf_input on its capacitor's own
+        # drop, and the core's G1 trunk is carried down to meet it.
+        g1_y = devices.snap(rf_g1.bottom + WIDE_WIDTH / 2)
+        g2_y = devices.snap(g1_y + GATE_PITCH)
+        if not (rf_g2.bottom + WIDE_WIDTH <= g2_y <= rf_g2.top - WIDE_WIDTH
+                and core_g2.bottom + WIDE_WIDTH <= g2_y <= core_g2.top - WIDE_WIDTH):
+            raise ValueError(f"{self.name}: G2 at y = {g2_y} um misses a G2 trunk")
+        rf_y = devices.snap(rf_in.bottom + RFIN_RISE)
+        middle = devices.snap(rf_edge + ZONE / 2)
+        routes = {
+            "G1": ShieldedRoute("g1_route", "G1", ((rf_edge, g1_y), (core_x, g1_y)), layer=ROUTE_LAYER),
+            "G2": ShieldedRoute("g2_route", "G2", ((rf_edge, g2_y), (core_x, g2_y)), layer=ROUTE_LAYER),
+            "RFIN": ShieldedRoute("rfin_route", "RFIN", ((0.0, BAND_Y), (middle, BAND_Y), (middle, rf_y),
+                                                          (rf_edge, rf_y)), layer=ROUTE_LAYER, width=RF_WIDTH,
+                                  lead=RF_LEAD),
+        }
+        return {"layout": layout, "blocks": blocks, "origins": origins, "routes": routes,
+                "pins": {name: {net: at(name, pin) for net, pin in block[1].items()}
+                         for name, block in blocks.items()}}
+
+    def draw(self, cell: db.Cell) -> None:
+        layout = cell.layout()
+        plan = self.plan()
+        origins, routes, found = plan["origins"], plan["routes"], plan["pins"]
+
+        # copy the blocks in without their labels, which name their own ports
+        for name, (block, _) in plan["blocks"].items():
+            copy = layout.create_cell(f"{self.name}__{name}")
+            copy.copy_tree(block)
+            for layer_name in TEXT_LAYERS:
+                number, datatype = tech.layer(layer_name)
+                index = layout.find_layer(number, datatype)
+                if index is not None:
+                    copy.clear(index)
+            x, y = origins[name]
+            cell.insert(db.CellInstArray(copy.cell_index(), db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
+
+        rf, core, bias, gm = (found[child.name] for child in self.children())
+        for route in routes.values():
+            route.place(cell)
+        self._gate_leads(cell, routes, rf, core)
+        self._rf_input(cell, routes, rf, core)
+        self._filter_inputs(cell, core, gm)
+        self._bias(cell, rf, core, bias)
+        self._supplies(cell, core, bias, gm)
+        self._label_ports(cell, gm, bias)
+
+    # routes into the blocks
+
+    def _gate_leads(self, cell, routes, rf, core) -> None:
+        """Run each gate route's ends on Metal4 to its trunks, and tie the routes' shields together."""
+        for net in ("G1", "G2"):
+            route = routes[net]
+            y = route.points[0][1]
+            rf_trunk, core_trunk = rf[net], core[net]
+            rf_x = (rf_trunk.left + rf_trunk.right) / 2
+            core_x = (core_trunk.left + core_trunk.right) / 2
+            half = route.width / 2
+            devices.rect(cell, ROUTE_LAYER, devices.box(rf_x - half, y - half, route.points[0][0], y + half))
+            devices.rect(cell, ROUTE_LAYER, devices.box(route.points[-1][0], y - half, core_x + half, y + half))
+            for x, trunk in ((rf_x, rf_trunk), (core_x, core_trunk)):
+                # carry a trunk that stops short of the route on to it
+                if not (trunk.bottom <= y - half and trunk.top >= y + half):
+                    devices.rect(cell, "Metal3", devices.box(trunk.left, min(trunk.bottom, y - half), trunk.right,
+                                                             max(trunk.top, y + half)))
+                devices.via_stack(cell, "Metal3", ROUTE_LAYER, x, y, 2)
+
+    def _rf_input(self, cell, routes, rf, core) -> None:
+        """Land RFIN on TopMetal2 at the cell's edge, run its lead to the trunk, and ground its shields."""
+        route = routes["RFIN"]
+        start_x, start_y = route.points[0]
+        half = route.width / 2
+
+        # the landing and its stack down to the route
+        landing = devices.box(start_x, start_y - LANDING / 2, start_x + LANDING, start_y + LANDING / 2)
+        devices.rect(cell, "TopMetal2", landing)
+        stack_x = start_x + RF_LEAD / 2
+        devices.via_stack(cell, ROUTE_LAYER, "TopMetal1", stack_x, start_y, 2, 2)
+        top_via(cell, stack_x, start_y)
+        devices.label(cell, "TopMetal2", "RFIN", landing)
+
+        # the lead into rf_input, to the RFIN trunk
+        end_x, end_y = route.points[-1]
+        trunk = rf["RFIN"]
+        trunk_x = (trunk.left + trunk.right) / 2
+        devices.rect(cell, ROUTE_LAYER, devices.box(trunk_x - WIDE_WIDTH / 2, end_y - half, end_x, end_y + half))
+        devices.via_stack(cell, "Metal3", ROUTE_LAYER, trunk_x, end_y, 2, 2)
+
+        # ground the shields: rf_input's VSS bus to the left neighbour, the right one to the core's bus
+        middle = route.points[1][0]
+        offset = route.width / 2 + route.space + route.neighbour_width
+        rf_bus, core_bus = rf["VSS"], core["VSS"]
+        devices.rect(cell, ROUTE_LAYER, devices.box(rf_bus.right, rf_bus.bottom, middle - offset + 0.5, rf_bus.top))
+        devices.rect(cell, ROUTE_LAYER, devices.box(middle + offset - 0.5, core_bus.bottom, core_bus.left,
+                                                    core_bus.top))
+
+        # tie the gate routes' upper plates to the RFIN route's
+        upper = route.metals()[1]
+        top = routes["G2"].points[0][1]
+        devices.rect(cell, upper, devices.box(middle - STRAP / 2, end_y, middle + STRAP / 2, top))
+
+    def _filter_inputs(self, cell, core, gm) -> None:
+        """Carry OP and ON down out of the core and along the band to the filter's inputs."""
+        width = 0.5
+        for net, path in input_paths(core, gm).items():
+            trunk = core[net]
+            devices.rect(cell, "Metal3", devices.box(trunk.left, FILTER_IN_Y - 0.5, trunk.right, trunk.bottom + 1.0))
+            devices.via_stack(cell, "Metal3", "Metal4", *path[0])
+            for (x1, y1), (x2, y2) in zip(path, path[1:]):
+                devices.rect(cell, "Metal4", devices.box(min(x1, x2) - width / 2, min(y1, y2) - width / 2,
+                                                         max(x1, x2) + width / 2, max(y1, y2) + width / 2))
+            devices.via_stack(cell, "Metal3", "Metal4", *path[-1])
+
+    def _bias(self, cell, rf, core, bias) -> None:
+        """Join VB from rf_input over the core to its trunk, and on to bias_gen's IREF."""
+        width = 0.5
+        rf_trunk, core_trunk, iref = rf["VB"], core["VB"], bias["IREF"]
+        rf_x = (rf_trunk.left + rf_trunk.right) / 2
+        core_x = (core_trunk.left + core_trunk.right) / 2
+        top = core["G2"].top - 2.0
+        low = (core_trunk.bottom + core_trunk.top) / 2
+        iref_x, iref_y = (iref.left + iref.right) / 2, (iref.bottom + iref.top) / 2
+        devices.via_stack(cell, "Metal3", "Metal4", rf_x, rf_trunk.top - 0.5)
+        path = [(rf_x, rf_trunk.top - 0.5), (rf_x, top), (core_x, top), (core_x, low), (VB_X, low), (VB_X, iref_y),
+                (iref_x, iref_y)]
+        for (x1, y1), (x2, y2) in zip(path, path[1:]):
+            devices.rect(cell, "Metal4", devices.box(min(x1, x2) - width / 2, min(y1, y2) - width / 2,
+                                                     max(x1, x2) + width / 2, max(y1, y2) + width / 2))
+        devices.via_stack(cell, "Metal3", "Metal4", core_x, low)
+        devices.via_stack(cell, "Metal3", "Metal4", iref_x, iref_y)
+
+    def _supplies(self, cell, core, bias, gm) -> None:
+        """Join the filter's and the core's buses to bias_gen's over Metal5 straps."""
+        filter_edge = gm["VDD"].right
+        for net, x in SUPPLY_STRAPS.items():
+            target = bias[net]
+            source_y = (gm[net].bottom + gm[net].top) / 2
+            target_y = (target.bottom + target.top) / 2
+            if net == "VSS":
+                # the filter's VSS bus faces bias_gen's VDD bus, so it rises to Metal5 inside the filter
+                inner = filter_edge - VSS_TIE_INSET
+                devices.via_stack(cell, "Metal4", "Metal5", inner, source_y, 2)
+                devices.rect(cell, "Metal5", devices.box(inner, source_y - SUPPLY_STRAP / 2, x,
+                                                         source_y + SUPPLY_STRAP / 2))
+            else:
+                devices.rect(cell, "Metal4", devices.box(filter_edge, gm[net].bottom, x + 1.0, gm[net].top))
+                devices.via_stack(cell, "Metal4", "Metal5", x, source_y, 2)
+            top_y = source_y
+            if net in ("VSS", "VDD"):
+                bus = core[net]
+                top_y = (bus.bottom + bus.top) / 2
+                devices.rect(cell, "Metal4", devices.box(bus.right, bus.bottom, x + 1.0, bus.top))
+                devices.via_stack(cell, "Metal4", "Metal5", x, top_y, 2)
+            devices.via_stack(cell, "Metal4", "Metal5", x, target_y, 2)
+            devices.rect(cell, "Metal5", devices.box(x - SUPPLY_STRAP / 2, min(target_y, source_y, top_y),
+                                                     x + SUPPLY_STRAP / 2, max(target_y, source_y, top_y)))
+
+    def _label_ports(self, cell, gm, bias) -> None:
+        for net in ("OUTP", "OUTN"):
+            trunk = gm[net]
+            devices.label(cell, "Metal3", net, devices.box(trunk.left, trunk.bottom, trunk.right, trunk.bottom + 1.0))
+        for net in ("VDD", "VSS"):
+            bus = bias[net]
+            devices.label(cell, "Metal4", net, devices.box(bus.left, bus.bottom, bus.right, bus.top))
+
+
+def input_paths(core: dict, gm: dict) -> dict[str, list[tuple[float, float]]]:
+    """The Metal4 paths of OP and ON from the core's trunks to the filter's inputs, of equal length.
+
+    The shorter runs on past its input and folds back on a second track below.
+    """
+    paths = {}
+    for net in ("OP", "ON"):
+        trunk, target = core[net], gm[net]
+        x = devices.snap((trunk.left + trunk.right) / 2)
+        target_x = devices.snap((target.left + target.right) / 2)
+        target_y = devices.snap((target.bottom + target.top) / 2)
+        paths[net] = [(x, FILTER_IN_Y), (target_x, FILTER_IN_Y), (target_x, target_y)]
+
+    lengths = {net: path_length(path) for net, path in paths.items()}
+    short = min(lengths, key=lengths.get)
+    reach = devices.snap((max(lengths.values()) - lengths[short]) / 2)
+    if reach > 0:
+        (x, y), (target_x, _), (_, target_y) = paths[short]
+        turn_x = target_x + (reach if target_x > x else -reach)
+        paths[short] = [(x, y), (turn_x, y), (turn_x, y - FOLD_STEP), (target_x, y - FOLD_STEP), (target_x, target_y)]
+    return paths
+
+
+def path_length(path: list[tuple[float, float]]) -> float:
+    return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(path, path[1:]))
+
+
+def top_via(cell: db.Cell, x: float, y: float, count: int = 2) -> None:
+    """Stack count by count TopVia2 cuts from TopMetal1 to TopMetal2 at (x, y), with the kit's enclosures."""
+    side, space = tech.rule("TV2_a"), tech.rule("TV2_b")
+    enclosure = max(tech.rule("TV2_c"), tech.rule("TV2_d"))
+    pitch = side + space
+    for row in range(count):
+        for column in range(count):
+            offset_x, offset_y = (column - (count - 1) / 2) * pitch, (row - (count - 1) / 2) * pitch
+            devices.rect(cell, "TopVia2", devices.centred(x + offset_x, y + offset_y, side, side))
+    pad = (count - 1) * pitch + side + 2 * enclosure
+    for metal, least in (("TopMetal1", tech.rule("TM1_a")), ("TopMetal2", tech.rule("TM2_a"))):
+        devices.rect(cell, metal, devices.centred(x, y, max(pad, least), max(pad, least)))
+
+
+def pins(cell: db.Cell) -> dict[str, db.DBox]:
+    """The box around the pins of each labelled net of a block, in um."""
+    found = {}
+    for net, boxes in views.pin_shapes(cell).items():
+        around = db.Box()
+        for _, b in boxes:
+            around += b
+        found[net] = around.to_dtype(cell.layout().dbu)
+    return found

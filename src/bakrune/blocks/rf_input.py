@@ -20,11 +20,13 @@ def termination(name: str, node: str) -> ResistorArray:
 
 
 def gate_bias(name: str, gate: str) -> ResistorArray:
-    return ResistorArray(name, w=0.5, l=9.55, units=4, connection="series", plus="VB", minus=gate)
+    return ResistorArray(name, w=0.5, l=4.775, units=8, connection="series", plus="VB", minus=gate)
 
 
-def coupling(name: str, gate: str, node: str) -> CapArray:
-    return CapArray(name.lower(), COUPLING_SIDE, COUPLING_SIDE, (CapSpec(name, gate, node, 4),))
+def coupling() -> CapArray:
+    """Both coupling capacitors in one grid, a row each, so that each row carries the tracks of one."""
+    return CapArray("cc", COUPLING_SIDE, COUPLING_SIDE, (CapSpec("CC1", "G1", "RFIN", 4), CapSpec("CC2", "G2", "RFD", 4)),
+                    pattern="AAAA/BBBB")
 
 
 @dataclass(frozen=True)
@@ -38,8 +40,7 @@ class RfInput(Described):
     name: str = "rf_input"
     rt: ResistorArray = field(default_factory=lambda: termination("rt", "RFIN"))
     rt_dummy: ResistorArray = field(default_factory=lambda: termination("rtd", "RFD"))
-    cc1: CapArray = field(default_factory=lambda: coupling("CC1", "G1", "RFIN"))
-    cc2: CapArray = field(default_factory=lambda: coupling("CC2", "G2", "RFD"))
+    cc: CapArray = field(default_factory=coupling)
     rb1: ResistorArray = field(default_factory=lambda: gate_bias("rb1", "G1"))
     rb2: ResistorArray = field(default_factory=lambda: gate_bias("rb2", "G2"))
 
@@ -47,22 +48,20 @@ class RfInput(Described):
         check_name("name", self.name)
         for field_name in ("rt", "rt_dummy", "rb1", "rb2"):
             check_type(field_name, getattr(self, field_name), ResistorArray)
-        for field_name in ("cc1", "cc2"):
-            check_type(field_name, getattr(self, field_name), CapArray)
+        check_type("cc", self.cc, CapArray)
 
     def ports(self) -> tuple[Port, ...]:
         return (Port("RFIN", "input"), Port("G1", "output"), Port("G2", "output"),
                 Port("VB", "input"), Port("VSS", "inout", "ground"))
 
     def devices(self):
-        parts = (self.rt, self.cc1, self.rb1, self.rt_dummy, self.cc2, self.rb2)
+        parts = (self.rt, self.rb1, self.rt_dummy, self.rb2, self.cc)
         return [device for part in parts for device in part.devices()]
 
     def draw(self, cell: db.Cell) -> None:
-        # the two gate networks as mirror images, each under its coupling capacitor
+        # both gate networks under the coupling grid, every track leaving right to the detector core
         plan = Floorplan(self.ports(), wide=WIDE_NETS)
-        plan.column(self.rt, self.rb1, cover=self.cc1, plate=True)
-        plan.column((None, self.rt_dummy), (None, self.rb2), cover=self.cc2, cover_side="right", plate=True)
-        for net in ("VSS", "VB"):
-            plan.bus(net)
+        plan.column((None, self.rt), (None, self.rt_dummy), (None, self.rb1), (None, self.rb2), cover=self.cc,
+                    cover_side="right", plate=True)
+        plan.bus("VSS")
         plan.draw(cell)

@@ -79,6 +79,32 @@ def run_deck(command: list[str], run_dir: Path, output: Path, timeout: float) ->
             return None
 
 
+def instances(text: str) -> list[str]:
+    """Names of the subcircuits that the X lines of a CDL netlist call."""
+    called = []
+    for line in text.splitlines():
+        if line[:1] not in ("X", "x"):
+            continue
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) < 2:
+            raise ValueError(f"unreadable instance line {line!r}")
+        called.append(fields[-1])
+    return called
+
+
+def gather_netlist(cell: str, netlist_dir: Path) -> str:
+    """The cell's CDL with the CDL of every cell of the folder that it calls, at any depth."""
+    texts, queue = {}, [cell]
+    while queue:
+        name = queue.pop(0)
+        if name in texts:
+            continue
+        texts[name] = (netlist_dir / f"{name}.cdl").read_text()
+        queue += [called for called in instances(texts[name])
+                  if called not in texts and (netlist_dir / f"{called}.cdl").is_file()]
+    return "\n".join(texts.values())
+
+
 def check_cell(cell: str, gds_dir: Path, netlist_dir: Path, runs_dir: Path, deck: Path,
                timeout: float = TIMEOUT_S) -> Verdict:
     layout = gds_dir / f"{cell}.gds"
@@ -96,6 +122,15 @@ def check_cell(cell: str, gds_dir: Path, netlist_dir: Path, runs_dir: Path, deck
         return Verdict(False, f"GDS {layout} not found")
     if not netlist.is_file():
         return Verdict(False, f"CDL {netlist} not found")
+
+    # add the netlists of the cells it calls, for a cell built of other cells
+    try:
+        gathered = gather_netlist(cell, netlist_dir)
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        return Verdict(False, f"CDL {netlist} could not be read: {error}")
+    if gathered != netlist.read_text():
+        netlist = run_dir / f"{cell}.gathered.cdl"
+        netlist.write_text(gathered)
 
     # Run the deck
     command = [

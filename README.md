@@ -121,9 +121,9 @@ The layout is one floorplan column: the sinks at the bottom, the pair beside the
 
 ### rf_input
 
-The input network terminates RFIN in Rt (4 parallel rppd units of 2/1.275 um, 50 ohm at typ) and couples it to G1 through Cc (4 cap_cmim units of 18.25 um, 2 pF, top plate on the gate). The gate is biased from VB through Rb (4 series rppd units of 0.5/9.55 um, 20 kohm). G2 sees the same network on a dummy termination, so that both gates have the same impedance.
+The input network terminates RFIN in Rt (4 parallel rppd units of 2/1.275 um, 50 ohm at typ) and couples it to G1 through Cc (4 cap_cmim units of 18.25 um, 2 pF, top plate on the gate). The gate is biased from VB through Rb (8 series rppd units of 0.5/4.775 um, 20 kohm). G2 sees the same network on a dummy termination, so that both gates have the same impedance.
 
-The layout has two columns drawn as mirror images. Each holds its termination and its Rb chain under its Cc array, with a Metal4 plate on VSS between them, and its tracks leave on the outer side. RFIN, RFD, G1, G2 and VSS are wide nets (2 um straps, two cuts per via). Each head of the termination has a 2 um strap and 15 Via1 cuts (three rows of five), which at 9 ohm per cut (Magic's extraction rules of the kit, typical) gives 0.6 ohm per head and 0.15 ohm for each end of the four parallel units. The 2 um Metal2 track that joins the four heads is 9 squares long, 0.8 ohm end to end at 88 mohm/sq and less for current that enters along its length. VSS and VB join the two sides on Metal4 buses. The cell holds no transistor and keeps signoff's capacitance-only extraction, so its wiring resistance and the match are measured on the top cell's R/C extraction. It is 103.68 x 54.64 um, 5,665.1 um2 in signoff's report.
+The layout is one floorplan column whose tracks all leave to the right, into one channel that faces meyer_core, so the gate routes of the top cell are short and equal. Both coupling capacitors form one grid of two rows over the terminations and the Rb chains, CC1 in the upper row and CC2 in the lower, so that each row carries the tracks of one capacitor only, on a Metal4 plate on VSS. Rb is drawn as 8 units of half the length of the first layout's 4, which keeps its squares and lowers the column under the grid. RFIN, RFD, G1, G2 and VSS are wide nets (2 um straps, two cuts per via). Each head of the termination has a 2 um strap and 15 Via1 cuts (three rows of five), which at 9 ohm per cut (Magic's extraction rules of the kit, typical) gives 0.6 ohm per head and 0.15 ohm for each end of the four parallel units. The 2 um Metal2 track that joins the four heads is 9 squares long, 0.8 ohm end to end at 88 mohm/sq and less for current that enters along its length. VSS runs on a Metal4 bus across the cell. The cell holds no transistor and keeps signoff's capacitance-only extraction, so its wiring resistance is measured on the top cell's R/C extraction. It is 96.44 x 53.10 um, 5,121 um2 in signoff's report.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -148,7 +148,7 @@ The layout is one floorplan column, bottom up: the resistor chain, MN1 and MN2 (
 
 The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 20 kohm rppd resistor, which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/8 um per side, wells on VDD, 1 uA tail) drives an NMOS mirror of two series units of 1/10 um per device, and the second stage is an NMOS driver (2 units of 8/2.5 um) on an 8 uA PMOS source. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS unit on PB from bias_gen, so gm1/C follows 1/(RC) of the reference.
 
-The layout draws the OUTP chain on its own floorplan and places the OUTN chain as its mirror image about a vertical axis, so the two chains have the same wiring and the same parasitics (the extracted wiring capacitance of every net of one chain equals that of its twin to 0.1 fF). In each chain the first section's column leaves to the right and the second's to the left, into one channel between them. A column stacks, bottom up, the driver, the mirror (the two stacks of 1/10 um units in a cross-quad, AB over BA, dummies at the row ends), the pair (AB over BA, dummies at the row ends), the tail and the source, and the first column holds the input resistor on top. Each section's Miller capacitor lies over its own driver, mirror and pair on a Metal4 plate on VSS, and VDD, VSS and PB run on Metal4 buses that join across the axis. The cell is 222.80 x 93.50 um, 20,831.8 um2 in signoff's report, against the 12,000 um2 aimed for: every array keeps its own guard ring and dummies, and the levels of one column are stacked one above the other.
+The layout draws the OUTP chain on its own floorplan and places the OUTN chain as its mirror image about a vertical axis, so the two chains have the same wiring and the same parasitics (the extracted wiring capacitance of every net of one chain equals that of its twin to 0.1 fF). In each chain the first section's column leaves to the right and the second's to the left, into one channel between them. A column stacks, bottom up, the driver, the mirror (the two stacks of 1/10 um units in a cross-quad, AB over BA, dummies at the row ends), the pair (AB over BA, dummies at the row ends), the tail and the source, and the first column holds the input resistor on top. Each section's Miller capacitor lies over its own driver, mirror and pair on a Metal4 plate on VSS, and VDD, VSS and PB run on Metal4 buses that join across the axis. The cell is 222.80 x 91.70 um, 20,431 um2 in signoff's report, against the 12,000 um2 aimed for: every array keeps its own guard ring and dummies, and the levels of one column are stacked one above the other.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -159,7 +159,21 @@ The layout draws the OUTP chain on its own floorplan and places the OUTN chain a
 
 ### meyer_detector
 
-The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. Its ports are RFIN, OUTP, OUTN, VDD and VSS. The cell has no layout yet, so signoff holds the rows to its schematic.
+The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. gmc_filter and bias_gen sit side by side in the lower row, and rf_input and meyer_core in the upper, with a zone for the shielded routes between them. The cell is 260.10 x 150.71 um, 39,200 um2, against the specification's 40,000 um2 and the 25,000 um2 aimed for. gmc_filter alone takes 20,431 um2 of it.
+
+| Net | Route |
+|---|---|
+| RFIN | a TopMetal2 landing at the left edge (2 x 2 TopVia2 cuts), then a ShieldedRoute of 4 um on Metal4 along the band over the filter's top, where the filter has no metal from Metal3 up, and up the zone into rf_input's RFIN trunk |
+| G1, G2 | two straight ShieldedRoutes of 2 um on Metal4 across the 30 um zone, of equal length, from rf_input's trunks to meyer_core's. meyer_core's G1 trunk is carried 2.3 um down to meet its route |
+| OP, ON | meyer_core's trunks carried down on Metal3 into the band, then Metal4 to the filter's inputs, the shorter folded back on a second track so that both are 87.7 um long |
+| VB | Metal4 from rf_input's trunk over meyer_core's top to its trunk, and on to bias_gen's IREF |
+| VDD, VSS, PB | the blocks' Metal4 buses joined by Metal5 straps over bias_gen |
+
+Every shield is tied to VSS: the RFIN route's neighbours touch rf_input's and meyer_core's VSS buses, and a Metal5 strap in the zone joins the upper plates of the three routes. VDD and VSS are pinned on bias_gen's Metal4 buses, OUTP and OUTN on the filter's Metal3 trunks, and RFIN on its TopMetal2 landing. The cell passes the kit's KLayout LVS, the guard-ring rule and the antenna rules in CI, and signoff's drc and lvs in a run outside CI on a configuration that gives signoff its layout (design review, Runs).
+
+The configuration still gives the top cell no layout, so signoff holds the rows to its schematic. On the R/C-extracted top cell one simulated microsecond of the step bench costs about 8 times the schematic's, and about 3 times with ngspice's KLU solver (design review, Runs), so the rows at three corners would take CI far past its hour. They are run outside CI.
+
+The input return loss at 2.4 GHz is 23.9 dB on the schematic and 10.5 dB on the extracted cell at tt (bench `rl`). The extracted RFIN carries 292 fF of wiring capacitance and about 9 ohm from the landing to Rt, and Rt's current returns over 12 ohm of VSS wiring to the VSS pins on bias_gen's buses. `studies/return_loss_hand.py` solves the extracted wiring of RFIN and VSS with Rt and the schematic's gate branch by hand and gives 10.2 dB (69.6 - 33.1j ohm against ngspice's 67.7 - 32.0j ohm).
 
 ## Testbenches
 
@@ -173,11 +187,12 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 | `psrr` | AC on VDD at 1 MHz | `psrr_db`, -20 log10 of OUTP - OUTN against the ripple |
 | `flat` | three transients at -30 dBm, at 1, 2.4 and 6 GHz (tt only) | `flatness_db` |
 | `drift` | three transients at -30 dBm, at -40, 27 and 125 C (tt only) | `drift_db` |
-| `startup` | one transient with three copies: a 1 us supply ramp, a 10 ms ramp, and full supply from the zero-current state | `started` |
+| `rl` | AC at 2.4 GHz from the 50 ohm source | `return_loss_db`, `zin_real_ohm`, `zin_imag_ohm` |
+| `startup` | three copies: a 1 us and a 10 ms supply ramp in one transient from every node at 0 V, then full supply from the zero-current state in a 10 us transient from an operating point with PB at VDD and NB at VSS held | `started`, `dead_start_ua` |
 
 `settle_us` is the time after which the output stays within 1 % of its step, with the final value averaged over the last 100 ns of the 3 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the overshoot past the final value, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest. The bench times the step up alone, because the detector's output follows the input power linearly and the step down settles as fast: on the schematic, the two differ by 0.003 us or less at every corner (design review, Runs). `studies/step_both.sp` holds both steps, and `studies/crossings.py` runs it in place of the bench. The -30 dBm level before the step settles within 0.05 % of the step by 1.5 us.
 
-Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels, and the configuration switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. Besides the locked rows, the configuration holds two rows of the project's own: `startup` (`started` at least 1 at every corner) and `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB).
+Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels, and the configuration switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. The zero-current copy runs from an operating point rather than with uic, because in an extracted netlist .ic reaches the other pieces of a net (NET__*) only without uic. Its supply current at t = 0 (`dead_start_ua`) must stay under a quarter of the 4 uA minimum, or the copy did not start from the zero-current state and `started` reads 0. The dead detector leaks 0.61 uA at ff_hot (design review, Runs). Each node of the startup deck has a 1 Tohm path to ground (`.option rshunt`), without which that operating point found no solution at ss_cold. Besides the locked rows, the configuration holds three rows of the project's own: `startup` (`started` at least 1 at every corner), `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB) and the stretch row `return_loss` (printed, no limit).
 
 `python -m bakrune.analysis.meyer --corner tt` prints the hand analysis of the detector at a corner: n_e from M1's source transconductance and second derivative, K = 1/(4 n_e V_T), the gate ratio |V_gs/V_in| at 2.4 GHz, the slope from RFIN and the square-law limit. While you design, `signoff sim signoff/meyer_detector.toml law --schematic` runs one bench alone.
 
@@ -185,7 +200,7 @@ Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`,
 
 The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them. `studies/ripple.sp` measures the 2.4 GHz ripple on each node of the filter at -20 dBm, run the same way. `studies/filter_extracted.py` runs those two decks at tt and ss_cold on the schematic filter and on signoff's extracted one (`signoff extract signoff/meyer_detector.toml gmc_filter` first). `studies/miller_size.py` compares Miller capacitors of 4, 3 and 2 units on settling, overshoot, the loop of one section (`studies/section_loop.py`), offset, output noise (`studies/detector_noise.sp`) and area, and reruns the missing-capacitor cases at each size.
 
-`studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`.
+`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`.
 
 ## Open items
 
