@@ -79,8 +79,13 @@ update-views: views
 	rm -f views/*.spice views/*.cdl views/*.lef
 	cp $(BUILD)/views/*.spice $(BUILD)/views/*.cdl $(BUILD)/views/*.lef views/
 
+# The square-law test runs a long transient, so it runs beside the others, one process per core
+SLOW_TEST = test_square_law_limit_agrees_with_ngspice
 test: $(SETUP)
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p $(BUILD); $(PYTHON) -m pytest -q -p no:cacheprovider tests -k "$(SLOW_TEST)" > $(BUILD)/slow_test.out 2>&1 & slow=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests -k "not $(SLOW_TEST)"; rest=$$?; \
+	wait $$slow; slow_status=$$?; cat $(BUILD)/slow_test.out; \
+	[ $$rest -eq 0 ] && [ $$slow_status -eq 0 ]
 
 klayout-lvs: views
 	$(PYTHON) -m bakrune.checks.klayout_lvs --gds $(BUILD)/gds --netlists $(BUILD)/views --runs $(BUILD)/klayout_lvs

@@ -15,19 +15,19 @@ Cloadn outn vss 1p
 
 .control
 option temp = -40
-tran 1n 2u 0 40p
+tran 1n 1.6u 0 40p
 let detected = v(outp) - v(outn)
-meas tran cold avg detected from=1.9u to=2u
+meas tran cold avg detected from=1.5u to=1.6u
 set out1 = $&cold
 option temp = 27
-tran 1n 2u 0 40p
+tran 1n 1.6u 0 40p
 let detected = v(outp) - v(outn)
-meas tran room avg detected from=1.9u to=2u
+meas tran room avg detected from=1.5u to=1.6u
 set out2 = $&room
 option temp = 125
-tran 1n 2u 0 40p
+tran 1n 1.6u 0 40p
 let detected = v(outp) - v(outn)
-meas tran hot avg detected from=1.9u to=2u
+meas tran hot avg detected from=1.5u to=1.6u
 set out3 = $&hot
 echo "out_cold_v = $out1"
 echo "out_room_v = $out2"

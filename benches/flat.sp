@@ -17,21 +17,21 @@ Cloadn outn vss 1p
 .control
 alterparam frf = 1e9
 reset
-tran 1n 2u 0 100p
+tran 1n 1.6u 0 100p
 let detected = v(outp) - v(outn)
-meas tran at1g avg detected from=1.9u to=2u
+meas tran at1g avg detected from=1.5u to=1.6u
 set out1 = $&at1g
 alterparam frf = 2.4e9
 reset
-tran 1n 2u 0 40p
+tran 1n 1.6u 0 40p
 let detected = v(outp) - v(outn)
-meas tran at2g4 avg detected from=1.9u to=2u
+meas tran at2g4 avg detected from=1.5u to=1.6u
 set out2 = $&at2g4
 alterparam frf = 6e9
 reset
-tran 1n 2u 0 16p
+tran 1n 1.6u 0 16p
 let detected = v(outp) - v(outn)
-meas tran at6g avg detected from=1.9u to=2u
+meas tran at6g avg detected from=1.5u to=1.6u
 set out3 = $&at6g
 echo "out_1g_v = $out1"
 echo "out_2g4_v = $out2"

@@ -726,7 +726,7 @@ the layout of gmc_filter and its figures after extraction.
        core per simulated us, and signoff's spec and faults run it six
        times for 8.2 us each.
      - blocks CI
-     - The step bench times one step up, held 3 us, from 1.5 us to 4.5 us,
+     - The step bench times one step up, held 3 us, from 1.3 us to 4.3 us,
        in place of 8.2 us with a step down. The step down settles within
        0.003 us of the step up at every corner, and the up figures of the
        short form equal those of the long one. ``studies/step_both.sp``
@@ -824,8 +824,13 @@ the layout of gmc_filter and its figures after extraction.
        while six other simulations shared the machine. Its law runs took
        570 to 650 s and its step runs 400 to 440 s of wall time.
      - blocks CI on a loaded machine
-     - The flat and drift benches read their outputs at 2 us in place of
-       2.5 us. CI is timed with nothing else running.
+     - The flat and drift benches read their outputs at 1.6 us in place of
+       2.5 us, the step bench starts its step at 1.3 us, every simulation
+       runs ngspice's KLU solver (the same figures to 0.0001 mV on all 93
+       mismatch samples of dc and psrr, 12 % less CPU on the step bench),
+       and ``make test`` runs the square-law test, a transient of 147 s,
+       beside the other tests. The next CI run, on a quiet machine, still
+       reached the hour in the faults; these cuts came after it.
      - The CI runs under Runs.
      - exists
 

@@ -183,16 +183,16 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 |---|---|---|
 | `dc` | operating point, no RF | `supply_current_ua`, `offset_mv` (OUTP - OUTN) |
 | `law` | one transient at 2.4 GHz: no input for 0.3 us, then -40 to -20 dBm in 5 dB steps of 1.5 us | `law_error_db`, from `benches/law_post.py` |
-| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.5 us, end at 4.5 us | `settle_us`, `settle_half_pct_us` and `overshoot_pct`, from `benches/step_post.py` |
+| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.3 us, end at 4.3 us | `settle_us`, `settle_half_pct_us` and `overshoot_pct`, from `benches/step_post.py` |
 | `psrr` | AC on VDD at 1 MHz | `psrr_db`, -20 log10 of OUTP - OUTN against the ripple |
 | `flat` | three transients at -30 dBm, at 1, 2.4 and 6 GHz (tt only) | `flatness_db` |
 | `drift` | three transients at -30 dBm, at -40, 27 and 125 C (tt only) | `drift_db` |
 | `rl` | AC at 2.4 GHz from the 50 ohm source | `return_loss_db`, `zin_real_ohm`, `zin_imag_ohm` |
 | `startup` | three copies: a 1 us and a 10 ms supply ramp in one transient from every node at 0 V, then full supply from the zero-current state in a 10 us transient from an operating point with PB at VDD and NB at VSS held | `started`, `dead_start_ua` |
 
-`settle_us` is the time after which the output stays within 1 % of its step, with the final value averaged over the last 100 ns of the 3 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the overshoot past the final value, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest. The bench times the step up alone, because the detector's output follows the input power linearly and the step down settles as fast: on the schematic, the two differ by 0.003 us or less at every corner (design review, Runs). `studies/step_both.sp` holds both steps, and `studies/crossings.py` runs it in place of the bench. The -30 dBm level before the step settles within 0.05 % of the step by 1.5 us.
+`settle_us` is the time after which the output stays within 1 % of its step, with the final value averaged over the last 100 ns of the 3 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the overshoot past the final value, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest. The bench times the step up alone, because the detector's output follows the input power linearly and the step down settles as fast: on the schematic, the two differ by 0.003 us or less at every corner (design review, Runs). `studies/step_both.sp` holds both steps, and `studies/crossings.py` runs it in place of the bench. By 1.3 us the -30 dBm level before the step lies within 0.21 % of the step of its final value, which moves the band by a fifth of its width at most.
 
-Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels, and the configuration switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. The zero-current copy runs from an operating point rather than with uic, because in an extracted netlist .ic reaches the other pieces of a net (NET__*) only without uic. Its supply current at t = 0 (`dead_start_ua`) must stay under a quarter of the 4 uA minimum, or the copy did not start from the zero-current state and `started` reads 0. The dead detector leaks 0.61 uA at ff_hot (design review, Runs). Each node of the startup deck has a 1 Tohm path to ground (`.option rshunt`), without which that operating point found no solution at ss_cold. Besides the locked rows, the configuration holds three rows of the project's own: `startup` (`started` at least 1 at every corner), `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB) and the stretch row `return_loss` (printed, no limit).
+Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels, the configuration runs ngspice's KLU solver, and it switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. The zero-current copy runs from an operating point rather than with uic, because in an extracted netlist .ic reaches the other pieces of a net (NET__*) only without uic. Its supply current at t = 0 (`dead_start_ua`) must stay under a quarter of the 4 uA minimum, or the copy did not start from the zero-current state and `started` reads 0. The dead detector leaks 0.61 uA at ff_hot (design review, Runs). Each node of the startup deck has a 1 Tohm path to ground (`.option rshunt`), without which that operating point found no solution at ss_cold. Besides the locked rows, the configuration holds three rows of the project's own: `startup` (`started` at least 1 at every corner), `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB) and the stretch row `return_loss` (printed, no limit).
 
 `python -m bakrune.analysis.meyer --corner tt` prints the hand analysis of the detector at a corner: n_e from M1's source transconductance and second derivative, K = 1/(4 n_e V_T), the gate ratio |V_gs/V_in| at 2.4 GHz, the slope from RFIN and the square-law limit. While you design, `signoff sim signoff/meyer_detector.toml law --schematic` runs one bench alone.
 
