@@ -11,11 +11,13 @@ Meyer detector square law, one staircase of input power at 2.4 GHz
 .param edge = 1n
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* Vamp's ac 1 is there only because ngspice's noise analysis needs an input source with an AC value.
+* Its input-referred noise is not used.
 Vamp amp 0 pwl(0 0 {start} 0 {start + edge} {a40}
 + {start + hold} {a40} {start + hold + edge} {a35}
 + {start + 2 * hold} {a35} {start + 2 * hold + edge} {a30}
 + {start + 3 * hold} {a30} {start + 3 * hold + edge} {a25}
-+ {start + 4 * hold} {a25} {start + 4 * hold + edge} {a20})
++ {start + 4 * hold} {a25} {start + 4 * hold + edge} {a20}) ac 1
 Brf rfsrc 0 v = v(amp) * sin(2 * 3.14159265358979 * frf * time)
 Rsrc rfsrc rfin 50
 xdut rfin outp outn vdd vss meyer_detector
@@ -41,5 +43,14 @@ echo "law_level power_dbm=-35 out_v=$&m35"
 echo "law_level power_dbm=-30 out_v=$&m30"
 echo "law_level power_dbm=-25 out_v=$&m25"
 echo "law_level power_dbm=-20 out_v=$&m20"
+
+* Integrate the noise of OUTP - OUTN from 1 kHz to 10 MHz at the no-input operating point. ngspice
+* refuses a noise analysis under the configuration's KLU solver, so switch to the sparse solver
+* here, after the transient, which keeps KLU.
+option sparse
+noise v(outp, outn) vamp dec 20 1k 10meg
+setplot noise2
+let noise_v = onoise_total
+echo "law_noise out_v=$&noise_v"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Square-law figure of the law bench."""
+"""Square-law and noise-floor figures of the law bench."""
 
 import sys
 from pathlib import Path

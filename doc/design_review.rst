@@ -1278,3 +1278,52 @@ Return loss (row 65)
     schematic's gate branch of 169 fF, gives 69.6 - 33.1j ohm. Without the
     VSS wiring it gives 56.7 - 18.1j ohm, so the return path through VSS
     to the pins on bias_gen is a third of the loss of match.
+
+Output noise and noise floor
+    ``signoff sim`` ran the ``noise`` bench and the law bench with its noise
+    analysis on the schematic (runs in /tmp/bk/noise/sim_noise and
+    /tmp/bk/noise/sim_law), and the law bench without it for comparison
+    (/tmp/bk/noise/sim_law_orig). ``K`` is the slope of the fitted law.
+
+    ========= ============= =========== ============= ==============
+    Corner    noise_uv      K (/V)      floor_dbm     law_error_db
+    ========= ============= =========== ============= ==============
+    tt        188.28        4.60        -33.88        0.120
+    ss_cold   155.48        6.84        -36.43        0.259
+    ff_hot    207.84        2.67        -31.08        0.050
+    ========= ============= =========== ============= ==============
+
+    At every corner the law levels and the count of time points equal
+    those of the run without the noise analysis, and the law bench's noise
+    equals the noise bench's to six digits. A whole run of the noise bench
+    takes about a second, against 480 to 530 s for a law run on one core. The floor lies
+    above the lowest level of the law (-40 dBm) at every corner, so the
+    rectified output at -40 dBm is smaller than the rms noise in the
+    1 kHz to 10 MHz band.
+
+    ``studies/noise_budget.py --work /tmp/bk/noise/budget`` splits the
+    noise into parts (uV rms). Its quadrature sum equals ``noise_uv`` at
+    every corner.
+
+    ============================ ========= ========= =========
+    Part                         tt        ss_cold   ff_hot
+    ============================ ========= ========= =========
+    core pair                    16.70     13.64     17.28
+    core sinks and replica       11.19     9.53      10.77
+    rf_input                     21.99     17.78     22.82
+    bias_gen                     0.00      0.00      0.00
+    filter input resistors       25.09     20.17     26.02
+    filter 1 pair                95.00     76.35     98.28
+    filter 1 mirror              47.19     38.93     53.38
+    filter 1 driver              18.06     13.95     20.23
+    filter 1 tail and source     21.32     15.75     31.27
+    filter 2 pair                116.57    96.79     124.07
+    filter 2 mirror              56.66     48.24     66.85
+    filter 2 driver              46.46     40.25     53.77
+    filter 2 tail and source     54.28     45.51     70.24
+    capacitor series resistance  0.07      0.06      0.08
+    ============================ ========= ========= =========
+
+    The filter's sections give 96 % of the noise power at every corner,
+    and their PMOS pairs alone 58 to 64 %. The noise of bias_gen and of the replica
+    reaches both chains alike and cancels in OUTP - OUTN on the schematic.

@@ -1,5 +1,6 @@
-"""Square-law error of the law bench."""
+"""Square-law error and noise floor of the law bench."""
 
+import math
 import os
 import shutil
 import subprocess
@@ -80,12 +81,69 @@ def test_unjudgeable_log_fails(name, reason):
         error_of(name)
 
 
-def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
+def floor_of(name: str) -> float:
+    print(f"finding the noise floor of {name}")
+    text = (CASES / name).read_text()
+    return law.floor_dbm(law.parse_levels(text), law.parse_noise(text))
+
+
+def test_floor_agrees_with_hand_calculation():
+    # The hand-worked law has K = 5.450 /V, so S = K * 2 * 50 ohm = 545.0 V/W. Its noise of
+    # 100 uV equals the output at 100e-6 / 545.0 = 1.8349e-7 W, which is -37.364 dBm.
+    assert floor_of("hand_worked.txt") == pytest.approx(-37.364, abs=1e-3)
+
+
+def test_floor_of_a_bench_log():
+    # K = 4.71 /V and 188.285 uV give 188.285e-6 / 471 = 3.9976e-7 W, -33.982 dBm
+    assert floor_of("clean.txt") == pytest.approx(-33.982, abs=1e-3)
+
+
+def test_floor_just_under_the_top_level_is_read():
+    assert floor_of("floor_under.txt") == pytest.approx(-20.01, abs=1e-4)
+
+
+def test_floor_just_over_the_top_level_fails():
+    # The noise equals the fitted output 0.01 dB above -20 dBm, where the law was not measured
+    with pytest.raises(ValueError, match="above -20 dBm, past the measured law"):
+        floor_of("floor_over.txt")
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("missing_noise.txt", "no law_noise line"),
+    ("garbled_noise.txt", "line 21 is not a readable law_noise line"),
+    ("nan_noise.txt", "line 21 is not a readable law_noise line"),
+    ("overflow_noise.txt", "line 21 holds a value out of range"),
+    ("repeated_noise.txt", "line 22 repeats the law_noise line"),
+    ("zero_noise.txt", "noise is 0 V"),
+    ("negative_noise.txt", "noise is -0.0001883 V"),
+])
+def test_unjudgeable_noise_fails(name, reason):
+    with pytest.raises(ValueError, match=reason):
+        floor_of(name)
+
+
+def test_floor_refuses_a_noise_out_of_range():
+    levels = law.parse_levels((CASES / "clean.txt").read_text())
+    for noise in (0.0, -1e-4, math.inf, math.nan):
+        with pytest.raises(ValueError, match="noise floor cannot be judged"):
+            law.floor_dbm(levels, noise)
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "under_limit.txt", tmp_path / "run.log")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     assert law.main([]) == 0
-    assert capsys.readouterr().out == "law_error_db = 0.99\n"
+    assert capsys.readouterr().out == "law_error_db = 0.99\nfloor_dbm = -33.9821\n"
+
+
+@pytest.mark.parametrize("name", ["missing_noise.txt", "garbled_noise.txt", "floor_over.txt"])
+def test_main_without_a_floor_prints_nothing(tmp_path, capsys, name):
+    # A log whose levels are good but whose floor cannot be found voids both figures
+    assert law.main([str(CASES / name)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "noise" in output.err
 
 
 def test_main_without_log_fails(tmp_path, monkeypatch, capsys):
@@ -116,7 +174,7 @@ def test_post_script_runs_from_the_root(tmp_path):
     shutil.copy(CASES / "over_limit.txt", good / "run.log")
     run = post(good)
     assert run.returncode == 0, run.stderr
-    assert run.stdout == "law_error_db = 1.01\n"
+    assert run.stdout == "law_error_db = 1.01\nfloor_dbm = -33.9821\n"
 
     # Judge a garbled log
     bad = tmp_path / "bad"
