@@ -9,6 +9,9 @@ Cloadn outn vss 1p
 * Seed PB at its live level (0.64 to 0.69 V over the corners). From all nodes at zero, gmin and source
 * stepping both failed on an ss_cold mismatch sample, and a failed operating point stops the run with an error.
 .nodeset v(xdut.pb)=0.66
+* Solve the operating point with the sparse solver. Under KLU it stopped on a singular matrix at
+* the filter's input node for 2 of 300 ss_cold mismatch samples, which the sparse solver solves.
+.option sparse
 
 .control
 op

@@ -10,6 +10,9 @@ Cloadn outn vss 1p
 * Seed PB at its live level, as the other benches do
 .nodeset v(xdut.pb)=0.66
 
+* Use the sparse solver, because ngspice refuses a noise analysis under the configuration's KLU solver.
+.option sparse
+
 .control
 * integrate OUTP - OUTN from 1 kHz to 10 MHz
 noise v(outp, outn) vrf dec 20 1k 10meg
