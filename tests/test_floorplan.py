@@ -9,8 +9,8 @@ from bakrune import devices, tech
 from bakrune.blocks.meyer_core import MeyerCore
 from bakrune.blocks.rf_input import RfInput
 from bakrune.examples import CapOver
-from bakrune.floorplan import (BUS_WIDTH, MIN_TRUNK, TRUNK_WIDTH, Channel, Entry, Floorplan, Placed, check_channel,
-                               hole_boxes)
+from bakrune.floorplan import (BUS_WIDTH, MIN_TRUNK, ROW_STEP, TRUNK_WIDTH, Channel, Entry, Floorplan, Placed, Row,
+                               check_channel, hole_boxes)
 from bakrune.netlist import Port, Unit
 from bakrune.primitives import CapArray, CapSpec, ResistorArray, Terminals, UnitArray
 from bakrune.primitives.array import TRACK_PITCH, WIDE_WIDTH, Drawn, Track, spread
@@ -661,6 +661,85 @@ def test_empty_channel_keeps_the_widest_well_gap_of_its_columns(levels):
     print(f"channel between the columns {gap:.3f} um")
     assert tech.rule("NW_b1") > plan.gap
     assert gap == pytest.approx(tech.rule("NW_b1"), abs=GRID / 2)
+
+
+# rows of arrays that leave on one side
+
+BAD_ROWS = [
+    pytest.param(lambda: Row((transistors(), resistors()), "top"), id="bad-side"),
+    pytest.param(lambda: Row((transistors(),)), id="one-array"),
+    pytest.param(lambda: Row([transistors(), resistors()]), id="arrays-in-a-list"),
+    pytest.param(lambda: Row((transistors(), "under_res")), id="array-is-a-name"),
+]
+
+
+@pytest.mark.parametrize("make", BAD_ROWS)
+def test_bad_row_is_refused(make):
+    with pytest.raises(ValueError, match=r"^levels: "):
+        make()
+
+
+def twin(name: str, suffix: str) -> UnitArray:
+    """Return the row of transistors() on nets of its own, so that its tracks lie where the original's do."""
+    return UnitArray(name, Unit("sg13_lv_nmos", 2.0, 1.0), ("DAAD",),
+                     (("A", Terminals(f"M{suffix}", f"D{suffix}", f"G{suffix}", "VSS")),), "VSS", "VSS")
+
+
+def row_tracks(cell: db.Cell, arrays) -> list[tuple[str, str, float]]:
+    """Return the array, net and height in um of every track of the arrays as the plan placed them."""
+    origins = array_origins(cell)
+    return [(array.name, track.net, origins[array.name].y + track.y)
+            for array in arrays for track in array.place(new_cell("alone"), 0, 0).tracks]
+
+
+def nearest_foreign(tracks, name: str) -> float:
+    """Return the least distance from a track of array name to a track of another net."""
+    return min(abs(y - other_y) for array, net, y in tracks if array == name
+               for other_array, other_net, other_y in tracks if other_array != array and other_net != net)
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+def test_row_lifts_the_farther_array_just_clear_of_the_nearer_tracks(side):
+    near, far = transistors("near"), twin("far", "B")
+    plan = Floorplan(ports("DA", "GA", "DB", "GB", "VSS"))
+    plan.column(Row((far, near) if side == "right" else (near, far), side))
+    cell, _ = draw(plan)
+
+    # the far row is lifted off the near one's heights, but no step further than it must
+    tracks = row_tracks(cell, (near, far))
+    origins = array_origins(cell)
+    least = 2 * devices.pad_side("Metal3", tech.rule("Vn_a") + 2 * tech.rule("Vn_c1")) / 2 + SPACE
+    found = nearest_foreign(tracks, "far")
+    lifted = origins["far"].y - origins["near"].y
+    print(f"far row lifted {lifted:.3f} um, its tracks {found:.3f} um from the near ones", flush=True)
+    assert lifted > 0
+    assert found >= least - 1e-9
+    lower = [(array, net, y - ROW_STEP if array == "far" else y) for array, net, y in tracks]
+    assert nearest_foreign(lower, "far") < least
+
+    # the far row stands behind the near one, a gap from it
+    gap = (origins["near"].x - (origins["far"].x + outline_of(far).width()) if side == "right"
+           else origins["far"].x - (origins["near"].x + outline_of(near).width()))
+    assert gap == pytest.approx(plan.gap, abs=GRID)
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+def test_row_reaches_every_trunk_without_a_short(side):
+    arrays = (resistors(), transistors())
+    plan = Floorplan(ports("PA", "NA", "DA", "GA", "RA", "RB", "VSS"))
+    plan.column(Row(arrays if side == "right" else arrays[::-1], side), cover=cover(), cover_side=side, plate=True)
+    cell, _ = draw(plan)
+
+    # the resistors' tracks cross the transistors on Metal3 and stay clear of the cover's
+    cell.flatten(-1, True)
+    extracted = Extracted(cell)
+    nets = [port.name for port in plan.ports]
+    clusters = {name: extracted.net(name).cluster_id for name in nets}
+    print(clusters, flush=True)
+    assert len(set(clusters.values())) == len(nets)
+    for net in ("RA", "RB"):
+        assert extracted.shapes(net, "Via1").count() > 0, f"{net} does not reach its resistor"
+        assert extracted.shapes(net, "Via2").count() >= 3, f"{net} does not cross to its trunk"
 
 
 # built cells

@@ -168,6 +168,48 @@ def test_gate_pad_sits_on_the_kit_gate(model, w, l):
     assert (db.Region(cut) & region(cell, "Activ")).is_empty()
 
 
+@pytest.mark.parametrize("model, w, l, fingers", [("sg13_lv_nmos", 16.0, 2.5, 2), ("sg13_lv_pmos", 24.0, 4.0, 6),
+                                                   ("sg13_lv_nmos", 0.3, 0.13, 2), ("sg13_lv_pmos", 0.6, 0.13, 3)])
+def test_every_finger_gets_its_own_gate_pad(model, w, l, fingers):
+    layout = db.Layout()
+    cell = new_cell(layout)
+    geometry = devices.place_mos(cell, model, w, l, 0.0, 0.0, fingers)
+    gates = region(cell, "GatPoly")
+    print(f"{model} {w}/{l} um in {fingers} fingers: {gates.count()} gates, {len(geometry.stripes)} stripes",
+          flush=True)
+    assert gates.count() == len(geometry.gates) == fingers
+    assert len(geometry.stripes) == fingers + 1
+
+    # one cut on each gate, clear of the diffusion, and the pads keep their spaces
+    for gate_x in geometry.gates:
+        cut = db.Region(devices.centred(gate_x, geometry.gate_y, tech.rule("Cnt_a"), tech.rule("Cnt_a")))
+        assert (cut - gates).is_empty()
+        assert (cut & region(cell, "Activ")).is_empty()
+        assert gates.interacting(cut).count() == 1
+    poly_space, metal_space = least_space(gates), least_space(region(cell, "Metal1"))
+    print(f"poly {poly_space} um, Metal1 {metal_space} um apart", flush=True)
+    assert poly_space >= tech.rule("Gat_b") - 1e-9
+    assert metal_space >= tech.rule("M1_b") - 1e-9
+
+
+def test_fingers_alternate_source_and_drain_on_their_tracks():
+    unit = Unit("sg13_lv_nmos", 4.0, 1.0, 4)
+    terminals = Terminals("MA", "DA", "GA", "SA")
+    layout = db.Layout()
+    cell = new_cell(layout)
+    drawn = UnitArray("fingers", unit, ("A",), (("A", terminals),), "VSS", "VSS").place(cell, 0.0, 0.0)
+
+    # the Via1 cuts on each track, left to right
+    cuts = [box.center() for box in devices.layer_boxes(cell, "Via1")]
+    on_track = {track.net: sorted(point.x for point in cuts if abs(point.y - track.y) < 1e-6)
+                for track in drawn.tracks if track.net in ("SA", "DA", "GA")}
+    print(on_track, flush=True)
+    assert [len(on_track[net]) for net in ("SA", "DA", "GA")] == [3, 2, 4]
+    order = sorted([(x, "S") for x in on_track["SA"]] + [(x, "D") for x in on_track["DA"]]
+                   + [(x, "G") for x in on_track["GA"]])
+    assert "".join(kind for _, kind in order) == "SGDGSGDGS"
+
+
 # examples
 def test_examples_cover_every_end_of_unit():
     units = {(cell.unit.model, type(cell).__name__, cell.unit.w, cell.unit.l) for cell in examples.cells()

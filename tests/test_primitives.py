@@ -58,6 +58,11 @@ BAD = [
     pytest.param(lambda: Unit(l=0.125), "l", id="unit-too-short"),
     pytest.param(lambda: Unit("sg13_lv_nmoz"), "model", id="unit-misspelt-model"),
     pytest.param(lambda: Unit("nokit_nmos"), "model", id="unit-foreign-model"),
+    pytest.param(lambda: Unit(w=1.0, fingers=0), "fingers", id="unit-no-finger"),
+    pytest.param(lambda: Unit(w=1.0, fingers=True), "fingers", id="unit-fingers-not-a-count"),
+    pytest.param(lambda: Unit(w=1.005, fingers=2), "fingers", id="unit-finger-off-grid"),
+    pytest.param(lambda: Unit(w=0.295, fingers=2), "w", id="unit-finger-too-narrow"),
+    pytest.param(lambda: Unit(w=0.51, fingers=2), "fingers", id="unit-uncontacted-fingers"),
 
     # matched pair
     pytest.param(lambda: pair(Unit(w=1.002)), "w", id="pair-off-grid"),
@@ -165,6 +170,18 @@ def test_bad_description_is_refused(describe, field, earlier_build, monkeypatch)
 @pytest.mark.parametrize("w, l", [(0.15, 0.13), (0.29, 1.0), (0.3, 1.0), (0.305, 1.0), (1.0, 10.0)])
 def test_unit_at_its_limits_is_accepted(w, l):
     assert Unit(w=w, l=l).l == l
+
+
+@pytest.mark.parametrize("w, l, fingers, finger", [(0.3, 0.13, 2, 0.15), (0.6, 0.13, 2, 0.3), (0.58, 1.0, 2, 0.29),
+                                                    (24.0, 4.0, 6, 4.0)])
+def test_fingers_split_the_width_evenly(w, l, fingers, finger):
+    assert Unit(w=w, l=l, fingers=fingers).finger_w == pytest.approx(finger)
+
+
+@pytest.mark.parametrize("form, letter", [("spice", "X"), ("cdl", "M")])
+def test_multi_finger_device_writes_its_whole_width_and_its_gates(form, letter):
+    device = Mos("MP", Unit("sg13_lv_pmos", 24.0, 4.0, 6), "OUT", "PB", "VDD", "VDD")
+    assert device.line(form) == f"{letter}MP OUT PB VDD VDD sg13_lv_pmos w=24u l=4u ng=6"
 
 
 def test_longest_unit_is_accepted_by_every_primitive():

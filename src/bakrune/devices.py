@@ -78,18 +78,26 @@ def label(cell: db.Cell, metal: str, name: str, b: db.Box) -> None:
 
 @dataclass(frozen=True)
 class MosGeometry:
-    """Where a unit drawn by place_mos keeps its terminals, in um from its origin."""
+    """Where a transistor drawn by place_mos keeps its terminals, in um from its origin.
 
-    left_x: float
-    right_x: float
+    Stripes are listed left to right; the first is the source, and source and drain
+    alternate along the device. Gate i lies between stripes i and i + 1.
+    """
+
+    stripes: tuple[float, ...]
     stripe_width: float
     stripe_top: float
-    gate_left: float
-    gate_x: float
+    gate_lefts: tuple[float, ...]
+    gates: tuple[float, ...]
     gate_y: float
     gate_top: float
     width: float
     height: float
+
+    @property
+    def gate_x(self) -> float:
+        """Return the pad of the first gate, the only one of a single finger."""
+        return self.gates[0]
 
 
 def layer_boxes(cell: db.Cell, name: str) -> list[db.DBox]:
@@ -102,50 +110,53 @@ def snap(value: float) -> float:
     return round(value / tech.rule("grid")) * tech.rule("grid")
 
 
+def kit_mos(layout: db.Layout, model: str, width: float, length: float, fingers: int) -> db.Cell:
+    """Return the kit's transistor of width um in all, split into fingers gates."""
+    return pcell(layout, MOS_MODELS[model], {"w": um(width), "l": um(length), "ng": fingers})
+
+
 @lru_cache(maxsize=None)
-def mos_geometry(model: str, width: float, length: float) -> MosGeometry:
-    """Read the kit's transistor of one finger and place a contacted gate pad above it."""
+def mos_geometry(model: str, width: float, length: float, fingers: int = 1) -> MosGeometry:
+    """Read the kit's transistor and place a contacted gate pad above each of its gates."""
     layout = db.Layout()
     layout.dbu = tech.DBU
-    device = pcell(layout, MOS_MODELS[model], {"w": um(width), "l": um(length), "ng": 1})
+    device = kit_mos(layout, model, width, length, fingers)
     activ = layer_boxes(device, "Activ")
     gates = layer_boxes(device, "GatPoly")
     stripes = layer_boxes(device, "Metal1")
     cuts = layer_boxes(device, "Cont")
-    if len(gates) != 1 or len(stripes) != 2:
-        raise RuntimeError(f"the kit's {model} of {width}/{length} um has {len(gates)} gates "
-                           f"and {len(stripes)} Metal1 stripes, not 1 and 2")
+    if len(gates) != fingers or len(stripes) != fingers + 1:
+        raise RuntimeError(f"the kit's {model} of {width}/{length} um in {fingers} fingers has {len(gates)} gates "
+                           f"and {len(stripes)} Metal1 stripes, not {fingers} and {fingers + 1}")
 
     # A finger the kit cannot contact comes back with bare diffusion heads.
     for stripe in stripes:
         if not any(stripe.contains(cut.center()) for cut in cuts):
             raise RuntimeError(f"the kit left the {model} of {width}/{length} um without source or drain contacts")
 
-    gate = gates[0]
-    left, right = stripes
-    stripe_top = max(left.top, right.top)
+    stripe_top = max(stripe.top for stripe in stripes)
     diffusion = activ[0]
     for part in activ[1:]:
         diffusion += part
     contact = tech.rule("Cnt_a")
     metal_side = pad_side("Metal1", contact + 2 * tech.rule("M1_c1"))
     poly_side = contact + 2 * tech.rule("Cnt_d")
-    gate_x = snap(gate.center().x)
+    centres = tuple(snap(gate.center().x) for gate in gates)
 
-    # Lift the cut clear of the diffusion, and also clear of the stripes when the pad
+    # Lift the cuts clear of the diffusion, and also clear of the stripes when a pad's
     # metal comes closer to them sideways than M1.b allows.
     cut_bottom = diffusion.top + tech.rule("Cnt_e")
-    sideways = min(gate_x - metal_side / 2 - left.right, right.left - gate_x - metal_side / 2)
+    sideways = min(min(centre - metal_side / 2 - left.right, right.left - centre - metal_side / 2)
+                   for centre, left, right in zip(centres, stripes, stripes[1:]))
     if sideways < tech.rule("M1_b") - 1e-9:
         cut_bottom = max(cut_bottom, stripe_top + tech.rule("M1_b") + (metal_side - contact) / 2)
     gate_y = tech.to_dbu(cut_bottom) * tech.DBU + contact / 2
     return MosGeometry(
-        left_x=left.center().x,
-        right_x=right.center().x,
-        stripe_width=left.width(),
+        stripes=tuple(stripe.center().x for stripe in stripes),
+        stripe_width=stripes[0].width(),
         stripe_top=stripe_top,
-        gate_left=gate.left,
-        gate_x=gate_x,
+        gate_lefts=tuple(gate.left for gate in gates),
+        gates=centres,
         gate_y=gate_y,
         gate_top=gate_y + max(metal_side, poly_side) / 2,
         width=diffusion.width(),
@@ -153,24 +164,26 @@ def mos_geometry(model: str, width: float, length: float) -> MosGeometry:
     )
 
 
-def place_mos(cell: db.Cell, model: str, width: float, length: float, x: float, y: float) -> MosGeometry:
-    """Flatten one kit transistor into cell at (x, y) and give it a contacted gate pad on top."""
-    geometry = mos_geometry(model, width, length)
+def place_mos(cell: db.Cell, model: str, width: float, length: float, x: float, y: float,
+              fingers: int = 1) -> MosGeometry:
+    """Flatten one kit transistor into cell at (x, y) and give each of its gates a contacted pad on top."""
+    geometry = mos_geometry(model, width, length, fingers)
     layout = cell.layout()
-    device = pcell(layout, MOS_MODELS[model], {"w": um(width), "l": um(length), "ng": 1})
+    device = kit_mos(layout, model, width, length, fingers)
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
     cell.flatten(1, True)
 
-    # gate strip up from the channel, widened above the diffusion to hold its cut
+    # gate strips up from the channel, widened above the diffusion to hold their cuts
     contact = tech.rule("Cnt_a")
     poly_side = contact + 2 * tech.rule("Cnt_d")
-    gate_left = x + geometry.gate_left
-    rect(cell, "GatPoly", box(gate_left, y + geometry.height, gate_left + length, y + geometry.gate_y + poly_side / 2))
-    if length < poly_side:
-        rect(cell, "GatPoly", centred(x + geometry.gate_x, y + geometry.gate_y, poly_side, poly_side))
-    rect(cell, "Cont", centred(x + geometry.gate_x, y + geometry.gate_y, contact, contact))
     metal_side = pad_side("Metal1", contact + 2 * tech.rule("M1_c1"))
-    rect(cell, "Metal1", centred(x + geometry.gate_x, y + geometry.gate_y, metal_side, metal_side))
+    for gate_left, gate_x in zip(geometry.gate_lefts, geometry.gates):
+        left = x + gate_left
+        rect(cell, "GatPoly", box(left, y + geometry.height, left + length, y + geometry.gate_y + poly_side / 2))
+        if length < poly_side:
+            rect(cell, "GatPoly", centred(x + gate_x, y + geometry.gate_y, poly_side, poly_side))
+        rect(cell, "Cont", centred(x + gate_x, y + geometry.gate_y, contact, contact))
+        rect(cell, "Metal1", centred(x + gate_x, y + geometry.gate_y, metal_side, metal_side))
     return geometry
 
 

@@ -19,6 +19,7 @@ BUS_WIDTH = 2.0
 BUS_STEP = 0.1
 TIE_PITCH = 8.0
 TIE_END = 1.0
+ROW_STEP = 0.05
 SIDES = ("left", "right")
 
 
@@ -32,6 +33,8 @@ class Placed:
     cell: db.Cell
     x: float = 0.0
     y: float = 0.0
+    shift: float = 0.0
+    bridge_gap: float | None = None
 
     @property
     def width(self) -> float:
@@ -46,6 +49,12 @@ class Placed:
 
     def box(self) -> db.DBox:
         return db.DBox(self.x, self.y, self.x + self.width, self.y + self.height)
+
+    def bridge_x(self) -> float:
+        """Return where the tracks of an array behind another rise to Metal3: halfway across the gap to it."""
+        if self.side == "right":
+            return self.x + self.width + self.bridge_gap / 2
+        return self.x - self.bridge_gap / 2
 
     def region(self, name: str) -> db.Region:
         found = db.Region(self.cell.begin_shapes_rec(self.cell.layout().layer(*tech.layer(name))))
@@ -114,14 +123,36 @@ class Bus:
         return db.DBox(outline.left, self.y - self.width / 2, outline.right, self.y + self.width / 2)
 
 
+@dataclass(frozen=True)
+class Row:
+    """A level of arrays side by side, given left to right, whose tracks all leave on side.
+
+    The tracks of each array farther from the channel cross the nearer arrays on Metal3.
+    """
+
+    arrays: tuple
+    side: str = "right"
+
+    def __post_init__(self):
+        if self.side not in SIDES:
+            raise ValueError(f"levels: a row leaves on {self.side!r}, not one of {SIDES}")
+        if not isinstance(self.arrays, tuple) or len(self.arrays) < 2 or any(
+                not hasattr(array, "place") for array in self.arrays):
+            raise ValueError(f"levels: {self.arrays!r} is not a row of two or more arrays")
+
+    def nearest_first(self) -> tuple:
+        return tuple(reversed(self.arrays)) if self.side == "right" else self.arrays
+
+
 class Floorplan:
     """Place arrays in columns, bottom up, with the tracks of each array leaving on one side.
 
-    A level of a column holds one array, or two side by side whose tracks leave to the left
-    and to the right. Each channel beside a column holds one Metal3 trunk per net that
-    enters it. A capacitor grid can cover a column, with its tracks on Metal3 over the
-    arrays and its wires in the channel on Metal4, and a plate on the ground net under it.
-    Buses on Metal4 cross the whole cell and join the trunks of their net in every channel.
+    A level of a column holds one array, two side by side whose tracks leave to the left
+    and to the right, or a Row of arrays whose tracks leave on one side. Each channel beside
+    a column holds one Metal3 trunk per net that enters it. A capacitor grid can cover a
+    column, with its tracks on Metal3 over the arrays and its wires in the channel on Metal4,
+    and a plate on the ground net under it. Buses on Metal4 cross the whole cell and join the
+    trunks of their net in every channel.
     """
 
     def __init__(self, ports: tuple[Port, ...], wide=(), ground: str = "VSS", gap: float = 1.0):
@@ -142,8 +173,8 @@ class Floorplan:
     def column(self, *levels, cover: CapArray | None = None, cover_side: str = "left", plate: bool = False) -> None:
         """Add a column right of the others.
 
-        A level is an array that leaves to the left, or a pair (leaves left, leaves right)
-        of which one may be None.
+        A level is an array that leaves to the left, a pair (leaves left, leaves right)
+        of which one may be None, or a Row.
         """
         if cover_side not in SIDES:
             raise ValueError(f"cover_side: {cover_side!r} is not one of {SIDES}")
@@ -154,6 +185,8 @@ class Floorplan:
         if not levels:
             raise ValueError("levels: a column needs at least one array")
         for level in levels:
+            if isinstance(level, Row):
+                continue
             arrays = level if isinstance(level, tuple) else (level,)
             present = [array for array in arrays if array is not None]
             if len(arrays) not in (1, 2) or not present or any(not hasattr(array, "place") for array in present):
@@ -169,8 +202,7 @@ class Floorplan:
     def draw(self, cell: db.Cell) -> db.DBox:
         """Draw every array, trunk, bus and plate into cell and return the outline."""
         names = [array.name for levels, cover, _, _ in self.columns
-                 for array in [a for level in levels for a in (level if isinstance(level, tuple) else (level,))]
-                 + [cover] if array is not None]
+                 for array in [a for level in levels for a in level_arrays(level)] + [cover] if array is not None]
         repeated = sorted({name for name in names if names.count(name) > 1})
         if repeated:
             raise ValueError(f"{cell.name}: arrays named {', '.join(repeated)} twice")
@@ -224,34 +256,68 @@ class Floorplan:
     # placement
 
     def _place_column(self, cell, levels, cover, cover_side, plate) -> Column:
+        placed_cover = self._draw_array(cell, cover, cover_side, "Metal3") if cover else None
         placed_levels = []
         for level in levels:
+            if isinstance(level, Row):
+                placed_levels.append([self._draw_array(cell, array, level.side) for array in level.nearest_first()])
+                continue
             arrays = level if isinstance(level, tuple) else (level,)
             placed_levels.append([self._draw_array(cell, array, side) for array, side in zip(arrays, SIDES)
                                   if array is not None])
-        placed_cover = self._draw_array(cell, cover, cover_side, "Metal3") if cover else None
 
         # stack the levels, keeping wells apart
         column = Column(placed_levels, placed_cover, plate)
         y = 0.0
         previous: list[Placed] = []
-        for level in placed_levels:
+        for level, given in zip(placed_levels, levels):
             if previous:
                 y += max(outline_gap(lower.drawn.well, upper.drawn.well, self.gap)
                          for lower in previous for upper in level)
             width = sum(placed.width for placed in level)
-            if len(level) == 2:
-                width += outline_gap(level[0].drawn.well, level[1].drawn.well, self.gap)
+            for nearer, farther in zip(level, level[1:]):
+                width += outline_gap(nearer.drawn.well, farther.drawn.well, self.gap)
             column.width = max(column.width, width)
             for placed in level:
                 placed.y = y
-            y += max(placed.height for placed in level)
+            if isinstance(given, Row):
+                self._arrange_row(level, placed_cover)
+            y = max(placed.y + placed.height for placed in level)
             previous = level
         column.height = y
         if placed_cover:
             column.width = max(column.width, placed_cover.width)
             column.height = max(column.height, placed_cover.height)
         return column
+
+    def _arrange_row(self, level: list[Placed], cover: Placed | None) -> None:
+        """Set each array of a row back from the channel, and lift it until its tracks clear the others'.
+
+        The tracks of an array behind another cross it on Metal3 and enter the channel on
+        Metal2, so they must keep the space from every track of the row and from the
+        cover's tracks, which run on Metal3 over the arrays.
+        """
+        space = tech.rule("Mn_b")
+
+        def lines(placed: Placed, y: float) -> list[tuple[str, float, float]]:
+            return [(track.net, track.y + y, self._half(track)) for track in placed.drawn.tracks]
+
+        taken = lines(level[0], level[0].y)
+        covered = lines(cover, cover.y) if cover else []
+        for nearer, placed in zip(level, level[1:]):
+            placed.bridge_gap = outline_gap(nearer.drawn.well, placed.drawn.well, self.gap)
+            placed.shift = nearer.shift + nearer.width + placed.bridge_gap
+            base = placed.y
+            steps = int(sum(other.height for other in level) / ROW_STEP)
+            for step in range(steps + 1):
+                placed.y = round(base + step * ROW_STEP, 3)
+                own = lines(placed, placed.y)
+                if not any(net != other and abs(y - other_y) < half + other_half + space - 1e-9
+                           for net, y, half in own for other, other_y, other_half in taken + covered):
+                    break
+            else:
+                raise ValueError(f"levels: the tracks of {placed.array.name} find no place clear of its row")
+            taken += own
 
     def _draw_array(self, cell, array, side, layer="Metal2") -> Placed:
         part = cell.layout().create_cell(f"{cell.name}__{array.name}")
@@ -269,7 +335,7 @@ class Floorplan:
                 origin = "right" if placed.side == "left" else "left"
                 for track in placed.drawn.tracks:
                     channel.entries.append(Entry(placed, track, layer, origin, self._half(track)))
-                    if layer == "Metal4":
+                    if layer == "Metal4" or placed.bridge_gap is not None:
                         channel.drops[origin] = True
 
     @staticmethod
@@ -296,7 +362,10 @@ class Floorplan:
     def _move(self, cell: db.Cell, column: Column) -> None:
         for level in column.levels:
             for placed in level:
-                placed.x = column.x if placed.side == "left" else column.x + column.width - placed.width
+                if placed.side == "left":
+                    placed.x = column.x + placed.shift
+                else:
+                    placed.x = column.x + column.width - placed.width - placed.shift
         if column.cover:
             cover = column.cover
             cover.x = column.x if cover.side == "left" else column.x + column.width - cover.width
@@ -328,6 +397,9 @@ class Floorplan:
         trunk_x = channel.trunks[entry.net]
         cuts = track_cuts(entry.net, self.wide)
         entry.start, entry.end = (channel.x, trunk_x) if entry.origin == "left" else (trunk_x, channel.right)
+        if entry.placed.bridge_gap is not None:
+            self._bridge(cell, channel, entry, cuts)
+            return
         if entry.layer == "Metal2":
             devices.rect(cell, "Metal2", devices.box(min(track.left, trunk_x), track.y - track.width / 2,
                                                      max(track.right, trunk_x), track.y + track.width / 2))
@@ -335,16 +407,29 @@ class Floorplan:
             return
 
         # a cover's track drops to Metal4 at the channel's edge
-        if entry.origin == "left":
-            drop_x = channel.x + CHANNEL_EDGE / 2 + DROP / 2
-        else:
-            drop_x = channel.right - CHANNEL_EDGE / 2 - DROP / 2
+        drop_x = drop_at(channel, entry.origin)
         devices.rect(cell, "Metal3", devices.box(min(track.left, drop_x), track.y - track.width / 2,
                                                  max(track.right, drop_x), track.y + track.width / 2))
         devices.via_stack(cell, "Metal3", "Metal4", drop_x, track.y, cuts)
         devices.rect(cell, "Metal4", devices.box(min(drop_x, trunk_x), track.y - track.width / 2,
                                                  max(drop_x, trunk_x), track.y + track.width / 2))
         devices.via_stack(cell, "Metal3", "Metal4", trunk_x, track.y, cuts)
+        entry.start, entry.end = (drop_x, trunk_x) if entry.origin == "left" else (trunk_x, drop_x)
+
+    def _bridge(self, cell: db.Cell, channel: Channel, entry: Entry, cuts: int) -> None:
+        """Carry the track of an array behind another over the nearer arrays on Metal3 and into the channel."""
+        track = entry.track
+        trunk_x = channel.trunks[entry.net]
+        rise = devices.snap(entry.placed.bridge_x())
+        drop_x = drop_at(channel, entry.origin)
+        end = track.right if entry.origin == "left" else track.left
+        half = track.width / 2
+        devices.rect(cell, "Metal2", devices.box(end, track.y - half, rise, track.y + half))
+        devices.via_stack(cell, "Metal2", "Metal3", rise, track.y, cuts)
+        devices.rect(cell, "Metal3", devices.box(rise, track.y - half, drop_x, track.y + half))
+        devices.via_stack(cell, "Metal2", "Metal3", drop_x, track.y, cuts)
+        devices.rect(cell, "Metal2", devices.box(drop_x, track.y - half, trunk_x, track.y + half))
+        devices.via_stack(cell, "Metal2", "Metal3", trunk_x, track.y, cuts)
         entry.start, entry.end = (drop_x, trunk_x) if entry.origin == "left" else (trunk_x, drop_x)
 
     # buses
@@ -483,6 +568,19 @@ class Floorplan:
         missing = [port.name for port in self.ports if port.name not in labelled]
         if missing:
             raise ValueError(f"{cell.name}: ports {', '.join(missing)} reach no trunk")
+
+
+def level_arrays(level) -> tuple:
+    if isinstance(level, Row):
+        return level.arrays
+    return level if isinstance(level, tuple) else (level,)
+
+
+def drop_at(channel: Channel, origin: str) -> float:
+    """Return where a track that crosses the arrays on Metal3 changes layer, in the band at the channel's edge."""
+    if origin == "left":
+        return channel.x + CHANNEL_EDGE / 2 + DROP / 2
+    return channel.right - CHANNEL_EDGE / 2 - DROP / 2
 
 
 def fill_notches(cell: db.Cell, trunk: db.Box) -> None:

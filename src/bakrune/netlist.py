@@ -56,20 +56,34 @@ def device_line(form: str, letter: str, name: str, nets: tuple[str, ...], model:
 
 @dataclass(frozen=True)
 class Unit:
-    """One kit transistor of a single finger, the unit that arrays repeat."""
+    """One kit transistor, the unit that arrays repeat: w um wide in all, split into fingers gates."""
 
     model: str = "sg13_lv_nmos"
     w: float = 1.0
     l: float = 1.0
+    fingers: int = 1
 
     def __post_init__(self):
         if not isinstance(self.model, str) or self.model not in MOS_MODELS:
             raise ValueError(f"model: {self.model!r} is not one of {sorted(MOS_MODELS)}")
-        check_size("w", self.w, MIN_WIDTH)
+        check_count("fingers", self.fingers)
+        check_size("w", self.w, MIN_WIDTH * self.fingers)
         check_size("l", self.l, MIN_LENGTH, MAX_MODEL_LENGTH)
+
+        # The kit splits w evenly, so every finger must land on the grid.
+        grid = round(tech.rule("grid") * 1000)
+        if round(self.w * 1000) % (self.fingers * grid):
+            raise ValueError(f"fingers: {self.w} um in {self.fingers} fingers is off the {tech.rule('grid')} um grid")
+
         # The PCell leaves a finger under 0.3 um without contacts unless it is on a 10 nm step.
-        if self.w < 0.3 and abs(self.w * 100 - round(self.w * 100)) > 1e-6:
-            raise ValueError(f"w: the kit cannot contact a {self.w} um finger")
+        finger = self.finger_w
+        if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+            field = "w" if self.fingers == 1 else "fingers"
+            raise ValueError(f"{field}: the kit cannot contact a {finger:g} um finger")
+
+    @property
+    def finger_w(self) -> float:
+        return round(self.w * 1000) / self.fingers / 1000
 
     @property
     def ring(self) -> str:
@@ -86,7 +100,7 @@ class Mos:
     b: str
 
     def line(self, form: str) -> str:
-        sizes = f"w={um(self.unit.w)} l={um(self.unit.l)} ng=1"
+        sizes = f"w={um(self.unit.w)} l={um(self.unit.l)} ng={self.unit.fingers}"
         return device_line(form, "M", self.name, self.nets(), self.unit.model, sizes)
 
     def nets(self) -> tuple[str, ...]:

@@ -189,7 +189,7 @@ class UnitArray:
         """
         nets = dict(self.terminals)
         unit = self.unit
-        geometry = devices.mos_geometry(unit.model, unit.w, unit.l)
+        geometry = devices.mos_geometry(unit.model, unit.w, unit.l, unit.fingers)
         pitch_x = geometry.width + UNIT_GAP
         ring = GuardRing(net=self.bulk, kind=unit.ring) if self.guard_ring else None
         inset = (ring.width + CLEARANCE) if ring else CLEARANCE
@@ -224,11 +224,12 @@ class UnitArray:
             for column, letter in enumerate(row):
                 x = left + inset + column * pitch_x
                 t = nets.get(letter)
-                shape = devices.place_mos(cell, unit.model, unit.w, unit.l, x, device_y)
+                shape = devices.place_mos(cell, unit.model, unit.w, unit.l, x, device_y, unit.fingers)
                 pins = (self.dummy_net,) * 3 if t is None else (t.d, t.g, t.s)
 
-                # source on the left stripe, drain on the right, both down to their tracks
-                for net, stripe_x in ((pins[2], shape.left_x), (pins[0], shape.right_x)):
+                # sources and drains alternate along the stripes, each down to its track
+                for position, stripe_x in enumerate(shape.stripes):
+                    net = pins[2] if position % 2 == 0 else pins[0]
                     track_y = sd_y[net]
                     devices.rect(cell, "Metal1", devices.box(x + stripe_x - shape.stripe_width / 2, track_y,
                                                              x + stripe_x + shape.stripe_width / 2,
@@ -237,14 +238,15 @@ class UnitArray:
                                                       track_cuts(net, wide))["Metal2"]
                     spans.setdefault(track_y, []).append(x + stripe_x)
 
-                # gate pad up to its track
-                gate_x = x + shape.gate_x
+                # gate pads up to their track
                 track_y = gate_y[pins[1]]
-                devices.rect(cell, "Metal1", devices.box(gate_x - GATE_STUB / 2, device_y + shape.gate_y,
-                                                         gate_x + GATE_STUB / 2, track_y))
-                pads[track_y] = devices.via_stack(cell, "Metal1", "Metal2", gate_x, track_y,
-                                                  track_cuts(pins[1], wide))["Metal2"]
-                spans.setdefault(track_y, []).append(gate_x)
+                for pad_x in shape.gates:
+                    gate_x = x + pad_x
+                    devices.rect(cell, "Metal1", devices.box(gate_x - GATE_STUB / 2, device_y + shape.gate_y,
+                                                             gate_x + GATE_STUB / 2, track_y))
+                    pads[track_y] = devices.via_stack(cell, "Metal1", "Metal2", gate_x, track_y,
+                                                      track_cuts(pins[1], wide))["Metal2"]
+                    spans.setdefault(track_y, []).append(gate_x)
 
             for track_y, side in pads.items():
                 join_pads(cell, spans[track_y], track_y, side)

@@ -35,7 +35,7 @@ The first command that needs Python makes the project's environment in `.venv` (
 
 | Primitive | Description |
 |---|---|
-| `Unit` | one kit transistor of a single finger (`sg13_lv_nmos` or `sg13_lv_pmos`), length at most 10 um |
+| `Unit` | one kit transistor (`sg13_lv_nmos` or `sg13_lv_pmos`) of `w` um in all, split evenly into `fingers` gates (1 by default), length at most 10 um |
 | `MatchedPair` | devices A and B split into units in a common-centroid pattern (`ABBA/BAAB` by default, rows split by `/`), dummies at the row ends, guard ring |
 | `Mirror` | a diode-connected reference R and outputs A, B, ... with integer ratios, common centroid, dummies, guard ring |
 | `GuardRing` | a closed ring of plain tap diffusion, ptap around NMOS or ntap in n-well around PMOS, tied to its net |
@@ -55,7 +55,9 @@ Each primitive checks its fields when it is built. An off-grid size, a finger th
     cell = pair.layout(db.Layout())
     print(pair.abstract())
 
-Every unit is a single-finger kit PCell, flattened into the cell. The library reads the PCell's diffusion, gate, stripes and contacts before it places anything, because a finger under 0.3 um wide gets 0.3 um diffusion heads. The gate gets a contacted poly pad above the diffusion, and a gate shorter than 0.3 um gets a square poly pad that carries the contact. Source and drain stripes drop on Metal1 to Metal2 tracks below each row, and gates rise to Metal2 tracks above it. Every via lands on pads sized by the width and area rules of its metals (0.30 um on Metal1, 0.38 um on Metal2 and Metal3 for one cut). Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
+Every unit is a kit PCell, flattened into the cell. The library reads the PCell's diffusion, gate, stripes and contacts before it places anything, because a finger under 0.3 um wide gets 0.3 um diffusion heads. Each gate gets a contacted poly pad above the diffusion, and a gate shorter than 0.3 um gets a square poly pad that carries the contact. Source and drain stripes, which alternate along the fingers of a unit, drop on Metal1 to Metal2 tracks below each row, and gates rise to Metal2 tracks above it. Every via lands on pads sized by the width and area rules of its metals (0.30 um on Metal1, 0.38 um on Metal2 and Metal3 for one cut). Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
+
+A unit of several fingers is written as one device with `w` the whole width and `ng` the number of fingers, as the kit's PCell takes them. Each finger must be on the 5 nm grid and contactable. The kit's models split `w` over the fingers, so a unit of 24 um in 6 fingers has the operating point of six single-finger units of 4 um, and its mismatch, which scales with the whole gate area, is that of the six together. A single finger of the whole width differs by the narrow-width effect: at tt, one 4/4 um finger carries 11 % less than four 1/4 um fingers at the same bias. Use fingers for a device that matches nothing, and units in a pattern for devices that must match.
 
 An array's outline includes the well of its ntap ring (or the implant of its ptap ring). Arrays stacked by `primitives.array.stack` keep 0.62 um between wells of one net (NW.b), 1.8 um between wells of two nets (NW.b1) and 0.24 um from a well to a ptap array (NW.f).
 
@@ -96,6 +98,7 @@ The blocks are drawn on `bakrune.floorplan.Floorplan`, which places arrays in co
     plan.draw(cell)
 
 - A column stacks levels bottom up. A level is one array, whose tracks leave to the left, or a pair of arrays side by side whose tracks leave to the left and to the right (either may be `None`). Levels keep the well rules above, and so do the arrays of a level and the arrays that face each other across a channel.
+- A `Row(arrays, side)` is a level of two or more arrays, given left to right, whose tracks all leave on `side`. The array nearest the channel enters it on Metal2 as usual. The tracks of each array behind it rise to Metal3 halfway across the gap, cross the nearer arrays and drop back to Metal2 at the channel's edge, in the band that a cover's tracks use. Each array behind is lifted, in 0.05 um steps, until every one of its tracks keeps the Metal3 pad width and M2.b/M3.b from every track of another net in the row and from the cover's tracks, so the level grows only where the tracks would meet. Tracks from the column across the channel are not part of this search, and a meeting there stops the build as above.
 - The channel beside each column holds one Metal3 trunk per net that enters it. Nets that enter from the left get the left trunks and nets from the right the right ones, and two entries of different nets that come closer than M2.b or M4.b on one layer stop the build with the channel and the nets named.
 - A bus runs a net across the whole cell on Metal4 (2 um wide) and joins its trunk in every channel. Without a `y` the bus takes the lowest place clear of other nets' Metal4 by the wide-metal space (0.6 um), above the cell if none is free. A net with trunks in two channels and no bus stops the build. A port with a bus is pinned on the bus, any other port on its first trunk.
 - A `CapArray` can cover a column. Its tracks then run on Metal3 over the arrays, drop to Metal4 at the channel's edge and reach their trunks on Metal4. With `plate=True` a Metal4 plate on the ground net lies under it, cut clear of its via stacks, and is tied down to the ground tracks of the arrays below it, so that a capacitor with both plates on signal nets does not couple into the devices.
