@@ -39,15 +39,22 @@ CROSSINGS = (
 )
 
 
-def prepare(work: Path, crossings) -> Path:
-    """Copy the project and write a configuration that adds the crossings as corners."""
+def prepare(work: Path, crossings, extracted: bool = False) -> Path:
+    """Copy the project and write a configuration that adds the crossings as corners.
+
+    On the schematic both steps are timed, up and down. On the extracted top cell the bench's
+    step up alone is timed, because both steps take twice as long and a simulated microsecond
+    of the extracted cell costs several times the schematic's.
+    """
     copy = variant.copy_project(work / "project")
     config = (copy / "signoff" / "meyer_detector.toml").read_text()
-
-    # time both steps, up and down
     if config.count(STEP_DECK) != 1:
         raise RuntimeError(f"expected one bench with {STEP_DECK} in the configuration")
-    config = config.replace(STEP_DECK, BOTH_STEPS_DECK)
+    if extracted:
+        config = variant.with_top_layout(config)
+        variant.rebuild(copy)
+    else:
+        config = config.replace(STEP_DECK, BOTH_STEPS_DECK)
     (copy / CONFIG).write_text(config + "".join(crossing.corner() for crossing in crossings))
     return copy
 
@@ -106,6 +113,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("crossings", nargs="*", default=[crossing.name for crossing in CROSSINGS])
     parser.add_argument("--work", type=Path, default=variant.ROOT / "build" / "crossings")
+    parser.add_argument("--extracted", action="store_true", help="run on the top cell's R/C extraction")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     known = {crossing.name: crossing for crossing in CROSSINGS}
     unknown = [name for name in args.crossings if name not in known]
@@ -115,15 +124,15 @@ def main(argv=None) -> int:
     args.work.mkdir(parents=True, exist_ok=True)
 
     print("copying the project", flush=True)
-    copy = prepare(args.work, crossings)
+    copy = prepare(args.work, crossings, args.extracted)
 
     # Run dc with its Monte Carlo, then step without samples, which signoff would otherwise
     # repeat for every sample
     corners = ",".join(args.crossings)
     outputs = {}
     for bench, samples in (("dc", SAMPLES), ("step", 0)):
-        command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corners, "--samples", str(samples),
-                   "-j", "2", "--out", str(args.work / bench)]
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--samples", str(samples),
+                   "-j", str(args.jobs), "--out", str(args.work / bench)] + ([] if args.extracted else ["--schematic"])
         print(f"simulating {bench} with {samples} samples: {' '.join(command)}", flush=True)
         result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
         log = args.work / f"{bench}.txt"

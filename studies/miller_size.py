@@ -60,8 +60,7 @@ def prepare(units: int, target: Path, missing: str | None = None) -> Path:
     with_units(copy, units)
     if missing:
         variant.replace_once(copy / "src" / "bakrune" / "blocks" / "gmc_filter.py",
-                             "^" + re.escape(missing_caps.LINE) + "$",
-                             f'        if prefix == "{missing}":\n            return devices\n' + missing_caps.LINE,
+                             "^" + re.escape(missing_caps.LINE) + "$", missing_caps.without(missing),
                              "the line that adds the Miller capacitor")
     variant.rebuild(copy)
 

@@ -38,6 +38,27 @@ def replace_once(path: Path, pattern: str, replacement: str, what: str) -> None:
     path.write_text(re.sub(pattern, lambda _: replacement, text, flags=re.MULTILINE))
 
 
+TOP_SCHEMATIC_ONLY = '[[cell]]\nname = "meyer_detector"\nlayout = ""\nlef = []\n'
+BENCH_HEADER = re.compile(r'^\[\[bench\]\]\nname = "(\w+)"\n', re.MULTILINE)
+
+
+def with_top_layout(config: str, minutes: int = 120) -> str:
+    """Give signoff the top cell's layout in a copy of the configuration, so benches run on its extraction.
+
+    Each bench gets a time-out of minutes, because a run on the extracted top cell can take
+    several times the schematic's.
+    """
+    if config.count(TOP_SCHEMATIC_ONLY) != 1:
+        raise RuntimeError("the configuration does not hold the one entry that keeps the top cell to its schematic")
+    if "\nminutes = " in config:
+        raise RuntimeError("the configuration already sets a bench's minutes")
+    config = config.replace(TOP_SCHEMATIC_ONLY, "")
+    config, count = BENCH_HEADER.subn(lambda found: found.group(0) + f"minutes = {minutes}\n", config)
+    if not count:
+        raise RuntimeError("the configuration holds no bench")
+    return config
+
+
 def rebuild(copy: Path) -> None:
     """Rebuild the views of a copy and put them in place of its committed ones."""
     subprocess.run(["make", "update-views", f"PYTHON={sys.executable}"], cwd=copy, check=True,

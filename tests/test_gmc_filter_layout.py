@@ -7,6 +7,7 @@ from bakrune import tech
 from bakrune.blocks.gmc_filter import GmcFilter
 from bakrune.views import METALS
 
+AREA_GOAL = 12000.0
 LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Via1", "Via2", "Via3", "Via4", "TopVia1", "MIM") + METALS[:-1]
 
 
@@ -46,3 +47,31 @@ def test_each_chain_keeps_its_ports_on_its_own_side(cell):
     assert sides["OP"] == sides["OUTP"] == {"left"}
     assert sides["ON"] == sides["OUTN"] == {"right"}
     assert sides["VDD"] == sides["VSS"] == sides["PB"] == {"left", "right"}
+
+
+def test_outline_is_within_the_area_goal(cell):
+    box = cell.dbbox()
+    print(f"gmc_filter is {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    assert box.width() * box.height() <= AREA_GOAL
+
+
+@pytest.fixture(scope="module")
+def placed():
+    """The boxes of the arrays and capacitors of the OUTP chain, from the filter drawn without flattening."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("gmc_filter")
+    GmcFilter().draw(cell)
+    half = layout.cell("gmc_filter__p")
+    prefix = "gmc_filter__p__"
+    return {inst.cell.name[len(prefix):]: inst.dbbox() for inst in half.each_inst()}, layout
+
+
+@pytest.mark.parametrize("section, other", [("p1", "p2"), ("p2", "p1")])
+def test_each_miller_capacitor_lies_over_its_own_section(placed, section, other):
+    boxes, _ = placed
+    capacitor = boxes[f"c{section}"]
+    under = sorted(name for name, box in boxes.items() if name != f"c{section}" and box.overlaps(capacitor))
+    print(f"c{section} lies over {under}")
+    assert {f"{section}_mirror", f"{section}_pair"} <= set(under)
+    assert not [name for name in under if name.startswith(other)]

@@ -73,8 +73,9 @@ def test_rf_feed_keeps_clear_of_capacitor_plates(drawn):
 
 def test_filter_inputs_are_equal(drawn):
     detector, _, _ = drawn
-    pins = detector.plan()["pins"]
-    paths = meyer_detector.input_paths(pins[detector.core.name], pins[detector.filter.name])
+    plan = detector.plan()
+    pins = plan["pins"]
+    paths = meyer_detector.input_paths(pins[detector.core.name], pins[detector.filter.name], plan["run_y"])
     lengths = {net: meyer_detector.path_length(path) for net, path in paths.items()}
     print(lengths)
     assert lengths["OP"] == pytest.approx(lengths["ON"], abs=0.011)
@@ -88,6 +89,6 @@ def test_shorter_input_folds_in_either_order(far):
     sign = -1 if far == "OP" else 1
     gm = {far: db.DBox(100 + sign * 80 - 0.2, 78.5, 100 + sign * 80 + 0.2, 79.5),
           near: db.DBox(100 - sign * 30 - 0.2, 78.5, 100 - sign * 30 + 0.2, 79.5)}
-    paths = meyer_detector.input_paths(core, gm)
+    paths = meyer_detector.input_paths(core, gm, 82.0)
     assert len(paths[far]) == 3 and len(paths[near]) == 5
     assert meyer_detector.path_length(paths[near]) == pytest.approx(meyer_detector.path_length(paths[far]), abs=0.011)

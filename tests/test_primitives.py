@@ -112,7 +112,8 @@ BAD = [
     pytest.param(lambda: array(bulk="1VSS"), "bulk", id="array-bad-bulk"),
 
     # filter section and blocks
-    pytest.param(lambda: Section("P1", tail_units=0), "tail_units", id="section-no-tail"),
+    pytest.param(lambda: Section("P1", tail="sg13_lv_pmos"), "tail", id="section-tail-not-a-unit"),
+    pytest.param(lambda: Section("P1", source=None), "source", id="section-no-source"),
     pytest.param(lambda: Section("P1", mirror_series=0), "mirror_series", id="section-no-mirror"),
     pytest.param(lambda: Section("P1", mirror_series=3), "mirror_series", id="section-odd-mirror-stack"),
     pytest.param(lambda: Section("P1", pair_units=3), "pair_units", id="section-odd-pair"),
@@ -182,6 +183,26 @@ def test_fingers_split_the_width_evenly(w, l, fingers, finger):
 def test_multi_finger_device_writes_its_whole_width_and_its_gates(form, letter):
     device = Mos("MP", Unit("sg13_lv_pmos", 24.0, 4.0, 6), "OUT", "PB", "VDD", "VDD")
     assert device.line(form) == f"{letter}MP OUT PB VDD VDD sg13_lv_pmos w=24u l=4u ng=6"
+
+
+def test_filter_devices():
+    found = instances(GmcFilter().subcircuit("spice"))
+    mos = [(name, size) for name, _, model, size in found if model.startswith("sg13_lv_")]
+    print(f"gmc_filter holds {len(mos)} transistors, dummies included")
+    assert len(mos) == 68
+    sizes = {device_group(name): (size["w"], size["l"], size["ng"]) for name, size in mos}
+    groups = Counter(device_group(name) for name, _ in mos)
+    for section in ("P1", "P2", "N1", "N2"):
+        assert sizes[f"MN{section}"] == ("16u", "2.5u", "2")
+        assert sizes[f"MT{section}"] == ("4u", "4u", "4")
+        assert sizes[f"MP{section}"] == ("24u", "4u", "6")
+        assert sizes[f"MA{section}"] == sizes[f"MB{section}"] == ("10u", "4u", "1")
+        assert groups[f"MN{section}"] == groups[f"MT{section}"] == groups[f"MP{section}"] == 1
+        assert groups[f"MA{section}"] == groups[f"MB{section}"] == 2
+    caps = Counter(device_group(name) for name, _, model, _ in found if model == "cap_cmim")
+    assert caps == {"CP1": 4, "CP2": 4, "CN1": 4, "CN2": 4}
+    cdl = [name for name, _, model, _ in instances(GmcFilter().subcircuit("cdl")) if model.startswith("sg13_lv_")]
+    assert len(cdl) == 44
 
 
 def test_longest_unit_is_accepted_by_every_primitive():

@@ -1,10 +1,15 @@
 """Tests of the study scripts."""
 
+import importlib.util
 import re
+import shutil
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
+
+from bakrune import tech
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies"))
 
@@ -186,6 +191,26 @@ def test_edits_still_apply_to_the_sources():
     assert len(re.findall(startup_without_ms3.MS3, bias_gen)) == 1
 
 
+def test_leaving_out_a_capacitor_drops_it_from_the_netlist_and_the_layout(tmp_path):
+    edited = tmp_path / "gmc_filter_without.py"
+    shutil.copy(variant.ROOT / "src" / "bakrune" / "blocks" / "gmc_filter.py", edited)
+    variant.replace_once(edited, "^" + re.escape(missing_caps.LINE) + "$", missing_caps.without("P1"), "the line")
+    spec = importlib.util.spec_from_file_location("gmc_filter_without", edited)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+
+    # P1 loses its capacitor from the parts that both views are made from, P2 keeps it
+    assert "miller" not in module.Section("P1").parts("INP", "MIDP")
+    assert "miller" in module.Section("P2").parts("MIDP", "OUTP")
+    caps = [device.name for device in module.GmcFilter().devices() if device.name.startswith("C")]
+    assert len(caps) == 12 and not [name for name in caps if name.startswith("CP1_")]
+    layout = db.Layout()
+    cell = module.GmcFilter().layout(layout)
+    mim = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("MIM")))).merged()
+    print(f"{len(caps)} capacitors in the netlist, {mim.count()} MIM plates in the layout")
+    assert mim.count() == 12
+
+
 # filter_extracted
 STEP_OUTPUT = ("final               =  4.001309e-03 from=  2.900000e-06 to=  3.000000e-06\n"
                "peak                =  6.067791e+00 at=  1.157500e-06\n"
@@ -231,3 +256,31 @@ def test_filter_deck_refuses_a_deck_that_changed(monkeypatch, tmp_path):
     monkeypatch.setattr(filter_extracted, "ROOT", tmp_path)
     with pytest.raises(RuntimeError, match="expected one"):
         filter_extracted.deck_for("filter_step.sp", "tt", tmp_path / "x.spice")
+
+
+# top layout for runs on the extracted top cell
+
+CONFIG = (variant.ROOT / "signoff" / "meyer_detector.toml").read_text()
+
+
+def test_top_layout_is_given_and_every_bench_gets_minutes():
+    config = variant.with_top_layout(CONFIG, minutes=90)
+    assert variant.TOP_SCHEMATIC_ONLY not in config
+    benches = re.findall(r'^\[\[bench\]\]\nname = "\w+"\nminutes = 90\n', config, re.MULTILINE)
+    assert len(benches) == CONFIG.count("[[bench]]") > 0
+
+
+def test_top_layout_refuses_a_configuration_without_the_schematic_entry():
+    with pytest.raises(RuntimeError, match="keeps the top cell"):
+        variant.with_top_layout(CONFIG.replace(variant.TOP_SCHEMATIC_ONLY, ""))
+
+
+def test_top_layout_refuses_a_configuration_with_minutes():
+    with pytest.raises(RuntimeError, match="minutes"):
+        variant.with_top_layout(CONFIG.replace('name = "law"\n', 'name = "law"\nminutes = 40\n'))
+
+
+def test_top_layout_refuses_a_configuration_without_benches():
+    config = variant.TOP_SCHEMATIC_ONLY + 'include = "limits.toml"\n'
+    with pytest.raises(RuntimeError, match="no bench"):
+        variant.with_top_layout(config)

@@ -6,17 +6,17 @@ import klayout.db as db
 
 from bakrune import devices as drawing
 from bakrune import tech
-from bakrune.floorplan import Floorplan
+from bakrune.floorplan import Floorplan, Row
 from bakrune.netlist import Port, Unit, check_count, check_unique
 from bakrune.primitives import CapArray, CapSpec, ResistorArray, Terminals, UnitArray
 from bakrune.primitives.array import DUMMY, check_common_centroid
 from bakrune.primitives.base import Described, check_name, check_type
 
-PAIR_UNIT = Unit("sg13_lv_pmos", w=10.0, l=8.0)
-MIRROR_UNIT = Unit("sg13_lv_nmos", w=1.0, l=10.0)
-DRIVER_UNIT = Unit("sg13_lv_nmos", w=8.0, l=2.5)
-SOURCE_UNIT = Unit("sg13_lv_pmos", w=1.0, l=4.0)
-OUTPUT_UNIT = Unit("sg13_lv_pmos", w=4.0, l=4.0)
+PAIR_UNIT = Unit("sg13_lv_pmos", w=10.0, l=4.0)
+MIRROR_UNIT = Unit("sg13_lv_nmos", w=1.0, l=7.5)
+DRIVER = Unit("sg13_lv_nmos", w=16.0, l=2.5, fingers=2)
+TAIL = Unit("sg13_lv_pmos", w=4.0, l=4.0, fingers=4)
+SOURCE = Unit("sg13_lv_pmos", w=24.0, l=4.0, fingers=6)
 MILLER_SIDE = 18.25
 HALF_GAP = 1.0
 MIRROR_LETTERS = "ABCEFGHJKLMNPQRSTUVWXYZ"
@@ -33,23 +33,21 @@ class Section:
     name: str
     pair: Unit = PAIR_UNIT
     mirror: Unit = MIRROR_UNIT
-    driver: Unit = DRIVER_UNIT
-    tail_units: int = 2
+    driver: Unit = DRIVER
+    tail: Unit = TAIL
+    source: Unit = SOURCE
     pair_units: int = 2
     mirror_series: int = 2
-    source_units: int = 4
-    driver_units: int = 2
     capacitor_units: int = 4
 
     def __post_init__(self):
         check_name("name", self.name)
-        for field_name in ("pair", "mirror", "driver"):
+        for field_name in ("pair", "mirror", "driver", "tail", "source"):
             check_type(field_name, getattr(self, field_name), Unit)
-        for field_name in ("tail_units", "pair_units", "mirror_series", "source_units", "driver_units",
-                           "capacitor_units"):
+        for field_name in ("pair_units", "mirror_series", "capacitor_units"):
             check_count(field_name, getattr(self, field_name))
 
-        # the pair and the mirror stacks are drawn common-centroid, two rows of them
+        # the pair and the mirror stacks are drawn common-centroid
         for field_name in ("pair_units", "mirror_series"):
             if getattr(self, field_name) % 2:
                 raise ValueError(f"{field_name}: {getattr(self, field_name)} is odd, so it has no common-centroid rows")
@@ -64,14 +62,14 @@ class Section:
         prefix = self.name
         tail, diode, first = f"{prefix}_T", f"{prefix}_Y", f"{prefix}_X"
 
-        # The driver and the current sources match nothing across the chains, so they go without
-        # dummies: each dummy costs as much simulation time as a working device.
-        def row_array(name, unit, count, terminals, bulk):
-            return UnitArray(f"{prefix.lower()}_{name}", unit, ("A" * count,), (("A", terminals),), bulk, bulk)
+        # The driver and the current sources match nothing across the chains, so each is one
+        # device of several fingers, without dummies.
+        def alone(name, unit, terminals, bulk):
+            return UnitArray(f"{prefix.lower()}_{name}", unit, ("A",), (("A", terminals),), bulk, bulk)
 
-        # the pair in rows AB... over BA...
+        # the pair in one row, AB... BA...
         half = self.pair_units // 2
-        pair_rows = (DUMMY + "AB" * half + DUMMY, DUMMY + "BA" * half + DUMMY)
+        pair_rows = (DUMMY + "AB" * half + "BA" * half + DUMMY,)
         pair = UnitArray(f"{prefix.lower()}_pair", self.pair, pair_rows,
                          (("A", Terminals(f"MA{prefix}", first, signal_in, tail)),
                           ("B", Terminals(f"MB{prefix}", diode, signal_out, tail))), "VDD", "VDD")
@@ -92,13 +90,17 @@ class Section:
 
         return {
             "mirror": mirror,
-            "driver": row_array("driver", self.driver, self.driver_units,
-                                Terminals(f"MN{prefix}", signal_out, first, "VSS"), "VSS"),
-            "tail": row_array("tail", SOURCE_UNIT, self.tail_units, Terminals(f"MT{prefix}", tail, "PB", "VDD"), "VDD"),
-            "source": row_array("source", OUTPUT_UNIT, self.source_units,
-                                Terminals(f"MP{prefix}", signal_out, "PB", "VDD"), "VDD"),
+            "driver": alone("driver", self.driver, Terminals(f"MN{prefix}", signal_out, first, "VSS"), "VSS"),
+            "tail": alone("tail", self.tail, Terminals(f"MT{prefix}", tail, "PB", "VDD"), "VDD"),
+            "source": alone("source", self.source, Terminals(f"MP{prefix}", signal_out, "PB", "VDD"), "VDD"),
             "pair": pair,
         }
+
+    def parts(self, signal_in: str, signal_out: str) -> dict:
+        """Return the arrays of the section by role, and its Miller capacitor as miller."""
+        parts = dict(self.arrays(signal_in, signal_out))
+        parts["miller"] = self.miller(f"{self.name}_X", signal_out)
+        return parts
 
     def check_patterns(self) -> None:
         arrays = self.arrays("IN", "OUT")
@@ -112,30 +114,41 @@ class Section:
         check_common_centroid("mirror_series", stacks, ["d", "m"])
 
     def devices(self, signal_in: str, signal_out: str) -> list:
-        prefix = self.name
-        first = f"{prefix}_X"
-        devices = [device for array in self.arrays(signal_in, signal_out).values() for device in array.devices()]
-        return devices + self.miller(first, signal_out).devices()
+        return [device for part in self.parts(signal_in, signal_out).values() for device in part.devices()]
 
-    def levels(self, signal_in: str, signal_out: str, side: str) -> list:
-        """Return the floorplan levels of the section, bottom up, with every array leaving on side."""
-        arrays = self.arrays(signal_in, signal_out)
-        order = ("driver", "mirror", "pair", "tail", "source")
-        return [(arrays[name], None) if side == "left" else (None, arrays[name]) for name in order]
+    def levels(self, parts: dict, side: str, resistor: ResistorArray | None = None) -> list:
+        """Return the floorplan levels of the section bottom up, every array leaving on side.
+
+        The mirror and the pair are at the bottom. The first section of a chain, given its
+        input resistor, has the source above them and on top a row of the tail, the driver
+        and the resistor nearest the channel, so that the resistor's ends, 10 kohm apart, never
+        run side by side over another array. The second section has a row of the driver and
+        the tail nearest the channel above the pair, and the source on top. The two orders
+        keep the tracks of the two columns apart where they meet in the channel.
+        """
+        def single(name):
+            return (parts[name], None) if side == "left" else (None, parts[name])
+
+        def row(*arrays):
+            return Row(arrays if side == "right" else arrays[::-1], side)
+
+        if resistor is None:
+            return [single("mirror"), single("pair"), row(parts["driver"], parts["tail"]), single("source")]
+        return [single("mirror"), single("pair"), single("source"), row(parts["tail"], parts["driver"], resistor)]
 
 
 @dataclass(frozen=True)
 class GmcFilter(Described):
     """Two identical chains of two sections, OP to OUTP and ON to OUTN, biased from PB.
 
-    Each chain starts with a 20 kohm rppd resistor, which with the first pair's gate
+    Each chain starts with a 10 kohm rppd resistor, which with the first pair's gate
     capacitance keeps the 2.4 GHz ripple at OP and ON from feeding through the pairs'
     gate capacitances to the outputs.
     """
 
     name: str = "gmc_filter"
-    input_p: ResistorArray = ResistorArray("rinp", w=0.5, l=9.55, units=4, connection="series", plus="OP", minus="INP")
-    input_n: ResistorArray = ResistorArray("rinn", w=0.5, l=9.55, units=4, connection="series", plus="ON", minus="INN")
+    input_p: ResistorArray = ResistorArray("rinp", w=0.5, l=9.55, units=2, connection="series", plus="OP", minus="INP")
+    input_n: ResistorArray = ResistorArray("rinn", w=0.5, l=9.55, units=2, connection="series", plus="ON", minus="INN")
     sections: tuple[Section, ...] = field(default_factory=lambda: (Section("P1"), Section("P2"),
                                                                    Section("N1"), Section("N2")))
 
@@ -177,23 +190,23 @@ class GmcFilter(Described):
             ports = (Port(signal_in, "input"), Port(signal_out, "output"), Port("PB", "input"),
                      Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"))
             plan = Floorplan(ports)
-            section, section_in, section_out = first
-            plan.column(*section.levels(section_in, section_out, "right"), (None, resistor),
-                        cover=section.miller(f"{section.name}_X", section_out), cover_side="right", plate=True)
-            section, section_in, section_out = second
-            plan.column(*section.levels(section_in, section_out, "left"),
-                        cover=section.miller(f"{section.name}_X", section_out), plate=True)
+            for (section, section_in, section_out), side, given in ((first, "right", resistor),
+                                                                     (second, "left", None)):
+                parts = section.parts(section_in, section_out)
+                cover = parts.get("miller")
+                plan.column(*section.levels(parts, side, given), cover=cover, cover_side=side,
+                            plate=cover is not None)
             for net in ("VSS", "VDD", "PB"):
                 plan.bus(net)
             half = layout.create_cell(f"{cell.name}__{chain.lower()}")
             outline = plan.draw(half)
             halves.append((half, outline, plan.buses))
 
-        # put the OUTN chain mirrored about the right edge of the OUTP chain
-        (left, outline, buses), (right, _, _) = halves
+        # put the OUTN chain mirrored, HALF_GAP right of the OUTP chain
+        (left, outline, buses), (right, right_outline, _) = halves
         width = outline.right
         cell.insert(db.CellInstArray(left.cell_index(), db.Trans()))
-        axis = tech.to_dbu(2 * width + HALF_GAP)
+        axis = tech.to_dbu(width + HALF_GAP + right_outline.right)
         cell.insert(db.CellInstArray(right.cell_index(), db.Trans(db.Trans.M90, axis, 0)))
         for bus in buses:
             drawing.rect(cell, "Metal4", drawing.box(width - 1.0, bus.y - bus.width / 2, width + HALF_GAP + 1.0,

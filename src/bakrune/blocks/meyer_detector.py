@@ -22,19 +22,20 @@ RF_RISE = 4.9
 GATE_PITCH = 10.4
 RFIN_RISE = 12.0
 
-# Nets in the band over the filter's top, where it has nothing on Metal3 and up
-BAND_Y = 87.0
-FILTER_IN_Y = 82.0
+# Nets in the band over the filter's top: OP and ON on Metal4 just above it, RFIN above them
+IN_RISE = 2.5
+BAND_CLEAR = 1.5
 FOLD_STEP = 1.2
 ROUTE_LAYER = "Metal4"
 RF_LEAD = 4.0
 RF_WIDTH = 4.0
+RF_PLATE = 8.0
 LANDING = 8.0
 STRAP = 1.0
 SUPPLY_STRAP = 1.0
 VB_X = 233.0
 SUPPLY_STRAPS = {"VSS": 226.0, "VDD": 228.5, "PB": 231.0}
-VSS_TIE_INSET = 1.5
+VSS_TIE_OUTSET = 0.6
 TEXT_LAYERS = tuple(f"{metal}.{purpose}" for metal in views.METALS for purpose in ("pin", "text"))
 
 
@@ -91,11 +92,15 @@ class MeyerDetector(Described):
         rf_cell, rf_pins = blocks[self.rf_input.name]
         core_cell, core_pins = blocks[self.core.name]
 
-        # the lower row, then the upper row with the zone of the routes between rf_input and meyer_core
+        # the lower row, the band over the filter, and the upper row with the zone of the routes
+        # between rf_input and meyer_core
         filter_box = filter_cell.dbbox()
+        bias_box = bias_cell.dbbox()
         origins = {self.filter.name: (0.0, 0.0),
                    self.bias.name: (filter_box.right + BIAS_GAP, 0.0)}
-        row = filter_box.top + ROW_GAP
+        run_y = devices.snap(filter_box.top + IN_RISE)
+        band_y = devices.snap(run_y + RF_WIDTH / 2 + RF_PLATE / 2 + BAND_CLEAR)
+        row = max(bias_box.top, band_y + RF_PLATE / 2) + ROW_GAP
         rf_x = 0.0
         core_x = rf_cell.dbbox().right + ZONE
         origins[self.rf_input.name] = (rf_x, row + RF_RISE)
@@ -121,11 +126,11 @@ class MeyerDetector(Described):
         routes = {
             "G1": ShieldedRoute("g1_route", "G1", ((rf_edge, g1_y), (core_x, g1_y)), layer=ROUTE_LAYER),
             "G2": ShieldedRoute("g2_route", "G2", ((rf_edge, g2_y), (core_x, g2_y)), layer=ROUTE_LAYER),
-            "RFIN": ShieldedRoute("rfin_route", "RFIN", ((0.0, BAND_Y), (middle, BAND_Y), (middle, rf_y),
+            "RFIN": ShieldedRoute("rfin_route", "RFIN", ((0.0, band_y), (middle, band_y), (middle, rf_y),
                                                           (rf_edge, rf_y)), layer=ROUTE_LAYER, width=RF_WIDTH,
-                                  lead=RF_LEAD),
+                                  plate_width=RF_PLATE, lead=RF_LEAD),
         }
-        return {"layout": layout, "blocks": blocks, "origins": origins, "routes": routes,
+        return {"layout": layout, "blocks": blocks, "origins": origins, "routes": routes, "run_y": run_y,
                 "pins": {name: {net: at(name, pin) for net, pin in block[1].items()}
                          for name, block in blocks.items()}}
 
@@ -151,7 +156,7 @@ class MeyerDetector(Described):
             route.place(cell)
         self._gate_leads(cell, routes, rf, core)
         self._rf_input(cell, routes, rf, core)
-        self._filter_inputs(cell, core, gm)
+        self._filter_inputs(cell, core, gm, plan["run_y"])
         self._bias(cell, rf, core, bias)
         self._supplies(cell, core, bias, gm)
         self._label_ports(cell, gm, bias)
@@ -210,17 +215,24 @@ class MeyerDetector(Described):
         top = routes["G2"].points[0][1]
         devices.rect(cell, upper, devices.box(middle - STRAP / 2, end_y, middle + STRAP / 2, top))
 
-    def _filter_inputs(self, cell, core, gm) -> None:
-        """Carry OP and ON down out of the core and along the band to the filter's inputs."""
+    def _filter_inputs(self, cell, core, gm, run_y: float) -> None:
+        """Carry OP and ON down out of the core, along the band on Metal4 and down into the filter's trunks on Metal3.
+
+        The filter's buses cross its channels on Metal4, so the runs enter the filter on the
+        Metal3 of its own trunks.
+        """
         width = 0.5
-        for net, path in input_paths(core, gm).items():
+        for net, path in input_paths(core, gm, run_y).items():
             trunk = core[net]
-            devices.rect(cell, "Metal3", devices.box(trunk.left, FILTER_IN_Y - 0.5, trunk.right, trunk.bottom + 1.0))
+            devices.rect(cell, "Metal3", devices.box(trunk.left, run_y - 0.5, trunk.right, trunk.bottom + 1.0))
             devices.via_stack(cell, "Metal3", "Metal4", *path[0])
-            for (x1, y1), (x2, y2) in zip(path, path[1:]):
+            for (x1, y1), (x2, y2) in zip(path[:-1], path[1:-1]):
                 devices.rect(cell, "Metal4", devices.box(min(x1, x2) - width / 2, min(y1, y2) - width / 2,
                                                          max(x1, x2) + width / 2, max(y1, y2) + width / 2))
-            devices.via_stack(cell, "Metal3", "Metal4", *path[-1])
+            (x, y), (_, end_y) = path[-2], path[-1]
+            devices.via_stack(cell, "Metal3", "Metal4", x, y)
+            target = gm[net]
+            devices.rect(cell, "Metal3", devices.box(target.left, end_y, target.right, y))
 
     def _bias(self, cell, rf, core, bias) -> None:
         """Join VB from rf_input over the core to its trunk, and on to bias_gen's IREF."""
@@ -248,10 +260,12 @@ class MeyerDetector(Described):
             source_y = (gm[net].bottom + gm[net].top) / 2
             target_y = (target.bottom + target.top) / 2
             if net == "VSS":
-                # the filter's VSS bus faces bias_gen's VDD bus, so it rises to Metal5 inside the filter
-                inner = filter_edge - VSS_TIE_INSET
-                devices.via_stack(cell, "Metal4", "Metal5", inner, source_y, 2)
-                devices.rect(cell, "Metal5", devices.box(inner, source_y - SUPPLY_STRAP / 2, x,
+                # The filter's VSS bus faces bias_gen's VDD bus and its capacitors' Metal5 comes to
+                # its edge, so the bus rises to Metal5 in the gap between them.
+                outer = filter_edge + VSS_TIE_OUTSET
+                devices.rect(cell, "Metal4", devices.box(filter_edge - 1.0, gm[net].bottom, outer, gm[net].top))
+                devices.via_stack(cell, "Metal4", "Metal5", outer, source_y, 2)
+                devices.rect(cell, "Metal5", devices.box(outer, source_y - SUPPLY_STRAP / 2, x,
                                                          source_y + SUPPLY_STRAP / 2))
             else:
                 devices.rect(cell, "Metal4", devices.box(filter_edge, gm[net].bottom, x + 1.0, gm[net].top))
@@ -275,8 +289,8 @@ class MeyerDetector(Described):
             devices.label(cell, "Metal4", net, devices.box(bus.left, bus.bottom, bus.right, bus.top))
 
 
-def input_paths(core: dict, gm: dict) -> dict[str, list[tuple[float, float]]]:
-    """The Metal4 paths of OP and ON from the core's trunks to the filter's inputs, of equal length.
+def input_paths(core: dict, gm: dict, run_y: float) -> dict[str, list[tuple[float, float]]]:
+    """The paths of OP and ON from the core's trunks along run_y to the filter's inputs, of equal length.
 
     The shorter runs on past its input and folds back on a second track below.
     """
@@ -286,7 +300,7 @@ def input_paths(core: dict, gm: dict) -> dict[str, list[tuple[float, float]]]:
         x = devices.snap((trunk.left + trunk.right) / 2)
         target_x = devices.snap((target.left + target.right) / 2)
         target_y = devices.snap((target.bottom + target.top) / 2)
-        paths[net] = [(x, FILTER_IN_Y), (target_x, FILTER_IN_Y), (target_x, target_y)]
+        paths[net] = [(x, run_y), (target_x, run_y), (target_x, target_y)]
 
     lengths = {net: path_length(path) for net, path in paths.items()}
     short = min(lengths, key=lengths.get)

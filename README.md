@@ -149,9 +149,20 @@ The layout is one floorplan column, bottom up: the resistor chain, MN1 and MN2 (
 
 ### gmc_filter
 
-The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 20 kohm rppd resistor, which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/8 um per side, wells on VDD, 1 uA tail) drives an NMOS mirror of two series units of 1/10 um per device, and the second stage is an NMOS driver (2 units of 8/2.5 um) on an 8 uA PMOS source. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS unit on PB from bias_gen, so gm1/C follows 1/(RC) of the reference.
+The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 20 kohm rppd resistor (4 series units of 0.5/9.55 um), which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/5 um per side, wells on VDD, 2 uA tail) drives an NMOS mirror of two series units of 1/7.5 um per device, and the second stage is an NMOS driver (16/2.5 um in 2 fingers) on a 12 uA PMOS source. The tail is one device of 4/4 um in 4 fingers and the source one of 24/4 um in 6 fingers, so each has the operating point of the four 1/4 um or six 4/4 um units it replaces. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS device on PB from bias_gen, so gm1/C follows 1/(RC) of the reference.
 
-The layout draws the OUTP chain on its own floorplan and places the OUTN chain as its mirror image about a vertical axis, so the two chains have the same wiring and the same parasitics (the extracted wiring capacitance of every net of one chain equals that of its twin to 0.1 fF). In each chain the first section's column leaves to the right and the second's to the left, into one channel between them. A column stacks, bottom up, the driver, the mirror (the two stacks of 1/10 um units in a cross-quad, AB over BA, dummies at the row ends), the pair (AB over BA, dummies at the row ends), the tail and the source, and the first column holds the input resistor on top. Each section's Miller capacitor lies over its own driver, mirror and pair on a Metal4 plate on VSS, and VDD, VSS and PB run on Metal4 buses that join across the axis. The cell is 222.80 x 91.70 um, 20,431 um2 in signoff's report, against the 12,000 um2 aimed for: every array keeps its own guard ring and dummies, and the levels of one column are stacked one above the other.
+A section's Miller capacitor is part of the section's description (`Section.parts`), which the netlist and the layout are both made from, so a capacitor left out there is gone from both views.
+
+The layout draws the OUTP chain on its own floorplan and places the OUTN chain as its mirror image about a vertical axis, so the two chains have the same wiring and the same parasitics (the extracted wiring capacitance of every net of one chain equals that of its twin to 0.1 fF). In each chain the first section's column leaves to the right and the second's to the left, into one channel between them. Only the pair and the mirror are split into matched units: the pair is one row ABBA with a dummy at each end, and the mirror the two stacks of 1/7.5 um units in a cross-quad, AB over BA, with dummies at the row ends. The driver, the tail and the source are one multi-finger device each, in a guard ring of their own.
+
+| Level | First section (leaves right) | Second section (leaves left) |
+|---|---|---|
+| 1 | mirror | mirror |
+| 2 | pair | pair |
+| 3 | source | row: tail nearest the channel, driver behind it |
+| 4 | row: input resistor nearest the channel, driver and tail behind it | source |
+
+The tracks of the arrays behind another cross it on Metal3 (see Floorplan). The input resistor stands nearest the channel, so its two ends reach their trunks without running side by side over another array. Each section's Miller capacitor lies over its own mirror and pair on a Metal4 plate on VSS, and over the source of the first section or the driver and tail of the second. The first capacitor's edge overlaps the resistor's guard ring but not its body. VDD, VSS and PB run on Metal4 buses that join across the axis, VDD and PB above the plates. The cell is 198.96 x 56.21 um, 11,184 um2 in signoff's report (figure `gmc_filter.area_um2`), within the 12,000 um2 aimed for. The filter holds 68 transistors, dummies included (44 in the CDL view), against 112 when every device was drawn as units.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -162,15 +173,15 @@ The layout draws the OUTP chain on its own floorplan and places the OUTN chain a
 
 ### meyer_detector
 
-The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. gmc_filter and bias_gen sit side by side in the lower row, and rf_input and meyer_core in the upper, with a zone for the shielded routes between them. The cell is 260.10 x 150.71 um, 39,200 um2, against the specification's 40,000 um2 and the 25,000 um2 aimed for. gmc_filter alone takes 20,431 um2 of it.
+The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. gmc_filter and bias_gen sit side by side in the lower row, and rf_input and meyer_core in the upper, with a zone for the shielded routes between them. A band over the filter carries the RFIN route and the OP and ON runs, and the upper row stands on bias_gen, which is taller than the filter and its band and lies under the right end of meyer_core. The cell is 236.26 x 135.49 um, 32,011 um2, against the specification's 40,000 um2 and the 25,000 um2 aimed for. gmc_filter alone takes 11,184 um2 of it.
 
 | Net | Route |
 |---|---|
-| RFIN | a TopMetal2 landing at the left edge (2 x 2 TopVia2 cuts), then a ShieldedRoute of 4 um on Metal4 along the band over the filter's top, where the filter has no metal from Metal3 up, and up the zone into rf_input's RFIN trunk |
+| RFIN | a TopMetal2 landing at the left edge (2 x 2 TopVia2 cuts), then a ShieldedRoute of 4 um on Metal4 with 8 um plates along the band over the filter, and up the zone into rf_input's RFIN trunk |
 | G1, G2 | two straight ShieldedRoutes of 2 um on Metal4 across the 30 um zone, of equal length, from rf_input's trunks to meyer_core's. meyer_core's G1 trunk is carried 2.3 um down to meet its route |
-| OP, ON | meyer_core's trunks carried down on Metal3 into the band, then Metal4 to the filter's inputs, the shorter folded back on a second track so that both are 87.7 um long |
+| OP, ON | meyer_core's trunks carried down on Metal3 into the band, then Metal4 2.5 um above the filter to over its inputs, the shorter folded back on a second track, and on Metal3 down the line of the filter's own OP and ON trunks, because the filter's buses cross its channels on Metal4. Both are 105.85 um long from the band to the filter's trunks |
 | VB | Metal4 from rf_input's trunk over meyer_core's top to its trunk, and on to bias_gen's IREF |
-| VDD, VSS, PB | the blocks' Metal4 buses joined by Metal5 straps over bias_gen |
+| VDD, VSS, PB | the blocks' Metal4 buses joined by Metal5 straps over bias_gen, right of meyer_core. The filter's VSS bus rises to Metal5 in the gap between the filter and bias_gen, because it faces bias_gen's VDD bus and the filter's capacitors reach its edge on Metal5 |
 
 Every shield is tied to VSS: the RFIN route's neighbours touch rf_input's and meyer_core's VSS buses, and a Metal5 strap in the zone joins the upper plates of the three routes. VDD and VSS are pinned on bias_gen's Metal4 buses, OUTP and OUTN on the filter's Metal3 trunks, and RFIN on its TopMetal2 landing. The cell passes the kit's KLayout LVS, the guard-ring rule and the antenna rules in CI, and signoff's drc and lvs in a run outside CI on a configuration that gives signoff its layout (design review, Runs).
 
