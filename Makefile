@@ -17,6 +17,7 @@ TOOLS_test = ngspice klayout
 TOOLS_klayout-lvs = klayout
 TOOLS_guard-check = klayout
 TOOLS_antenna = klayout
+TOOLS_layout-checks = klayout
 TOOLS_signoff = signoff ngspice magic netgen klayout
 TOOLS_check = signoff ngspice magic netgen klayout
 HINT_ngspice = install Debian's ngspice package
@@ -55,7 +56,7 @@ endif
 endif
 endif
 
-.PHONY: all views update-views test klayout-lvs guard-check antenna signoff check clean venv
+.PHONY: all views update-views test klayout-lvs guard-check antenna layout-checks signoff check clean venv
 
 all: views
 
@@ -99,9 +100,17 @@ antenna: views
 signoff: views
 	signoff run $(CONFIG)
 
+# the kit's LVS and antenna rules side by side, each on one core, with their outputs kept apart
+layout-checks: views
+	@mkdir -p $(BUILD); \
+	$(PYTHON) -m bakrune.checks.antenna --gds $(BUILD)/gds --runs $(BUILD)/antenna > $(BUILD)/antenna.out 2>&1 & antenna=$$!; \
+	$(PYTHON) -m bakrune.checks.klayout_lvs --gds $(BUILD)/gds --netlists $(BUILD)/views --runs $(BUILD)/klayout_lvs; lvs=$$?; \
+	wait $$antenna; antenna_status=$$?; cat $(BUILD)/antenna.out; \
+	[ $$lvs -eq 0 ] && [ $$antenna_status -eq 0 ]
+
 # run each step in order and print its time
 check: $(SETUP)
-	@for step in views guard-check antenna test klayout-lvs signoff; do \
+	@for step in views guard-check test layout-checks signoff; do \
 		start=$$(date +%s); \
 		echo "== $$step"; \
 		$(MAKE) --no-print-directory $$step || { echo "step $$step failed"; exit 1; }; \

@@ -12,8 +12,11 @@ simulated nothing. Rows 16 to 28 were found while the first cells were built,
 rows 29 to 41 come from a review of those cells (the kit's DRC and LVS run
 on them, independent decks and a 300-sample Monte Carlo) and from their
 repair, row 42 from a first build on a fresh clone, rows 43 to 50 from
-the floorplan and the layouts of rf_input and bias_gen, and rows 51 to 57 from
-the layout of gmc_filter and its figures after extraction.
+the floorplan and the layouts of rf_input and bias_gen, rows 51 to 57 from
+the layout of gmc_filter and its figures after extraction, rows 58 to 66 from
+the layout of the top cell, rows 67 to 71 from the review of the plan's
+post-layout revision (its rows 17 to 21), and rows 72 to 77 from the filter's
+revision for speed.
 
 .. list-table::
    :header-rows: 1
@@ -834,6 +837,145 @@ the layout of gmc_filter and its figures after extraction.
      - The CI runs under Runs.
      - exists
 
+   * - 67
+     - A step bench that holds 2.2 us after its step passes a filter that
+       misses the row. The final value is the mean of the last 100 ns, so a
+       slow output is still rising there and its band sits low: a two-pole
+       output with a true 1 % time of 2.5 us reads 1.985 us in a 2.2 us
+       window (2.36 us with the 3 us hold).
+     - a binding row passes falsely
+     - The step bench keeps its 3 us after the step. A shorter hold needs a
+       guard that reports the window length when the means of the last two
+       100 ns differ by more than 0.1 % of the step, which is still to come.
+     - ``benches/step.sp`` (step at 1.3 us, end at 4.3 us); the guard's test
+       wave of a true 2.5 us in a 2.2 us window is to come with the guard.
+     - exists
+   * - 68
+     - Output noise of 120 uV cannot be bought with capacitance inside the
+       area: about three times today's capacitance would be needed, which
+       breaks the filter's 12,000 um2 and the area row.
+     - breaks the area row
+     - The capacitors stay at 2 pF and the noise is budgeted by part at
+       every corner. The revised filter's noise stays under the 189, 156 and
+       208 uV of the filter before it at tt, ss_cold and ff_hot.
+     - The ``noise`` bench's stretch row ``noise_uv`` at three corners and
+       ``studies/noise_budget.py``, under Runs (Filter revision for speed).
+     - exists
+   * - 69
+     - A faster filter with more capacitance breaks the current row: the
+       phase margin needs gm2 to rise with gm1, and gm1 with C.
+     - breaks the current row
+     - The capacitors stay at 2 pF. gm1 rises 2.0 times (a 2 uA tail and a
+       pair of 10/4 um units), the second stage's source 1.5 times (12 uA)
+       and the mirror pole with its shorter units, and the block draws at
+       most 100 uA at ff_hot.
+     - The current row and ``studies/section_loop.py`` at three corners,
+       under Runs (Filter revision for speed).
+     - exists
+   * - 70
+     - A faster filter does not make a simulated microsecond cheaper, because
+       at reltol 1e-4 every time point of the extracted top cell sits at the
+       40 ps bound whatever the bandwidth.
+     - blocks CI (time-out)
+     - None in this revision. A 60 ps bound where the tolerance study allows
+       it, the step guard of row 67, capacitance-only extraction of the
+       example cells and a CI target of 50 minutes come with the rows on the
+       extracted top cell in CI.
+     - The bench cost before and after the revision, under Runs (Filter
+       revision for speed); the law tolerance study on the extracted top
+       cell is to come.
+     - to come
+   * - 71
+     - With every target met, the bottom of the input range stays under the
+       noise: the -40 dBm output is smaller than the rms output noise at
+       every corner, and a -40 dBm floor would need about 120 pF per section.
+     - no binding row fails; the low end is not a clean DC level
+     - The law bench prints the input-referred floor ``floor_dbm`` at every
+       corner, the shortfall is recorded in the README, and averaging is left
+       to the BIST comparator.
+     - The stretch row ``floor_dbm``, under Runs (Filter revision for speed).
+     - exists
+   * - 72
+     - The operating point of some mismatch samples of the dc and psrr
+       benches stops with an error, which voids the offset row: under KLU, 2
+       of 300 ss_cold samples of the schematic on a singular matrix at the
+       filter's input node INN, and under the sparse solver, samples 15 (30
+       samples) and 612240260 (300 samples, seed 20261224) at tt on the
+       extracted top cell.
+     - voids a binding row on some mismatch draws
+     - The dc and psrr benches seed OP, ON, OUTP and OUTN at 0.375 V beside
+       PB, and keep KLU. The four samples converge so, and the sparse solver
+       still failed the last one with the nodesets. KLU with the nodesets
+       still stops on one other draw of 900 (ss_cold sample 612240182 of the
+       schematic), so the case stays open.
+     - The 300-sample dc and psrr runs under Runs (Filter revision for
+       speed).
+     - to come
+   * - 73
+     - The mirror's output stack sits at the driver's gate voltage, 0.226 V
+       at ff_hot, so a mirror of longer units leaves saturation there. With
+       1/8.5 um units the offset sigma at ff_hot rose to 2.37 mV and 2 of 300
+       samples fell outside 6 mV.
+     - fails the offset row at ff_hot
+     - The mirror keeps units of 1/7.5 um, whose mean + 3 sigma stays within
+       4.62 mV at every corner.
+     - The 300-sample dc runs under Runs (Filter revision for speed).
+     - exists
+   * - 74
+     - The revised filter misses the offset margin aimed for: mean +/- 3
+       sigma of 300 samples reaches 4.62 mV at ss_cold on the schematic and
+       4.94 mV at ff_hot on the extracted top cell, against 4.5 mV (the
+       row's limit is 6 mV). A pair of four units per side reached 4.00 mV
+       but overshot by 5.2 % on the schematic and needs a second pair row,
+       which takes the filter over 12,000 um2. A longer mirror leaves
+       saturation at ff_hot (row 73), and a larger tail current raises the
+       noise.
+     - narrows the offset row's margin
+     - None within the noise, overshoot and area of this revision. The row
+       holds with 1.06 mV to spare after extraction.
+     - The 300-sample dc runs under Runs (Filter revision for speed).
+     - to come
+   * - 75
+     - A larger pair raises the output noise: with a 2 uA tail and 10 kohm
+       input resistors, pair units of 12/6, 10/5 and 10/4 um gave 195.0,
+       186.4 and 182.5 uV at tt on the schematic.
+     - breaks the noise budget
+     - The pair keeps units of 10/4 um, two per side.
+     - The sizing runs under Runs (Filter revision for speed).
+     - exists
+   * - 76
+     - Before the revision the missing-capacitor patch removed the
+       capacitor from the netlist alone, so the layout and its extraction
+       kept it.
+     - the fault did not reach the extracted netlist
+     - Each section's Miller capacitor comes from ``Section.parts``, which
+       the netlist and the layout are both made from, and the patch removes
+       it there.
+     - ``tests/test_studies.py`` (netlist and layout both lose the
+       capacitor); the four cases on the extracted top cell under Runs.
+     - exists
+
+   * - 77
+     - On the extracted top cell of the revised filter the step bench reads
+       3 us at every corner. A 2.4 GHz ripple of about 113 uV peak to peak
+       (60 uV in amplitude, against 8 uV on the extracted cell before the
+       revision and 1 uV on the schematic) stays on OUTP - OUTN at -20 dBm
+       and is wider than the 1 % band. Every filter node carries 0.3 to
+       0.8 mV of common-mode ripple, because VSS carries Rt's current (9 mV at
+       the termination), and the N chain carries more of it (0.56 mV on INN
+       against 0.41 mV on INP). The chains' extracted coupling capacitances
+       agree to 0.04 fF, so the difference comes through the resistance of
+       the wiring; the filter's VSS, VDD and PB are joined at its right edge
+       alone. A 20 kohm input resistor leaves it unchanged (62 uV).
+     - fails the settling row after extraction
+     - None yet. Averaged over 5 ns the output settles in 0.685, 0.578 and
+       0.668 us. The RF input's ground landings, which return Rt's current
+       without crossing the block's VSS, come next, and the ripple is
+       measured again on them.
+     - The extracted rows and the ripple probe under Runs (Filter revision
+       for speed).
+     - to come
+
 Runs
 ----
 
@@ -1279,7 +1421,7 @@ Return loss (row 65)
     VSS wiring it gives 56.7 - 18.1j ohm, so the return path through VSS
     to the pins on bias_gen is a third of the loss of match.
 
-Output noise and noise floor
+Output noise and noise floor before the filter's revision
     ``signoff sim`` ran the ``noise`` bench and the law bench with its noise
     analysis on the schematic (runs in /tmp/bk/noise/sim_noise and
     /tmp/bk/noise/sim_law), and the law bench without it for comparison
@@ -1327,3 +1469,125 @@ Output noise and noise floor
     The filter's sections give 96 % of the noise power at every corner,
     and their PMOS pairs alone 58 to 64 %. The noise of bias_gen and of the replica
     reaches both chains alike and cancels in OUTP - OUTN on the schematic.
+
+Filter revision for speed (rows 67 to 77)
+    The sizes were chosen on the detector's schematic with ``signoff sim``
+    (step, noise, and dc with 300 mismatch samples, seed 20261224) and with
+    a scratch deck of one chain driven from an ideal source. Every candidate
+    keeps the 2 pF capacitors, 12 uA sources and 16/2.5 um drivers. The
+    noise is OUTP - OUTN from 1 kHz to 10 MHz, the offset is the widest of
+    mean -/+ 3 sigma over the three corners, and the settling and overshoot
+    are the step bench's (tt / ss_cold / ff_hot).
+
+    ============ ============ ====== ======== ===================== ===================== ========================= ==========
+    Pair units   Mirror units Tail   Input R  Settling (us)         Overshoot (%)         Noise (uV)                Offset (mV)
+    ============ ============ ====== ======== ===================== ===================== ========================= ==========
+    2 x 10/5     1/7.5        2 uA   20 k     0.682 / 0.615 / 0.683 2.58 / 0.38 / 0.07    188.4 / 156.7 / 201.6     4.72 (a)
+    2 x 10/5     1/7.5        1.5 uA 20 k     0.603 / 0.836 / 0.764 0.71 / 0.00 / 1.17    181.0 / 150.3 / 202.9     5.06 (b)
+    4 x 10/4     1/7.5        1.5 uA 10 k     0.707 / 0.774 / 0.725 4.89 / 1.35 / 5.21    181.0 / 149.2 / 200.8     4.00
+    4 x 10/4     1/9          1.5 uA 10 k     0.754 / 0.864 / 0.859 8.00 / 3.45 / 2.68    179.9 / 148.8 / 191.5     3.73
+    2 x 12/4     1/7.5        2 uA   10 k                                                 184.6 / 153.6 / 195.8     4.69
+    2 x 10/5     1/8.5        2 uA   10 k                                                 185.2 / 154.9 / 213.4     7.23 (c)
+    2 x 10/4     1/7.5        2 uA   10 k     0.634 / 0.600 / 0.705 1.87 / 0.20 / 0.03    182.5 / 152.4 / 196.0     4.62 (d)
+    ============ ============ ====== ======== ===================== ===================== ========================= ==========
+
+    (a) 2 of 300 ss_cold samples stopped on the operating point under KLU
+    (row 72). (b) 100 samples. (c) The mirror leaves saturation at ff_hot
+    (row 73). (d) The design, drawn with multi-finger devices; drawn as
+    units it read 4.80 mV on the same seed, because the draws differ. The
+    last line is the design, whose 300-sample runs of dc and psrr all
+    converged with the nodesets of row 72 (psrr_mismatch least 50.8 dB). With 10 kohm input resistors the
+    2 x 10/5 um design read 186.4, 155.1 and 199.7 uV, and with 5 kohm
+    185.4, 154.4 and 198.8 uV. The source split 8 / 16 uA between the
+    sections saved about 1 % of noise and was not taken.
+
+    ``studies/section_loop.py`` on the design: gm1 16.84 / 18.57 / 19.15 uS
+    at ss_cold / tt / ff_hot (8.38 / 9.26 / 9.57 uS before), unity-gain
+    frequency 1.14 / 1.34 / 1.10 MHz and phase margin 69.4 / 66.7 / 72.3
+    degrees for P1, 68.6 / 65.7 / 74.9 degrees for P2.
+
+    ``studies/noise_budget.py`` on the design's schematic, in uV rms:
+
+    ============================ ========= ========= =========
+    Part                         tt        ss_cold   ff_hot
+    ============================ ========= ========= =========
+    core pair                    21.98     18.19     23.02
+    core sinks and replica       14.69     12.65     14.34
+    rf_input                     28.31     23.24     30.26
+    filter input resistors       24.09     19.71     24.81
+    filter 1 pair                91.72     75.03     94.01
+    filter 1 mirror              42.01     35.32     47.98
+    filter 1 driver              20.14     15.84     19.37
+    filter 1 tail and source     24.15     18.20     34.89
+    filter 2 pair                111.46    93.69     110.21
+    filter 2 mirror              51.45     44.33     59.94
+    filter 2 driver              44.96     39.04     49.26
+    filter 2 tail and source     54.69     45.80     72.65
+    total                        182.56    152.46    196.07
+    ============================ ========= ========= =========
+
+    Against the filter before it, the wider band raises the front end's
+    parts (core, rf_input) by about 30 %, and the smaller input resistors
+    and the shorter pair cut the filter's own parts by 2 to 10 %.
+
+    Rows on the extracted top cell at 875bc7a, from ``signoff run --only
+    spec`` on a copy of the configuration without the top cell's
+    schematic-only entry (every bench given 120 minutes), with ngspice's KLU
+    solver, outside CI: total current 55.90 / 38.48 / 88.00 uA, square-law
+    deviation 0.082 / 0.185 / 0.037 dB, PSRR 79.8 / 80.1 / 78.3 dB,
+    startup 1 at every corner, area 32,011 um2, flatness 2.67 dB and drift
+    1.68 dB at tt, return loss 11.10 / 10.53 / 11.73 dB, noise 183.41 /
+    153.04 / 196.25 uV, floor -32.64 / -35.15 / -30.58 dBm. The step bench
+    read 2.998 / 2.997 / 3.000 us (row 77); the same waves averaged over
+    5 ns settle in 0.685 / 0.578 / 0.668 us with 3.29 / 0.84 / 0.13 %
+    overshoot. The offset and psrr_mismatch rows gave no value there,
+    because tt sample 15 stopped on its operating point under the sparse
+    solver (row 72). A 300-sample dc run on the extracted top cell (seed
+    20261224, with the nodesets and the sparse solver) gave mean -/+ 3 sigma
+    of -4.47..4.49, -4.59..4.62 and -4.68..4.94 mV at tt, ss_cold and
+    ff_hot; its tt sample 612240260 stopped there too and was solved again
+    under KLU (2.04 mV) for that figure. The -40 dBm output at tt is 34.35 uV after
+    extraction (31.7 uV before the revision, 47.3 uV on the schematic).
+
+    The 2.4 GHz ripple at -20 dBm, fitted at 2.4 GHz over 0.28 to 0.30 us of
+    a transient at tt (amplitude in uV):
+
+    ============================== ========== ========= ========= ==========
+    Netlist                        OUTP-OUTN  OUTP      INP       INN
+    ============================== ========== ========= ========= ==========
+    schematic                      0.92       0.98      18.4      0.11
+    extracted, before the revision 8.21       343.6     441.8     428.8
+    extracted, design              60.20      297.7     412.0     563.2
+    extracted, 20 kohm resistors   62.13      294.9     409.4     567.9
+    ============================== ========== ========= ========= ==========
+
+    Bench cost: the step deck for 1 us at tt on the extracted top cell,
+    both runs side by side on one core each, took 192.5 s of CPU before the
+    revision (6b4cd11) and 223.4 s with it, 1.16 times as much. The new
+    extraction holds 3,625 resistors and 1,575 capacitors against 3,425 and
+    1,432, and Magic extracts each finger of the multi-finger devices as a
+    device of its own, so the netlist holds about as many devices as before.
+
+    ``studies/crossings.py`` on the design's schematic (both steps, dc with
+    30 mismatch samples):
+
+    ============ ======= ======== ====== ============ ============ ========= =============
+    Crossing     VDD (V) Temp (C) R, C   Current (uA) 3 sigma (mV) settle_us Overshoot (%)
+    ============ ======= ======== ====== ============ ============ ========= =============
+    ss_cold_low  1.08    -40      wcs    36.6         4.21         0.638     0.16
+    ff_hot_low   1.08    125      bcs    85.7         5.65         0.887     0.02
+    ss_cold_bcs  1.2     -40      bcs    47.8         4.13         0.550     2.72
+    ff_hot_wcs   1.2     125      wcs    72.7         4.42         0.908     0.01
+    ============ ======= ======== ====== ============ ============ ========= =============
+
+    Every crossing settles within the 1.3 us aimed for. The offset's 3 sigma
+    of 5.65 mV at ff, 125 C and 1.08 V is the smallest margin to the row's
+    6 mV. The crossings were not run on the extracted top cell, whose step
+    reads the ripple of row 77.
+
+    The dc and psrr benches with 300 samples (seed 20261224) on the
+    design's schematic converged on all 900 samples with the nodesets and
+    the sparse solver, and on 899 with the nodesets and KLU (ss_cold sample
+    612240182 stopped). The benches keep KLU, under which the 30 samples of
+    the rows converge (offset 3 sigma 5.01 mV at ff_hot, psrr_mismatch least
+    48.6 dB). A solver that solves every draw was not found (row 72).

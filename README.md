@@ -21,13 +21,13 @@ These must be installed on the machine before you start:
 Two commands cover the work, from a fresh clone:
 
     make          # builds every view of every cell under build/
-    make check    # runs the guard-ring rule, the antenna rules, the tests, the kit's KLayout LVS and signoff run
+    make check    # runs the guard-ring rule, the tests, the kit's KLayout LVS with the antenna rules beside it, and signoff run
 
 The first command that needs Python makes the project's environment in `.venv` (klayout, numpy and pytest from PyPI, and the project itself), and later commands reuse it until `pyproject.toml` changes. A command that needs a tool or the kit that is missing stops before any work, with one line that names it. `make PYTHON=python3 ...` runs on an interpreter of your choice instead.
 
 `make` writes `build/gds/CELL.gds` and `build/views/CELL.{spice,cdl,lef}`. Every cell is first written into a staging folder under `build/`, and the `gds` and `views` folders are replaced only when every cell has been built, so a failed build leaves the last good one in place and a removed cell leaves no view behind. GDS files are written without time stamps, so two builds of the same tree are byte-identical. The views committed under `views/` must equal the built ones, and signoff's `rebuilt` check compares them. After you change a description, run `make update-views`, which replaces the committed views by the built ones, and commit them with the change. GDS files are never committed.
 
-`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make guard-check` runs the project's own guard-ring rule (`bakrune.checks.guard_ring`) on every laid-out cell: every MOS gate must lie wholly inside a hole of a closed ring of tap diffusion of its own type (ptap outside NWell around nmos, ntap in the same NWell around pmos), and that ring must be tied, through contacts, vias and metal, only to nets that the cell's LEF gives as POWER or GROUND pins. A miss prints `guard ring missing` with the cell and the gate's place in um, and the check fails. A missing or unreadable GDS, LEF or netlist fails too, and so does a cell without gates whose netlist holds a transistor. `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs the Debian packages that are missing, runs `make check` with the time of each step, and prints `signoff/pending`. The job must end within 60 minutes on two cores, so `.ci/limit` stops `make check` when the hour is over, prints the step it was in and fails the job.
+`make klayout-lvs` runs the kit's `run_lvs.py` in deep mode on every laid-out cell of the build's list (`python -m bakrune.build --list`) against its CDL view. It fails on a mismatch, a missing GDS or CDL, a run that does not finish with a status line, and a run that takes longer than its time-out (30 minutes a cell). `make guard-check` runs the project's own guard-ring rule (`bakrune.checks.guard_ring`) on every laid-out cell: every MOS gate must lie wholly inside a hole of a closed ring of tap diffusion of its own type (ptap outside NWell around nmos, ntap in the same NWell around pmos), and that ring must be tied, through contacts, vias and metal, only to nets that the cell's LEF gives as POWER or GROUND pins. A miss prints `guard ring missing` with the cell and the gate's place in um, and the check fails. A missing or unreadable GDS, LEF or netlist fails too, and so does a cell without gates whose netlist holds a transistor. `make layout-checks` runs `make klayout-lvs` and `make antenna` side by side, one core each, prints the antenna output after the LVS output, and fails when either fails. `make signoff` runs `signoff run signoff/meyer_detector.toml` alone. `bash .ci/run` is the CI job: it installs the Debian packages that are missing, runs `make check` with the time of each step, and prints `signoff/pending`. The job must end within 60 minutes on two cores, so `.ci/limit` stops `make check` when the hour is over, prints the step it was in and fails the job.
 
 `make antenna` runs the antenna rules of the kit's KLayout DRC deck alone (`run_drc.py --antenna_only`, deep mode, one thread) on every laid-out cell of the build's list, with a run folder per cell under `build/antenna/`. Signoff runs no antenna rules, so this is the project's only antenna check. For every gate, the deck compares the GatPoly over field, the contacts, the metal summed from Metal1 up to each level and the vias summed from Via1 up to each level on the gate's net with the gate area, against the limits of section 7.1 (Antenna Rules) of the kit's layout rules. A net without a protection diode must carry less than 200 times its gate area in metal (Ant.b). Any marker in the deck's report fails the cell and is printed as `antenna marker` with the cell, the rule and the gate's box in um. A missing or garbled GDS fails too, and so do a report that is missing, unreadable, written for another top cell or short of any of the deck's 31 rules, a deck that exits with an error or is killed, and a cell that takes longer than 120 s. The deck cannot be limited by count, so the time-out is in seconds, about 30 times the slowest cell today. The whole check takes one to two minutes, 2 to 5 s a cell, most of it in starting KLayout.
 
@@ -149,7 +149,7 @@ The layout is one floorplan column, bottom up: the resistor chain, MN1 and MN2 (
 
 ### gmc_filter
 
-The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 20 kohm rppd resistor (4 series units of 0.5/9.55 um), which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/5 um per side, wells on VDD, 2 uA tail) drives an NMOS mirror of two series units of 1/7.5 um per device, and the second stage is an NMOS driver (16/2.5 um in 2 fingers) on a 12 uA PMOS source. The tail is one device of 4/4 um in 4 fingers and the source one of 24/4 um in 6 fingers, so each has the operating point of the four 1/4 um or six 4/4 um units it replaces. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS device on PB from bias_gen, so gm1/C follows 1/(RC) of the reference.
+The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 10 kohm rppd resistor (2 series units of 0.5/9.55 um), which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/4 um per side, wells on VDD, 2 uA tail) drives an NMOS mirror of two series units of 1/7.5 um per device, and the second stage is an NMOS driver (16/2.5 um in 2 fingers) on a 12 uA PMOS source. The tail is one device of 4/4 um in 4 fingers and the source one of 24/4 um in 6 fingers, so each has the operating point of the four 1/4 um or six 4/4 um units it replaces. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS device on PB from bias_gen, so gm1/C follows 1/(RC) of the reference.
 
 A section's Miller capacitor is part of the section's description (`Section.parts`), which the netlist and the layout are both made from, so a capacitor left out there is gone from both views.
 
@@ -162,7 +162,25 @@ The layout draws the OUTP chain on its own floorplan and places the OUTN chain a
 | 3 | source | row: tail nearest the channel, driver behind it |
 | 4 | row: input resistor nearest the channel, driver and tail behind it | source |
 
-The tracks of the arrays behind another cross it on Metal3 (see Floorplan). The input resistor stands nearest the channel, so its two ends reach their trunks without running side by side over another array. Each section's Miller capacitor lies over its own mirror and pair on a Metal4 plate on VSS, and over the source of the first section or the driver and tail of the second. The first capacitor's edge overlaps the resistor's guard ring but not its body. VDD, VSS and PB run on Metal4 buses that join across the axis, VDD and PB above the plates. The cell is 198.96 x 56.21 um, 11,184 um2 in signoff's report (figure `gmc_filter.area_um2`), within the 12,000 um2 aimed for. The filter holds 68 transistors, dummies included (44 in the CDL view), against 112 when every device was drawn as units.
+The tracks of the arrays behind another cross it on Metal3 (see Floorplan). The input resistor stands nearest the channel, so its two ends reach their trunks without running side by side over another array. Each section's Miller capacitor lies over its own mirror and pair on a Metal4 plate on VSS, and over the source of the first section or the driver and tail of the second. The first capacitor's edge overlaps the resistor's guard ring but not its body. VDD, VSS and PB run on Metal4 buses that join across the axis, VDD and PB above the plates. The cell is 198.96 x 56.21 um, 11,184 um2 in signoff's report (figure `gmc_filter.area_um2`), within the 12,000 um2 aimed for. The filter holds 68 transistors, dummies included (44 in the CDL view), against 96 before its revision for speed.
+
+The filter was revised for speed from sections with a 1 uA tail, pair units of 10/8 um in two rows, mirror units of 1/10 um, an 8 uA source and 20 kohm input resistors (20,431 um2, 96 transistors). gm1 rose 2.0 times (8.4 to 9.6 uS before, 16.8 to 19.2 uS now), and the loop of one section, broken at its inverting gates (`studies/section_loop.py`), crosses unity at 1.14 to 1.34 MHz with 65.7 to 74.9 degrees of phase margin at tt, ss_cold and ff_hot (63.4 to 66.9 degrees before). The capacitors stay at 2 pF, so a missing one still leaves its section without compensation. The sizes are a compromise between four figures. A longer mirror lowers the offset, but its output stack sits at the driver's gate voltage (0.226 V at ff_hot) and leaves saturation there with units of 1/8.5 um. A larger pair lowers the offset but raises the noise and the overshoot, and four units per side would need a second pair row and more than 12,000 um2. A larger tail current lowers the offset but raises the noise. The design review gives the runs behind each of these (rows 68 to 75).
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Settling to 1 %, schematic (us) | 0.634 | 0.600 | 0.705 | `signoff sim ... step --schematic` |
+| Overshoot, schematic (%) | 1.87 | 0.20 | 0.03 | same |
+| Settling to 1 %, extracted top cell, output averaged over 5 ns (us) | 0.685 | 0.578 | 0.668 | the step runs of the extracted rows |
+| Overshoot, extracted, averaged (%) | 3.29 | 0.84 | 0.13 | same |
+| Settling to 1 %, extracted, as the bench reads it (us) | 2.998 | 2.997 | 3.000 | same |
+| Output noise, schematic (uV) | 182.56 | 152.46 | 196.07 | `studies/noise_budget.py` |
+| Output noise, extracted (uV) | 183.41 | 153.04 | 196.25 | the extracted rows |
+| Input noise floor, extracted (dBm) | -32.64 | -35.15 | -30.58 | same |
+| Total current, extracted (uA) | 55.90 | 38.48 | 88.00 | same |
+| Offset, mean -/+ 3 sigma of 300 samples, schematic (mV) | -4.18..4.47 | -4.33..4.62 | -4.29..4.61 | `signoff sim ... dc --samples 300 --seed 20261224` |
+| Offset, mean -/+ 3 sigma of 300 samples, extracted (mV) | -4.47..4.49 | -4.59..4.62 | -4.68..4.94 | same, on the extracted top cell |
+
+The extracted rows come from `signoff run --only spec` on a copy of the configuration that gives signoff the top cell's layout, outside CI. The bench reads the extracted step as never settled: a 2.4 GHz ripple of about 113 uV peak to peak, sampled on the bench's 1 ns grid, stays on OUTP - OUTN at -20 dBm, wider than the 1 % band of the 3 mV step. It is the difference of a common-mode ripple of 0.3 to 0.8 mV that every filter node carries, because VSS carries Rt's current, and the two chains carry it unequally (0.41 mV on INP against 0.56 mV on INN) although their extracted coupling capacitances agree to 0.04 fF. Averaged over 5 ns, which removes the ripple, the output settles within the 1.0 us aimed for. The settling row after extraction therefore waits for the RF input's own ground return, and it is listed in the design review (row 77). The input noise floor lies above -40 dBm at every corner, so the bottom 7 to 9 dB of the law's range is under the noise in the 1 kHz to 10 MHz band. No filter that fits changes that (about 120 pF a section would be needed), so the shortfall is left to averaging in the BIST comparator.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -187,7 +205,7 @@ Every shield is tied to VSS: the RFIN route's neighbours touch rf_input's and me
 
 The configuration still gives the top cell no layout, so signoff holds the rows to its schematic. On the R/C-extracted top cell one simulated microsecond of the step bench costs about 8 times the schematic's, and about 3 times with ngspice's KLU solver (design review, Runs), so the rows at three corners would take CI far past its hour. They are run outside CI.
 
-The input return loss at 2.4 GHz is 23.9 dB on the schematic and 10.5 dB on the extracted cell at tt (bench `rl`). The extracted RFIN carries 292 fF of wiring capacitance and about 9 ohm from the landing to Rt, and Rt's current returns over 12 ohm of VSS wiring to the VSS pins on bias_gen's buses. `studies/return_loss_hand.py` solves the extracted wiring of RFIN and VSS with Rt and the schematic's gate branch by hand and gives 10.2 dB (69.6 - 33.1j ohm against ngspice's 67.7 - 32.0j ohm).
+The input return loss at 2.4 GHz is 23.9 dB on the schematic and 11.1 dB on the extracted cell at tt (bench `rl`, 10.5 dB before the filter's revision). The figures below were measured before the revision. The extracted RFIN carries 292 fF of wiring capacitance and about 9 ohm from the landing to Rt, and Rt's current returns over 12 ohm of VSS wiring to the VSS pins on bias_gen's buses. `studies/return_loss_hand.py` solves the extracted wiring of RFIN and VSS with Rt and the schematic's gate branch by hand and gives 10.2 dB (69.6 - 33.1j ohm against ngspice's 67.7 - 32.0j ohm).
 
 ## Testbenches
 
@@ -207,7 +225,7 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 
 `settle_us` is the time after which the output stays within 1 % of its step, with the final value averaged over the last 100 ns of the 3 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the overshoot past the final value, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest. The bench times the step up alone, because the detector's output follows the input power linearly and the step down settles as fast: on the schematic, the two differ by 0.003 us or less at every corner (design review, Runs). `studies/step_both.sp` holds both steps, and `studies/crossings.py` runs it in place of the bench. By 1.3 us the -30 dBm level before the step lies within 0.21 % of the step of its final value, which moves the band by a fifth of its width at most.
 
-Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels, the configuration runs ngspice's KLU solver, and it switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. ngspice refuses a noise analysis under KLU, so the noise bench sets `.option sparse`, and the law bench switches to the sparse solver in its control block after the transient, which runs with KLU as before. The law bench's noise analysis needs an input source with an AC value, so the amplitude source carries `ac 1`, which the transient ignores. The zero-current copy runs from an operating point rather than with uic, because in an extracted netlist .ic reaches the other pieces of a net (NET__*) only without uic. Its supply current at t = 0 (`dead_start_ua`) must stay under a quarter of the 4 uA minimum, or the copy did not start from the zero-current state and `started` reads 0. The dead detector leaks 0.61 uA at ff_hot (design review, Runs). Each node of the startup deck has a 1 Tohm path to ground (`.option rshunt`), without which that operating point found no solution at ss_cold. Besides the locked rows, the configuration holds five rows of the project's own: `startup` (`started` at least 1 at every corner), `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB) and the stretch rows `return_loss`, `noise_uv` and `floor_dbm` (printed, no limit).
+Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels (the dc and psrr benches also seed OP, ON, OUTP and OUTN at 0.375 V, without which a few mismatch samples found no operating point), the configuration runs ngspice's KLU solver, and it switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. ngspice refuses a noise analysis under KLU, so the noise bench sets `.option sparse`, and the law bench switches to the sparse solver in its control block after the transient, which runs with KLU as before. The law bench's noise analysis needs an input source with an AC value, so the amplitude source carries `ac 1`, which the transient ignores. The zero-current copy runs from an operating point rather than with uic, because in an extracted netlist .ic reaches the other pieces of a net (NET__*) only without uic. Its supply current at t = 0 (`dead_start_ua`) must stay under a quarter of the 4 uA minimum, or the copy did not start from the zero-current state and `started` reads 0. The dead detector leaks 0.61 uA at ff_hot (design review, Runs). Each node of the startup deck has a 1 Tohm path to ground (`.option rshunt`), without which that operating point found no solution at ss_cold. Besides the locked rows, the configuration holds five rows of the project's own: `startup` (`started` at least 1 at every corner), `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB) and the stretch rows `return_loss`, `noise_uv` and `floor_dbm` (printed, no limit).
 
 `floor_dbm` is the input noise floor. The law bench fits out = K Vin^2 to its levels, where Vin^2 = 2 x 50 ohm x P, and `floor_dbm` is the available power P whose rectified output on that fit equals the rms noise of OUTP - OUTN from 1 kHz to 10 MHz at the same corner. The post script fails when the noise line is missing or unreadable, and when the floor lies above -20 dBm, where the law was not measured. It then prints neither figure, so the `square_law` row fails too.
 
@@ -217,7 +235,7 @@ Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`,
 
 The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them. `studies/ripple.sp` measures the 2.4 GHz ripple on each node of the filter at -20 dBm, run the same way. `studies/filter_extracted.py` runs those two decks at tt and ss_cold on the schematic filter and on signoff's extracted one (`signoff extract signoff/meyer_detector.toml gmc_filter` first). `studies/miller_size.py` compares Miller capacitors of 4, 3 and 2 units on settling, overshoot, the loop of one section (`studies/section_loop.py`), offset, output noise (`studies/detector_noise.sp`) and area, and reruns the missing-capacitor cases at each size.
 
-`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/noise_budget.py` runs the detector's schematic noise analysis at tt, ss_cold and ff_hot and prints the rms output noise of each part (core pair, core sinks and replica, rf_input with the 50 ohm source, bias_gen, the filter's input resistors, and the pair, mirror, driver and current sources of each filter section), with their quadrature sum against `noise_uv`. It adds up the noise sources of each device and leaves out ngspice's device lines, which for the kit's OSDI models do not hold the sum of their sources. A device that no part holds, an unknown noise source or parts that miss ngspice's total by more than 0.1 % stop it. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`.
+`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/noise_budget.py` runs the detector's schematic noise analysis at tt, ss_cold and ff_hot and prints the rms output noise of each part (core pair, core sinks and replica, rf_input with the 50 ohm source, bias_gen, the filter's input resistors, and the pair, mirror, driver and current sources of each filter section), with their quadrature sum against `noise_uv`. It adds up the noise sources of each device and leaves out ngspice's device lines, which for the kit's OSDI models do not hold the sum of their sources. A device that no part holds, an unknown noise source or parts that miss ngspice's total by more than 0.1 % stop it. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`. With `--extracted`, `missing_caps.py` and `crossings.py` give signoff the top cell's layout in their copy of the configuration, with 120 minutes for every bench, and run on its R/C extraction. On the extracted cell `crossings.py` times the bench's step up alone, because both steps take twice as long.
 
 ## Open items
 
