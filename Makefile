@@ -88,14 +88,18 @@ test: $(SETUP)
 	wait $$slow; slow_status=$$?; cat $(BUILD)/slow_test.out; \
 	[ $$rest -eq 0 ] && [ $$slow_status -eq 0 ]
 
+# the kit's LVS and the antenna rules, each written once for its own target and for layout-checks
+KLAYOUT_LVS = $(PYTHON) -m bakrune.checks.klayout_lvs --gds $(BUILD)/gds --netlists $(BUILD)/views --runs $(BUILD)/klayout_lvs
+ANTENNA = $(PYTHON) -m bakrune.checks.antenna --gds $(BUILD)/gds --runs $(BUILD)/antenna
+
 klayout-lvs: views
-	$(PYTHON) -m bakrune.checks.klayout_lvs --gds $(BUILD)/gds --netlists $(BUILD)/views --runs $(BUILD)/klayout_lvs
+	$(KLAYOUT_LVS)
 
 guard-check: views
 	$(PYTHON) -m bakrune.checks.guard_ring --gds $(BUILD)/gds --lef $(BUILD)/views
 
 antenna: views
-	$(PYTHON) -m bakrune.checks.antenna --gds $(BUILD)/gds --runs $(BUILD)/antenna
+	$(ANTENNA)
 
 signoff: views
 	signoff run $(CONFIG)
@@ -103,8 +107,8 @@ signoff: views
 # the kit's LVS and antenna rules side by side, each on one core, with their outputs kept apart
 layout-checks: views
 	@mkdir -p $(BUILD); \
-	$(PYTHON) -m bakrune.checks.antenna --gds $(BUILD)/gds --runs $(BUILD)/antenna > $(BUILD)/antenna.out 2>&1 & antenna=$$!; \
-	$(PYTHON) -m bakrune.checks.klayout_lvs --gds $(BUILD)/gds --netlists $(BUILD)/views --runs $(BUILD)/klayout_lvs; lvs=$$?; \
+	$(ANTENNA) > $(BUILD)/antenna.out 2>&1 & antenna=$$!; \
+	$(KLAYOUT_LVS); lvs=$$?; \
 	wait $$antenna; antenna_status=$$?; cat $(BUILD)/antenna.out; \
 	[ $$lvs -eq 0 ] && [ $$antenna_status -eq 0 ]
 

@@ -18,17 +18,17 @@ Vrf rfsrc 0 0
 Rsrc rfsrc rfin 50
 
 Vfast vdd_fast 0 pwl(0 0 {ramp_fast} {vdd})
-xfast rfin outp_fast outn_fast vdd_fast vss meyer_detector
+xfast rfin outp_fast outn_fast vdd_fast vss 0 meyer_detector
 Cloadp_fast outp_fast vss 1p
 Cloadn_fast outn_fast vss 1p
 
 Vslow vdd_slow 0 pwl(0 0 {ramp_slow} {vdd})
-xslow rfin outp_slow outn_slow vdd_slow vss meyer_detector
+xslow rfin outp_slow outn_slow vdd_slow vss 0 meyer_detector
 Cloadp_slow outp_slow vss 1p
 Cloadn_slow outn_slow vss 1p
 
 Vdead vdd_dead 0 {vdd}
-xdead rfin outp_dead outn_dead vdd_dead vss meyer_detector
+xdead rfin outp_dead outn_dead vdd_dead vss 0 meyer_detector
 Cloadp_dead outp_dead vss 1p
 Cloadn_dead outn_dead vss 1p
 .ic v(xdead.pb)={vdd} v(xdead.xbias.nb)=0

@@ -14,7 +14,7 @@ Vss vss 0 0
 Vamp amp 0 pwl(0 {a30} {tup} {a30} {tup + edge} {a20})
 Brf rfsrc 0 v = v(amp) * sin(2 * 3.14159265358979 * frf * time)
 Rsrc rfsrc rfin 50
-xdut rfin outp outn vdd vss meyer_detector
+xdut rfin outp outn vdd vss 0 meyer_detector
 Cloadp outp vss 1p
 Cloadn outn vss 1p
 * Seed PB at its live level (0.64 to 0.69 V over the corners). From all nodes at zero, gmin and source

@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrf rfsrc 0 dc 0 ac 1
 Rsrc rfsrc rfin 50
-xdut rfin outp outn vdd vss meyer_detector
+xdut rfin outp outn vdd vss 0 meyer_detector
 Cloadp outp vss 1p
 Cloadn outn vss 1p
 * Seed PB at its live level, as the other benches do

@@ -1,4 +1,4 @@
-"""Input return loss by hand from the extracted wiring of RFIN and VSS."""
+"""Input return loss by hand from the extracted wiring of RFIN and its grounds, RFGND and VSS."""
 
 import argparse
 import math
@@ -13,6 +13,8 @@ SOURCE_OHM = 50.0
 # (49.04 - 6.23j ohm: 49.83 ohm in parallel with 169 fF)
 RT_UNIT_OHM = 4 * 49.83
 BRANCH_F = 169e-15
+# the ports that are ground at RF: the input's own ground landings and the block's VSS
+GROUNDS = ("RFGND", "VSS")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -27,8 +29,12 @@ def on(net: str, name: str) -> bool:
     return net == name or net.startswith(name + "__")
 
 
+def grounded(net: str) -> bool:
+    return any(on(net, name) for name in GROUNDS)
+
+
 def network(text: str) -> dict:
-    """The wires of RFIN and VSS, the capacitors on RFIN, and the Rt and Cc units that touch it."""
+    """The wires of RFIN and its grounds, the capacitors on RFIN, and the Rt and Cc units that touch it."""
     found = {"wires": [], "caps": [], "rt": [], "cc": []}
     for line in text.splitlines():
         fields = line.split()
@@ -37,11 +43,11 @@ def network(text: str) -> dict:
         name = fields[0]
         if name.startswith("Rw") and len(fields) >= 4:
             a, b = fields[1], fields[2]
-            if (on(a, "RFIN") and on(b, "RFIN")) or (on(a, "VSS") and on(b, "VSS")):
+            if (on(a, "RFIN") and on(b, "RFIN")) or any(on(a, name) and on(b, name) for name in GROUNDS):
                 found["wires"].append((a, b, value(fields[3])))
         elif name.startswith("C") and len(fields) >= 4 and on(fields[1], "RFIN") != on(fields[2], "RFIN"):
             inner, outer = (fields[1], fields[2]) if on(fields[1], "RFIN") else (fields[2], fields[1])
-            found["caps"].append((inner, outer if on(outer, "VSS") else "0", value(fields[3])))
+            found["caps"].append((inner, outer if grounded(outer) else "0", value(fields[3])))
         elif name.startswith("X") and " rppd " in f" {line} ":
             ends = [net for net in fields[1:3] if on(net, "RFIN")]
             if ends:
@@ -58,13 +64,13 @@ def network(text: str) -> dict:
 
 
 def input_impedance(parts: dict, frequency: float = FREQUENCY) -> complex:
-    """Zin at the port RFIN, with the port VSS as ground and every other net as AC ground."""
+    """Zin at the port RFIN, with the ports RFGND and VSS as ground and every other net as AC ground."""
     nets = {"RFIN"}
     for a, b, _ in parts["wires"]:
         nets |= {a, b}
     nets |= {net for net, _, _ in parts["caps"]} | {net for net, _ in parts["rt"]} | set(parts["cc"])
     nets |= {end for _, end in parts["rt"]}
-    nets -= {"VSS", "0"}
+    nets -= set(GROUNDS) | {"0"}
     index = {net: position for position, net in enumerate(sorted(nets))}
     matrix = np.zeros((len(index), len(index)), complex)
 
@@ -107,7 +113,7 @@ def main(argv=None) -> int:
 
     # Report the parts and the figure
     wiring = sum(farad for _, _, farad in parts["caps"])
-    print(f"{len(parts['wires'])} wires of RFIN and VSS, {wiring * 1e15:.1f} fF on RFIN, "
+    print(f"{len(parts['wires'])} wires of RFIN, RFGND and VSS, {wiring * 1e15:.1f} fF on RFIN, "
           f"{len(parts['rt'])} Rt units, {len(parts['cc'])} Cc units")
     print(f"Zin = {impedance.real:.2f} {impedance.imag:+.2f}j ohm, return loss {return_loss_db(impedance):.2f} dB")
     return 0

@@ -24,7 +24,7 @@ Vdd vdd 0 1.2
 Vss vss 0 0
 Brf rfsrc 0 v = a20 * sin(2 * 3.14159265358979 * frf * time)
 Rsrc rfsrc rfin 50
-xdut rfin outp outn vdd vss meyer_detector
+xdut rfin outp outn vdd vss 0 meyer_detector
 Cloadp outp vss 1p
 Cloadn outn vss 1p
 * Start the operating point in the live state of the bias loop

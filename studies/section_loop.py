@@ -80,6 +80,7 @@ Vdd VDD 0 1.2
 Vss VSS 0 0
 Vrf rfsrc 0 0
 Rsrc rfsrc RFIN 50
+Vrfgnd RFGND 0 0
 {newline.join(front_end(views))}
 {newline.join(lines)}
 Cloadp OUTP VSS 1p

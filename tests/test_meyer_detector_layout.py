@@ -47,28 +47,76 @@ def test_ports_and_supply_metals(drawn):
     pins = views.pin_shapes(cell)
     assert sorted(pins) == sorted(port.name for port in detector.ports())
     assert {metal for metal, _ in pins["RFIN"]} == {"TopMetal2"}
+    assert {metal for metal, _ in pins["RFGND"]} == {"TopMetal2"}
     for net in ("VDD", "VSS"):
         assert all(metal in ("Metal4", "Metal5", "TopMetal1", "TopMetal2") for metal, _ in pins[net]), net
 
 
-def test_rf_feed_keeps_clear_of_capacitor_plates(drawn):
+def test_rf_landings_are_ground_signal_ground(drawn):
     detector, cell, _ = drawn
     dbu = cell.layout().dbu
+    pins = views.pin_shapes(cell)
 
-    # every TopMetal2 shape is the RFIN landing, at the cell's edge
-    landing = region(cell, "TopMetal2")
-    assert landing.count() == 1
-    assert landing.bbox().left == cell.bbox().left
+    # every TopMetal2 shape is a landing: the signal between its two grounds, in one row
+    landings = region(cell, "TopMetal2")
+    assert landings.count() == 3
+    (_, signal), = pins["RFIN"]
+    grounds = sorted(box for _, box in pins["RFGND"])
+    assert len(grounds) == 2
+    assert grounds[0].right < signal.left and signal.right < grounds[1].left
+    assert grounds[0].center().y == signal.center().y == grounds[1].center().y
+    assert signal.center().x - grounds[0].center().x == grounds[1].center().x - signal.center().x
 
-    # no capacitor top plate under the landing or along the RFIN route, but the landing's own stack
-    route = detector.routes()["RFIN"]
-    reach = route.plate() / 2
-    along = db.Region()
-    for (x1, y1), (x2, y2) in zip(route.points, route.points[1:]):
-        along.insert(db.DBox(min(x1, x2) - reach, min(y1, y2) - reach, max(x1, x2) + reach,
-                             max(y1, y2) + reach).to_itype(dbu))
-    plates = region(cell, "TopMetal1") - landing.sized(1)
-    assert (plates & (along + landing)).is_empty()
+    # beside rf_input: the signal landing lies under RFIN's trunk, within a landing's reach of the block
+    plan = detector.plan()
+    trunk = plan["pins"][detector.rf_input.name]["RFIN"]
+    rf_bottom = plan["origins"][detector.rf_input.name][1]
+    assert trunk.left <= signal.center().x * dbu <= trunk.right
+    assert rf_bottom - signal.top * dbu <= meyer_detector.LANDING
+
+
+def test_rfin_lead_is_short_and_bare(drawn):
+    detector, cell, _ = drawn
+    dbu = cell.layout().dbu
+    pins = views.pin_shapes(cell)
+    (_, signal), = pins["RFIN"]
+    trunk = detector.plan()["pins"][detector.rf_input.name]["RFIN"]
+
+    # the lead runs from the landing up to the trunk; outside rf_input no other metal lies over or under it
+    assert trunk.bottom - signal.bottom * dbu <= 2 * meyer_detector.LANDING
+    rf_bottom = detector.plan()["origins"][detector.rf_input.name][1]
+    lead = db.DBox(trunk.left, signal.bottom * dbu, trunk.right, rf_bottom).to_itype(dbu)
+    print(f"lead {trunk.bottom - signal.bottom * dbu:.2f} um, {lead.height() * dbu:.2f} um of it outside rf_input")
+    # the landing's own stack, around its cuts, is the only metal over the lead
+    cuts = db.Region()
+    for name in ("Via3", "Via4", "TopVia1"):
+        cuts += region(cell, name) & db.Region(lead)
+    stack = db.Region(cuts.bbox()).sized(round(1.0 / dbu))
+    assert not cuts.is_empty()
+    for name in ("Metal2", "Metal4", "Metal5", "TopMetal1"):
+        others = region(cell, name) & db.Region(lead)
+        assert (others - stack).is_empty(), name
+
+
+def test_gate_route_shields_reach_vss(drawn):
+    # each gate route's upper plate lies in one piece of Metal5 with a Via4 on the Metal4 of a VSS bus of
+    # rf_input or meyer_core
+    detector, cell, _ = drawn
+    dbu = cell.layout().dbu
+    plan = detector.plan()
+    buses = db.Region()
+    for block in (detector.rf_input.name, detector.core.name):
+        buses.insert(plan["pins"][block]["VSS"].to_itype(dbu))
+    metal5 = region(cell, "Metal5")
+    tied = region(cell, "Via4").interacting(region(cell, "Metal4").interacting(buses))
+    assert not tied.is_empty()
+    for net, route in detector.routes().items():
+        x, y = route.points[0]
+        length = route.points[-1][0] - x
+        middle = db.DPoint(x + length / 2, y)
+        piece = metal5.interacting(db.Region(db.DBox(middle, middle).enlarged(0.1, 0.1).to_itype(dbu)))
+        assert piece.count() == 1, net
+        assert not piece.interacting(tied).is_empty(), net
 
 
 def test_filter_inputs_are_equal(drawn):

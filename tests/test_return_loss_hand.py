@@ -26,6 +26,19 @@ def test_series_network_agrees_with_a_hand_calculation():
         -20 * math.log10(abs((expected - 50) / (expected + 50))), rel=1e-6)
 
 
+def test_both_grounds_return_the_input():
+    parts = return_loss_hand.network((CASES / "grounds.spice").read_text())
+    found = return_loss_hand.input_impedance(parts)
+
+    # 10 ohm, then Rt and 3 ohm of RFGND in parallel with 50 fF and 2 ohm of VSS
+    omega = 2 * math.pi * 2.4e9
+    rt = 49.83 + 3
+    cap = 1 / (1j * omega * 50e-15) + 2
+    expected = 10 + 1 / (1 / rt + 1 / cap)
+    print(f"found {found:.3f}, expected {expected:.3f}")
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
 def test_matched_input_has_the_larger_return_loss():
     assert return_loss_hand.return_loss_db(55 + 0j) > return_loss_hand.return_loss_db(45 - 20j)
     assert return_loss_hand.return_loss_db(45 - 20j) < return_loss_hand.return_loss_db(52 + 0j)

@@ -155,16 +155,20 @@ class Floorplan:
     trunks of their net in every channel.
     """
 
-    def __init__(self, ports: tuple[Port, ...], wide=(), ground: str = "VSS", gap: float = 1.0):
+    def __init__(self, ports: tuple[Port, ...], wide=(), ground: str = "VSS", gap: float = 1.0, plain=()):
         if isinstance(wide, str) or not all(isinstance(net, str) for net in wide):
             raise ValueError(f"wide: {wide!r} is not a collection of net names")
         for net in wide:
             check_name("wide", net)
+        if isinstance(plain, str) or not all(isinstance(name, str) for name in plain):
+            raise ValueError(f"plain: {plain!r} is not a collection of array names")
         check_name("ground", ground)
         if not isinstance(gap, (int, float)) or isinstance(gap, bool) or gap < 0:
             raise ValueError(f"gap: {gap!r} is not a space in um")
         self.ports = ports
         self.wide = frozenset(wide)
+        # arrays that carry no RF or return current, whose tracks stay plain on wide nets too
+        self.plain = frozenset(plain)
         self.ground = ground
         self.gap = gap
         self.columns: list[tuple[list, CapArray | None, str, bool]] = []
@@ -206,6 +210,9 @@ class Floorplan:
         repeated = sorted({name for name in names if names.count(name) > 1})
         if repeated:
             raise ValueError(f"{cell.name}: arrays named {', '.join(repeated)} twice")
+        unplaced = sorted(self.plain - set(names))
+        if unplaced:
+            raise ValueError(f"plain: {', '.join(unplaced)} is no array of {cell.name}")
 
         columns = [self._place_column(cell, *entry) for entry in self.columns]
         channels = [Channel() for _ in range(len(columns) + 1)]
@@ -321,10 +328,11 @@ class Floorplan:
 
     def _draw_array(self, cell, array, side, layer="Metal2") -> Placed:
         part = cell.layout().create_cell(f"{cell.name}__{array.name}")
+        wide = frozenset() if array.name in self.plain else self.wide
         if layer == "Metal2":
-            drawn = array.place(part, 0, 0, self.wide)
+            drawn = array.place(part, 0, 0, wide)
         else:
-            drawn = array.place(part, 0, 0, self.wide, layer)
+            drawn = array.place(part, 0, 0, wide, layer)
         return Placed(array, side, drawn, part)
 
     def _collect(self, columns: list[Column], channels: list[Channel]) -> None:
@@ -395,7 +403,7 @@ class Floorplan:
     def _enter(self, cell: db.Cell, channel: Channel, entry: Entry) -> None:
         track = entry.track
         trunk_x = channel.trunks[entry.net]
-        cuts = track_cuts(entry.net, self.wide)
+        cuts = track_cuts(entry.net, self.wide) if entry.placed.array.name not in self.plain else 1
         entry.start, entry.end = (channel.x, trunk_x) if entry.origin == "left" else (trunk_x, channel.right)
         if entry.placed.bridge_gap is not None:
             self._bridge(cell, channel, entry, cuts)
@@ -403,17 +411,31 @@ class Floorplan:
         if entry.layer == "Metal2":
             devices.rect(cell, "Metal2", devices.box(min(track.left, trunk_x), track.y - track.width / 2,
                                                      max(track.right, trunk_x), track.y + track.width / 2))
-            devices.via_stack(cell, "Metal2", "Metal3", trunk_x, track.y, cuts)
+            rows = 1
+            if entry.net in self.wide and track.width >= WIDE_WIDTH:
+                # A wide net carries RF or a return current: it meets its trunk in a grid as wide as
+                # the trunk and as tall as the track allows, within the rows that Vn.b1 leaves at Vn.b.
+                enclosure = tech.rule("Vn_c1")
+                cuts = devices.cuts_across("Via2", self._trunk_width(entry.net), enclosure)
+                rows = min(devices.cuts_across("Via2", track.width, enclosure), int(tech.rule("Vn_b1_nr")))
+            devices.via_stack(cell, "Metal2", "Metal3", trunk_x, track.y, cuts, rows)
             return
 
-        # a cover's track drops to Metal4 at the channel's edge
+        # a cover's track drops to Metal4 at the channel's edge; a wide one in grids as wide as
+        # the drop's band and the trunk, within the rows that Vn.b1 leaves at Vn.b
         drop_x = drop_at(channel, entry.origin)
+        drop_cuts, rows = cuts, 1
+        if entry.net in self.wide and track.width >= WIDE_WIDTH:
+            enclosure = tech.rule("Vn_c1")
+            drop_cuts = devices.cuts_across("Via3", DROP, enclosure)
+            cuts = devices.cuts_across("Via3", self._trunk_width(entry.net), enclosure)
+            rows = min(devices.cuts_across("Via3", track.width, enclosure), int(tech.rule("Vn_b1_nr")))
         devices.rect(cell, "Metal3", devices.box(min(track.left, drop_x), track.y - track.width / 2,
                                                  max(track.right, drop_x), track.y + track.width / 2))
-        devices.via_stack(cell, "Metal3", "Metal4", drop_x, track.y, cuts)
+        devices.via_stack(cell, "Metal3", "Metal4", drop_x, track.y, drop_cuts, rows)
         devices.rect(cell, "Metal4", devices.box(min(drop_x, trunk_x), track.y - track.width / 2,
                                                  max(drop_x, trunk_x), track.y + track.width / 2))
-        devices.via_stack(cell, "Metal3", "Metal4", trunk_x, track.y, cuts)
+        devices.via_stack(cell, "Metal3", "Metal4", trunk_x, track.y, cuts, rows)
         entry.start, entry.end = (drop_x, trunk_x) if entry.origin == "left" else (trunk_x, drop_x)
 
     def _bridge(self, cell: db.Cell, channel: Channel, entry: Entry, cuts: int) -> None:

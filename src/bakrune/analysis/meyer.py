@@ -174,7 +174,7 @@ def detector_deck(views: Path, corner: str, body: str, source: str = "Vrf rfsrc 
 Vdd vdd 0 1.2
 {source}
 Rsrc rfsrc rfin {SOURCE_OHMS}
-xdut rfin outp outn vdd 0 meyer_detector
+xdut rfin outp outn vdd 0 0 meyer_detector
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 {body}

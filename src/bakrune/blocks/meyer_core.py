@@ -13,7 +13,10 @@ PAIR_UNIT = Unit("sg13_lv_nmos", w=10.0, l=2.0)
 SINK_UNIT = Unit("sg13_lv_nmos", w=1.0, l=10.0)
 HOLD_SIDE = 18.25
 ARRAY_GAP = 1.0
-RF_NETS = ("G1", "G2")
+# The gates carry the input, and the sources the RF current that C1 and C2 hold to ground.
+# The sinks carry DC alone, so their tracks stay plain.
+RF_NETS = ("G1", "G2", "OP", "ON")
+DC_ARRAYS = ("sinks",)
 
 
 @dataclass(frozen=True)
@@ -54,7 +57,7 @@ class MeyerCore(Described):
         return self.pair.devices() + self.bias_diode.devices() + self.sinks.devices() + self.hold.devices()
 
     def draw(self, cell: db.Cell) -> None:
-        plan = Floorplan(self.ports(), wide=RF_NETS, gap=ARRAY_GAP)
+        plan = Floorplan(self.ports(), wide=RF_NETS, gap=ARRAY_GAP, plain=DC_ARRAYS)
         plan.column(self.sinks.array(), (self.pair.array(), self.bias_diode), cover=self.hold)
         for net in ("VSS", "VDD", "NR"):
             plan.bus(net)

@@ -20,17 +20,27 @@ BIAS_GAP = 2.0
 ZONE = 30.0
 RF_RISE = 4.9
 GATE_PITCH = 10.4
-RFIN_RISE = 12.0
 
-# Nets in the band over the filter's top: OP and ON on Metal4 just above it, RFIN above them
+# OP and ON run on Metal4 just above the filter's top
 IN_RISE = 2.5
-BAND_CLEAR = 1.5
 FOLD_STEP = 1.2
 ROUTE_LAYER = "Metal4"
-RF_LEAD = 4.0
-RF_WIDTH = 4.0
-RF_PLATE = 8.0
+
+# The RF input's landings on TopMetal2 below rf_input: ground, signal, ground, with the signal
+# under RFIN's trunk. The grounds join on a TopMetal1 bar below the signal landing, which takes
+# the RFGND trunk and so Rt's return.
 LANDING = 8.0
+LANDING_PITCH = 12.0
+LANDING_GAP = 2.5
+LANDING_STACK_RISE = 0.5
+GROUND_BAR = 3.0
+BAR_DROP = 1.0
+# The stacks carry Rt's whole current, and each cut of Via2 to Via4 is 9 ohm in Magic's extraction,
+# so they are grids of 3 by STACK_CUTS (Vn.b1 would widen the space past three in both ways)
+STACK_ROWS = 3
+STACK_CUTS = 8
+TOP_CUTS = 3
+
 STRAP = 1.0
 SUPPLY_STRAP = 1.0
 VB_X = 233.0
@@ -56,14 +66,14 @@ class MeyerDetector(Described):
 
     def ports(self) -> tuple[Port, ...]:
         return (Port("RFIN", "input"), Port("OUTP", "output"), Port("OUTN", "output"),
-                Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"))
+                Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"), Port("RFGND", "inout", "ground"))
 
     def children(self) -> list[Described]:
         return [self.rf_input, self.core, self.bias, self.filter]
 
     def devices(self):
         nets = {
-            self.rf_input.name: {"RFIN": "RFIN", "G1": "G1", "G2": "G2", "VB": "VB", "VSS": "VSS"},
+            self.rf_input.name: {"RFIN": "RFIN", "RFGND": "RFGND", "G1": "G1", "G2": "G2", "VB": "VB", "VSS": "VSS"},
             self.core.name: {"VDD": "VDD", "VSS": "VSS", "G1": "G1", "G2": "G2", "VB": "VB",
                              "OP": "OP", "ON": "ON"},
             self.bias.name: {"VDD": "VDD", "VSS": "VSS", "IREF": "VB", "PB": "PB"},
@@ -77,7 +87,7 @@ class MeyerDetector(Described):
         return instances
 
     def routes(self) -> dict[str, ShieldedRoute]:
-        """The RF input's route and the two gate routes, each with its points in the top cell."""
+        """The two gate routes, each with its points in the top cell."""
         return self.plan()["routes"]
 
     def plan(self) -> dict:
@@ -92,15 +102,14 @@ class MeyerDetector(Described):
         rf_cell, rf_pins = blocks[self.rf_input.name]
         core_cell, core_pins = blocks[self.core.name]
 
-        # the lower row, the band over the filter, and the upper row with the zone of the routes
-        # between rf_input and meyer_core
+        # the lower row, the band over the filter with the RF landings, and the upper row with the
+        # zone of the gate routes between rf_input and meyer_core
         filter_box = filter_cell.dbbox()
         bias_box = bias_cell.dbbox()
         origins = {self.filter.name: (0.0, 0.0),
                    self.bias.name: (filter_box.right + BIAS_GAP, 0.0)}
         run_y = devices.snap(filter_box.top + IN_RISE)
-        band_y = devices.snap(run_y + RF_WIDTH / 2 + RF_PLATE / 2 + BAND_CLEAR)
-        row = max(bias_box.top, band_y + RF_PLATE / 2) + ROW_GAP
+        row = bias_box.top + ROW_GAP
         rf_x = 0.0
         core_x = rf_cell.dbbox().right + ZONE
         origins[self.rf_input.name] = (rf_x, row + RF_RISE)
@@ -112,25 +121,29 @@ class MeyerDetector(Described):
 
         rf_edge = rf_x + rf_cell.dbbox().right
         rf_g1, rf_g2, rf_in = (at(self.rf_input.name, rf_pins[net]) for net in ("G1", "G2", "RFIN"))
-        core_g1, core_g2 = (at(self.core.name, core_pins[net]) for net in ("G1", "G2"))
 
         # The gate routes run straight across the zone. G1 leaves rf_input on its capacitor's own
         # drop, and the core's G1 trunk is carried down to meet it.
         g1_y = devices.snap(rf_g1.bottom + WIDE_WIDTH / 2)
         g2_y = devices.snap(g1_y + GATE_PITCH)
+        core_g2 = at(self.core.name, core_pins["G2"])
         if not (rf_g2.bottom + WIDE_WIDTH <= g2_y <= rf_g2.top - WIDE_WIDTH
                 and core_g2.bottom + WIDE_WIDTH <= g2_y <= core_g2.top - WIDE_WIDTH):
             raise ValueError(f"{self.name}: G2 at y = {g2_y} um misses a G2 trunk")
-        rf_y = devices.snap(rf_in.bottom + RFIN_RISE)
-        middle = devices.snap(rf_edge + ZONE / 2)
         routes = {
             "G1": ShieldedRoute("g1_route", "G1", ((rf_edge, g1_y), (core_x, g1_y)), layer=ROUTE_LAYER),
             "G2": ShieldedRoute("g2_route", "G2", ((rf_edge, g2_y), (core_x, g2_y)), layer=ROUTE_LAYER),
-            "RFIN": ShieldedRoute("rfin_route", "RFIN", ((0.0, band_y), (middle, band_y), (middle, rf_y),
-                                                          (rf_edge, rf_y)), layer=ROUTE_LAYER, width=RF_WIDTH,
-                                  plate_width=RF_PLATE, lead=RF_LEAD),
         }
+
+        # the signal landing under RFIN's trunk, a ground landing on each side, clear of the OP and ON runs
+        signal_x = devices.snap((rf_in.left + rf_in.right) / 2)
+        landing_y = devices.snap(row + RF_RISE - LANDING_GAP - LANDING / 2)
+        landings = {"RFIN": [(signal_x, landing_y)],
+                    "RFGND": [(signal_x - LANDING_PITCH, landing_y), (signal_x + LANDING_PITCH, landing_y)]}
+        if landing_y - LANDING / 2 - BAR_DROP - GROUND_BAR < run_y + 2 * FOLD_STEP:
+            raise ValueError(f"{self.name}: the RF landings at y = {landing_y} um reach the OP and ON runs")
         return {"layout": layout, "blocks": blocks, "origins": origins, "routes": routes, "run_y": run_y,
+                "landings": landings, "middle": devices.snap(rf_edge + ZONE / 2),
                 "pins": {name: {net: at(name, pin) for net, pin in block[1].items()}
                          for name, block in blocks.items()}}
 
@@ -155,7 +168,8 @@ class MeyerDetector(Described):
         for route in routes.values():
             route.place(cell)
         self._gate_leads(cell, routes, rf, core)
-        self._rf_input(cell, routes, rf, core)
+        self._rf_input(cell, plan["landings"], rf)
+        self._ground_shields(cell, routes, rf, core, plan["middle"])
         self._filter_inputs(cell, core, gm, plan["run_y"])
         self._bias(cell, rf, core, bias)
         self._supplies(cell, core, bias, gm)
@@ -179,41 +193,63 @@ class MeyerDetector(Described):
                 if not (trunk.bottom <= y - half and trunk.top >= y + half):
                     devices.rect(cell, "Metal3", devices.box(trunk.left, min(trunk.bottom, y - half), trunk.right,
                                                              max(trunk.top, y + half)))
-                devices.via_stack(cell, "Metal3", ROUTE_LAYER, x, y, 2)
+                # the grid of rf_input's own drop of G1 and G2 at this place, so that the cuts coincide
+                enclosure = tech.rule("Vn_c1")
+                devices.via_stack(cell, "Metal3", ROUTE_LAYER, x, y, devices.cuts_across("Via3", trunk.width(), enclosure),
+                                  min(devices.cuts_across("Via3", route.width, enclosure), int(tech.rule("Vn_b1_nr"))))
 
-    def _rf_input(self, cell, routes, rf, core) -> None:
-        """Land RFIN on TopMetal2 at the cell's edge, run its lead to the trunk, and ground its shields."""
-        route = routes["RFIN"]
-        start_x, start_y = route.points[0]
-        half = route.width / 2
+    def _rf_input(self, cell, landings, rf) -> None:
+        """Land RFIN and RFGND on TopMetal2 below rf_input: a short bare lead up RFIN's trunk, and the grounds to RFGND's.
 
-        # the landing and its stack down to the route
-        landing = devices.box(start_x, start_y - LANDING / 2, start_x + LANDING, start_y + LANDING / 2)
-        devices.rect(cell, "TopMetal2", landing)
-        stack_x = start_x + RF_LEAD / 2
-        devices.via_stack(cell, ROUTE_LAYER, "TopMetal1", stack_x, start_y, 2, 2)
-        top_via(cell, stack_x, start_y)
-        devices.label(cell, "TopMetal2", "RFIN", landing)
+        Rt's current comes in on the signal landing and leaves by the ground landings, so it
+        never flows in VSS. No plate lies under the lead.
+        """
+        (signal_x, landing_y), = landings["RFIN"]
+        half = LANDING / 2
+        for net, places in landings.items():
+            for x, y in places:
+                landing = devices.box(x - half, y - half, x + half, y + half)
+                devices.rect(cell, "TopMetal2", landing)
+                devices.label(cell, "TopMetal2", net, landing)
 
-        # the lead into rf_input, to the RFIN trunk
-        end_x, end_y = route.points[-1]
+        # the signal's stack, near the landing's top, and its lead up to the trunk on Metal3
         trunk = rf["RFIN"]
-        trunk_x = (trunk.left + trunk.right) / 2
-        devices.rect(cell, ROUTE_LAYER, devices.box(trunk_x - WIDE_WIDTH / 2, end_y - half, end_x, end_y + half))
-        devices.via_stack(cell, "Metal3", ROUTE_LAYER, trunk_x, end_y, 2, 2)
+        stack_y = devices.snap(landing_y + LANDING_STACK_RISE)
+        devices.via_stack(cell, "Metal3", "TopMetal1", signal_x, stack_y, STACK_ROWS, STACK_CUTS)
+        top_via(cell, signal_x, stack_y, TOP_CUTS)
+        devices.rect(cell, "Metal3", devices.box(trunk.left, stack_y - 0.5, trunk.right, trunk.bottom + 1.0))
 
-        # ground the shields: rf_input's VSS bus to the left neighbour, the right one to the core's bus
-        middle = route.points[1][0]
-        offset = route.width / 2 + route.space + route.neighbour_width
+        # the grounds: TopMetal1 under each ground landing, joined by a bar below the signal's landing,
+        # and RFGND's trunk carried down to the bar beside the signal's lead
+        bar_y = devices.snap(landing_y - half - BAR_DROP - GROUND_BAR / 2)
+        left, right = landings["RFGND"]
+        for x, y in (left, right):
+            devices.rect(cell, "TopMetal1", devices.box(x - half, bar_y, x + half, y + half))
+            top_via(cell, x, y, TOP_CUTS)
+        devices.rect(cell, "TopMetal1", devices.box(left[0] - half, bar_y - GROUND_BAR / 2, right[0] + half,
+                                                    bar_y + GROUND_BAR / 2))
+        ground = rf["RFGND"]
+        ground_x = devices.snap((ground.left + ground.right) / 2)
+        devices.rect(cell, "Metal3", devices.box(ground.left, bar_y - 0.5, ground.right, ground.bottom + 1.0))
+        devices.via_stack(cell, "Metal3", "TopMetal1", ground_x, bar_y, STACK_CUTS, STACK_ROWS)
+
+    def _ground_shields(self, cell, routes, rf, core, middle: float) -> None:
+        """Join rf_input's VSS bus to the core's across the zone, and ground the gate routes' shields on the way.
+
+        The join runs down the middle of the zone on Metal5, over the gate routes' upper plates.
+        """
         rf_bus, core_bus = rf["VSS"], core["VSS"]
-        devices.rect(cell, ROUTE_LAYER, devices.box(rf_bus.right, rf_bus.bottom, middle - offset + 0.5, rf_bus.top))
-        devices.rect(cell, ROUTE_LAYER, devices.box(middle + offset - 0.5, core_bus.bottom, core_bus.left,
-                                                    core_bus.top))
-
-        # tie the gate routes' upper plates to the RFIN route's
-        upper = route.metals()[1]
-        top = routes["G2"].points[0][1]
-        devices.rect(cell, upper, devices.box(middle - STRAP / 2, end_y, middle + STRAP / 2, top))
+        rf_y = (rf_bus.bottom + rf_bus.top) / 2
+        core_y = (core_bus.bottom + core_bus.top) / 2
+        devices.rect(cell, ROUTE_LAYER, devices.box(rf_bus.right - 1.0, rf_bus.bottom, middle + 1.0, rf_bus.top))
+        devices.rect(cell, ROUTE_LAYER, devices.box(middle - 1.0, core_bus.bottom, core_bus.left + 1.0, core_bus.top))
+        for y in (rf_y, core_y):
+            devices.via_stack(cell, ROUTE_LAYER, "Metal5", middle, y, 2, 2)
+        # the strap runs over both gate routes' upper plates wherever the buses lie
+        upper = routes["G1"].metals()[1]
+        ends = [rf_y, core_y] + [route.points[0][1] for route in routes.values()]
+        devices.rect(cell, upper, devices.box(middle - STRAP / 2, min(ends) - STRAP / 2,
+                                              middle + STRAP / 2, max(ends) + STRAP / 2))
 
     def _filter_inputs(self, cell, core, gm, run_y: float) -> None:
         """Carry OP and ON down out of the core, along the band on Metal4 and down into the filter's trunks on Metal3.
@@ -243,9 +279,12 @@ class MeyerDetector(Described):
         top = core["G2"].top - 2.0
         low = (core_trunk.bottom + core_trunk.top) / 2
         iref_x, iref_y = (iref.left + iref.right) / 2, (iref.bottom + iref.top) / 2
-        devices.via_stack(cell, "Metal3", "Metal4", rf_x, rf_trunk.top - 0.5)
-        path = [(rf_x, rf_trunk.top - 0.5), (rf_x, top), (core_x, top), (core_x, low), (VB_X, low), (VB_X, iref_y),
-                (iref_x, iref_y)]
+        # rise on Metal5 over rf_input's VSS bus, which crosses the cell's top on Metal4
+        start = rf_trunk.top - 0.5
+        devices.via_stack(cell, "Metal3", "Metal5", rf_x, start)
+        devices.rect(cell, "Metal5", devices.box(rf_x - width / 2, start - width / 2, rf_x + width / 2, top + width / 2))
+        devices.via_stack(cell, "Metal4", "Metal5", rf_x, top)
+        path = [(rf_x, top), (core_x, top), (core_x, low), (VB_X, low), (VB_X, iref_y), (iref_x, iref_y)]
         for (x1, y1), (x2, y2) in zip(path, path[1:]):
             devices.rect(cell, "Metal4", devices.box(min(x1, x2) - width / 2, min(y1, y2) - width / 2,
                                                      max(x1, x2) + width / 2, max(y1, y2) + width / 2))

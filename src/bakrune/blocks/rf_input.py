@@ -11,12 +11,13 @@ from bakrune.primitives.base import Described, check_name, check_type
 
 COUPLING_SIDE = 18.25
 
-# RF nets, and the ground that returns the termination's current
-WIDE_NETS = ("RFIN", "RFD", "G1", "G2", "VSS")
+# RF nets, the RF ground that returns the terminations' current, and VSS
+WIDE_NETS = ("RFIN", "RFGND", "RFD", "G1", "G2", "VSS")
 
 
 def termination(name: str, node: str) -> ResistorArray:
-    return ResistorArray(name, w=2.0, l=1.275, units=4, connection="parallel", plus=node, minus="VSS")
+    """A 50 ohm termination from node to RFGND, the RF ground of the input's landings, apart from VSS."""
+    return ResistorArray(name, w=2.0, l=1.275, units=4, connection="parallel", plus=node, minus="RFGND")
 
 
 def gate_bias(name: str, gate: str) -> ResistorArray:
@@ -33,8 +34,13 @@ def coupling() -> CapArray:
 class RfInput(Described):
     """Rt terminates RFIN, and Cc and Rb feed G1. G2 gets the same network on a dummy termination at RFD.
 
-    Rt is 4 parallel rppd units (50 ohm at typ), Rb 4 series units (20 kohm) and each
+    Rt is 4 parallel rppd units (50 ohm at typ), Rb 8 series units (20 kohm) and each
     Cc 4 cap_cmim units (2 pF) with its top plate on the gate.
+
+    Rt and the dummy termination return to RFGND, the ground landings beside RFIN, so that
+    their RF current never flows in VSS. No plate is drawn under the coupling grid, because
+    one would add its capacitance to RFIN's bottom plates. The resistors' bodies stay on VSS,
+    which is the substrate.
     """
 
     name: str = "rf_input"
@@ -51,8 +57,8 @@ class RfInput(Described):
         check_type("cc", self.cc, CapArray)
 
     def ports(self) -> tuple[Port, ...]:
-        return (Port("RFIN", "input"), Port("G1", "output"), Port("G2", "output"),
-                Port("VB", "input"), Port("VSS", "inout", "ground"))
+        return (Port("RFIN", "input"), Port("RFGND", "inout", "ground"), Port("G1", "output"),
+                Port("G2", "output"), Port("VB", "input"), Port("VSS", "inout", "ground"))
 
     def devices(self):
         parts = (self.rt, self.rb1, self.rt_dummy, self.rb2, self.cc)
@@ -60,8 +66,8 @@ class RfInput(Described):
 
     def draw(self, cell: db.Cell) -> None:
         # both gate networks under the coupling grid, every track leaving right to the detector core
-        plan = Floorplan(self.ports(), wide=WIDE_NETS)
+        plan = Floorplan(self.ports(), wide=WIDE_NETS, ground="RFGND")
         plan.column((None, self.rt), (None, self.rt_dummy), (None, self.rb1), (None, self.rb2), cover=self.cc,
-                    cover_side="right", plate=True)
+                    cover_side="right", plate=False)
         plan.bus("VSS")
         plan.draw(cell)

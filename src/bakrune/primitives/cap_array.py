@@ -225,14 +225,14 @@ class CapArray(Described):
                     devices.rect(cell, "TopVia1", devices.centred(stack_x + offset, via_y, size, size))
                 devices.rect(cell, "Metal5", devices.box(stack_x - island / 2, track_y - island / 2,
                                                          stack_x + island / 2, via_y + island / 2))
-                devices.via_stack(cell, layer, "Metal5", stack_x, track_y, cuts)
+                devices.via_stack(cell, layer, "Metal5", stack_x, track_y, *stack_grid(top_net, wide, island))
                 spans.setdefault(top_net, []).append(stack_x)
 
                 # take the bottom plate down
                 stack_x, track_y = x + bottom_x, mim_bottom + offsets[bottom_net]
                 devices.rect(cell, "Metal5", devices.box(stack_x - strap / 2, track_y,
                                                          stack_x + strap / 2, mim_bottom))
-                devices.via_stack(cell, layer, "Metal5", stack_x, track_y, track_cuts(bottom_net, wide))
+                devices.via_stack(cell, layer, "Metal5", stack_x, track_y, *stack_grid(bottom_net, wide, strap))
                 spans.setdefault(bottom_net, []).append(stack_x)
 
             for net, offset in offsets.items():
@@ -249,6 +249,20 @@ class CapArray(Described):
     def draw(self, cell: db.Cell) -> None:
         drawn = self.place(cell, 0, 0)
         wiring.trunks(cell, drawn.tracks, self.ports(), 0)
+
+
+def stack_grid(net: str, wide, metal5: float) -> tuple[int, int]:
+    """Return the cuts and rows of a plate's stack down to its track.
+
+    A wide net's stack is a grid as wide as its Metal5 and as tall as its track, within the
+    rows that Vn.b1 leaves at Vn.b, because each cut of Via3 and Via4 is 9 ohm in Magic's
+    extraction. Other nets keep one cut.
+    """
+    if net not in wide:
+        return track_cuts(net, wide), 1
+    enclosure = tech.rule("Vn_c1")
+    return (devices.cuts_across("Via4", metal5, enclosure),
+            min(devices.cuts_across("Via4", track_width(net, wide), enclosure), int(tech.rule("Vn_b1_nr"))))
 
 
 def layer_box(cell: db.Cell, name: str) -> db.DBox:
