@@ -265,7 +265,7 @@ def test_meyer_core_devices():
     assert sizes["MB1"] == sizes["MB2"] == sizes["MS"] == ("1u", "10u")
     assert {model for _, _, model, _ in found} == {"sg13_lv_nmos", "cap_cmim"}
     holds = [(device_group(name), nets) for name, nets, model, _ in found if model == "cap_cmim"]
-    assert Counter(holds) == {("C1", ("OP", "VSS")): 4, ("C2", ("ON", "VSS")): 4}
+    assert Counter(holds) == {("C1", ("OP", "RFGND")): 4, ("C2", ("ON", "RFGND")): 4}
 
 
 def test_shorted_dummies_are_only_in_spice():

@@ -64,8 +64,9 @@ def test_lef_size_is_the_layout_box(cell, lef):
 def test_lef_pins_buses_on_metal4_and_the_rest_on_metal3(lef):
     pins = pin_layers(lef)
     assert list(pins) == PORT_NAMES
-    assert pins["VDD"] == ["Metal4"] and pins["VSS"] == ["Metal4"]
-    assert all(layers == ["Metal3"] for name, layers in pins.items() if name not in ("VDD", "VSS"))
+    buses = ("VDD", "VSS", "RFGND")
+    assert all(pins[name] == ["Metal4"] for name in buses)
+    assert all(layers == ["Metal3"] for name, layers in pins.items() if name not in buses)
 
 
 def test_lef_has_obstructions(lef):

@@ -10,7 +10,7 @@ Iref vref vb {{iref}}
 Vref vref 0 1.2
 Vg1 g1 vb 0
 Vg2 g2 vb 0
-Xcore vdd vss g1 g2 vb op on meyer_core
+Xcore vdd vss g1 g2 vb op on vss meyer_core
 .control
 op
 let vb_v = v(vb)

@@ -13,9 +13,9 @@ PAIR_UNIT = Unit("sg13_lv_nmos", w=10.0, l=2.0)
 SINK_UNIT = Unit("sg13_lv_nmos", w=1.0, l=10.0)
 HOLD_SIDE = 18.25
 ARRAY_GAP = 1.0
-# The gates carry the input, and the sources the RF current that C1 and C2 hold to ground.
+# The gates carry the input, and the sources the RF current that C1 and C2 hold to the RF ground.
 # The sinks carry DC alone, so their tracks stay plain.
-RF_NETS = ("G1", "G2", "OP", "ON")
+RF_NETS = ("G1", "G2", "OP", "ON", "RFGND")
 DC_ARRAYS = ("sinks",)
 
 
@@ -26,7 +26,9 @@ class MeyerCore(Described):
     M2 is the replica of the detector: with no input ON equals OP. The bias diode MV is
     one pair unit on the sink reference MS, so it carries a quarter of each side's
     current at the same current density and sets the common-mode level only. C1 and C2
-    hold the sources at RF ground, with their top plates on OP and ON.
+    hold the sources at RF ground, with their top plates on OP and ON and their bottom
+    plates on RFGND, so that the RF current through M1 and M2 returns to the RF input's
+    ground landings and not through the block's VSS wiring.
     """
 
     name: str = "meyer_core"
@@ -39,7 +41,7 @@ class MeyerCore(Described):
         "sinks", SINK_UNIT, reference="MS", gate="NR",
         outputs=(Output("MB1", "OP", 4), Output("MB2", "ON", 4)), pattern="ABA/BRB/ABA"))
     hold: CapArray = field(default_factory=lambda: CapArray(
-        "hold", HOLD_SIDE, HOLD_SIDE, (CapSpec("C1", "OP", "VSS", 4), CapSpec("C2", "ON", "VSS", 4)),
+        "hold", HOLD_SIDE, HOLD_SIDE, (CapSpec("C1", "OP", "RFGND", 4), CapSpec("C2", "ON", "RFGND", 4)),
         pattern="ABBA/BAAB"))
 
     def __post_init__(self):
@@ -51,7 +53,7 @@ class MeyerCore(Described):
     def ports(self) -> tuple[Port, ...]:
         return (Port("VDD", "inout", "power"), Port("VSS", "inout", "ground"),
                 Port("G1", "input"), Port("G2", "input"), Port("VB", "inout"),
-                Port("OP", "output"), Port("ON", "output"))
+                Port("OP", "output"), Port("ON", "output"), Port("RFGND", "inout", "ground"))
 
     def devices(self):
         return self.pair.devices() + self.bias_diode.devices() + self.sinks.devices() + self.hold.devices()
@@ -59,6 +61,6 @@ class MeyerCore(Described):
     def draw(self, cell: db.Cell) -> None:
         plan = Floorplan(self.ports(), wide=RF_NETS, gap=ARRAY_GAP, plain=DC_ARRAYS)
         plan.column(self.sinks.array(), (self.pair.array(), self.bias_diode), cover=self.hold)
-        for net in ("VSS", "VDD", "NR"):
+        for net in ("VSS", "VDD", "NR", "RFGND"):
             plan.bus(net)
         plan.draw(cell)

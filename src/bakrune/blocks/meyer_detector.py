@@ -40,11 +40,16 @@ BAR_DROP = 1.0
 STACK_ROWS = 3
 STACK_CUTS = 8
 TOP_CUTS = 3
+# The hold capacitors' return: a TopMetal1 strap from the right ground landing to the core's RFGND
+# bus, landed on the bus by grids of STACK_ROWS by STACK_CUTS along its left end
+HOLD_STRAP = 8.0
+HOLD_STACKS = 3
+HOLD_STACK_PITCH = 5.0
 
 STRAP = 1.0
 SUPPLY_STRAP = 1.0
 VB_X = 233.0
-SUPPLY_STRAPS = {"VSS": 226.0, "VDD": 228.5, "PB": 231.0}
+SUPPLY_STRAPS = {"VSS": 227.2, "VDD": 228.9, "PB": 231.0}
 VSS_TIE_OUTSET = 0.6
 TEXT_LAYERS = tuple(f"{metal}.{purpose}" for metal in views.METALS for purpose in ("pin", "text"))
 
@@ -75,7 +80,7 @@ class MeyerDetector(Described):
         nets = {
             self.rf_input.name: {"RFIN": "RFIN", "RFGND": "RFGND", "G1": "G1", "G2": "G2", "VB": "VB", "VSS": "VSS"},
             self.core.name: {"VDD": "VDD", "VSS": "VSS", "G1": "G1", "G2": "G2", "VB": "VB",
-                             "OP": "OP", "ON": "ON"},
+                             "OP": "OP", "ON": "ON", "RFGND": "RFGND"},
             self.bias.name: {"VDD": "VDD", "VSS": "VSS", "IREF": "VB", "PB": "PB"},
             self.filter.name: {"OP": "OP", "ON": "ON", "OUTP": "OUTP", "OUTN": "OUTN", "PB": "PB",
                                "VDD": "VDD", "VSS": "VSS"},
@@ -169,6 +174,7 @@ class MeyerDetector(Described):
             route.place(cell)
         self._gate_leads(cell, routes, rf, core)
         self._rf_input(cell, plan["landings"], rf)
+        self._hold_return(cell, plan["landings"], core)
         self._ground_shields(cell, routes, rf, core, plan["middle"])
         self._filter_inputs(cell, core, gm, plan["run_y"])
         self._bias(cell, rf, core, bias)
@@ -232,6 +238,26 @@ class MeyerDetector(Described):
         ground_x = devices.snap((ground.left + ground.right) / 2)
         devices.rect(cell, "Metal3", devices.box(ground.left, bar_y - 0.5, ground.right, ground.bottom + 1.0))
         devices.via_stack(cell, "Metal3", "TopMetal1", ground_x, bar_y, STACK_CUTS, STACK_ROWS)
+
+    def _hold_return(self, cell, landings, core) -> None:
+        """Return the hold capacitors' RF current from the core's RFGND bus to the right ground landing on TopMetal1.
+
+        The strap leaves the landing's TopMetal1 to the right, rises at the core's left edge over
+        the gate routes and lands on the bus's left end.
+        """
+        _, (right_x, landing_y) = landings["RFGND"]
+        bus = core["RFGND"]
+        bus_y = (bus.bottom + bus.top) / 2
+        low = landing_y - LANDING / 2
+        left = right_x
+        strap_right = bus.left + HOLD_STRAP
+        devices.rect(cell, "TopMetal1", devices.box(left, low, strap_right, low + HOLD_STRAP))
+        devices.rect(cell, "TopMetal1", devices.box(bus.left, low, strap_right, bus.top))
+        for index in range(HOLD_STACKS):
+            x = devices.snap(bus.left + HOLD_STACK_PITCH * (index + 0.5))
+            devices.via_stack(cell, "Metal4", "TopMetal1", x, bus_y, STACK_CUTS // 2, STACK_ROWS)
+        devices.rect(cell, "TopMetal1", devices.box(bus.left, bus.bottom - 0.5,
+                                                    bus.left + HOLD_STACK_PITCH * HOLD_STACKS, bus.top + 0.5))
 
     def _ground_shields(self, cell, routes, rf, core, middle: float) -> None:
         """Join rf_input's VSS bus to the core's across the zone, and ground the gate routes' shields on the way.
