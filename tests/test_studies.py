@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies"))
 
 import crossings  # noqa: E402
 import filter_extracted  # noqa: E402
+import flat_ac  # noqa: E402
 import law_tolerance  # noqa: E402
 import missing_caps  # noqa: E402
 import startup_without_ms3  # noqa: E402
@@ -284,3 +285,48 @@ def test_top_layout_refuses_a_configuration_without_benches():
     config = variant.TOP_SCHEMATIC_ONLY + 'include = "limits.toml"\n'
     with pytest.raises(RuntimeError, match="no bench"):
         variant.with_top_layout(config)
+
+
+# flat_ac
+FLAT_CASE = Path(__file__).resolve().parent / "cases" / "flat_ac" / "units.spice"
+
+
+def test_flat_ac_finds_m1_with_op_on_either_side():
+    units = flat_ac.m1_units(FLAT_CASE.read_text())
+    assert units == [("g1__a_15646_22860t7", "op__a_7362_8926t1"), ("g1", "op__a_7362_8926t2")]
+
+
+def test_flat_ac_refuses_a_netlist_without_m1():
+    text = "\n".join(line for line in FLAT_CASE.read_text().splitlines() if not line.startswith(("X7 ", "X40 ")))
+    with pytest.raises(ValueError, match="no sg13_lv_nmos device"):
+        flat_ac.m1_units(text)
+
+
+def test_flat_ac_refuses_a_device_on_g1_without_op():
+    text = FLAT_CASE.read_text().replace("X40 op__a_7362_8926t2", "X40 on__a_7362_8926t2")
+    with pytest.raises(ValueError, match="no terminal on OP"):
+        flat_ac.m1_units(text)
+
+
+@pytest.mark.parametrize("levels", [{"p_1g": 2.0, "p_6g": 1.0}, {"p_1g": 1.0, "p_6g": 2.0}], ids=["falling", "rising"])
+def test_flat_ac_spread_is_largest_over_least_in_either_order(levels):
+    assert flat_ac.flatness_db(levels) == pytest.approx(3.0103, abs=1e-4)
+
+
+@pytest.mark.parametrize("levels", [{"p_1g": 1.0}, {"p_1g": 1.0, "p_6g": 0.0}, {"p_1g": 1.0, "p_6g": float("nan")},
+                                    {"p_1g": 1.0, "p_6g": -1.0}], ids=["one", "zero", "nan", "negative"])
+def test_flat_ac_spread_refuses_too_few_or_bad_levels(levels):
+    with pytest.raises(ValueError):
+        flat_ac.flatness_db(levels)
+
+
+def test_flat_ac_fails_when_a_level_is_not_printed():
+    with pytest.raises(RuntimeError, match="printed no p_6g"):
+        flat_ac.levels({"p_1g": 1.0, "p_2g4": 1.0})
+
+
+def test_flat_ac_deck_drives_all_three_frequencies_through_50_ohm():
+    text = flat_ac.deck(Path("x.spice"), "tt", [("g1", "op")])
+    assert "Rsrc rfsrc rfin 50" in text and "mag(v(xdut.g1) - v(xdut.op))^2" in text
+    assert [line for line in text.splitlines() if line.startswith("ac ")] == \
+        ["ac lin 1 1e+09 1e+09", "ac lin 1 2.4e+09 2.4e+09", "ac lin 1 6e+09 6e+09"]
