@@ -140,3 +140,80 @@ def test_shorter_input_folds_in_either_order(far):
     paths = meyer_detector.input_paths(core, gm, 82.0)
     assert len(paths[far]) == 3 and len(paths[near]) == 5
     assert meyer_detector.path_length(paths[near]) == pytest.approx(meyer_detector.path_length(paths[far]), abs=0.011)
+
+
+# the supply straps' places from meyer_core's Metal5 edge (design review, row 83)
+
+def strap_blocks(core_right: float, bias_metal5: tuple[float, float] | None = None, core_metal5: bool = True):
+    """Four small cells standing in for the blocks: the core's Metal5 ends at core_right, bias_gen's
+    outline spans 200 to 236 um, and bias_gen optionally holds Metal5 from x1 to x2."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    metal5 = layout.layer(*tech.layer("Metal5"))
+    metal1 = layout.layer(*tech.layer("Metal1"))
+    detector = MeyerDetector()
+    cells = {}
+    for name in (detector.rf_input.name, detector.core.name, detector.bias.name, detector.filter.name):
+        cells[name] = layout.create_cell(name)
+    cells[detector.bias.name].shapes(metal1).insert(db.DBox(0, 0, 36, 70))
+    if bias_metal5:
+        cells[detector.bias.name].shapes(metal5).insert(db.DBox(bias_metal5[0] - 200, 10, bias_metal5[1] - 200, 20))
+    core_layer = metal5 if core_metal5 else metal1
+    cells[detector.core.name].shapes(core_layer).insert(db.DBox(20, 0, core_right - 130, 50))
+    cells[detector.filter.name].shapes(metal5).insert(db.DBox(0, 0, 190, 50))
+    cells[detector.rf_input.name].shapes(metal1).insert(db.DBox(0, 0, 90, 50))
+    origins = {detector.filter.name: (0.0, 0.0), detector.bias.name: (200.0, 0.0),
+               detector.rf_input.name: (0.0, 80.0), detector.core.name: (130.0, 80.0)}
+    blocks = {name: (cell, {}) for name, cell in cells.items()}
+    return detector, layout, blocks, origins
+
+
+def test_straps_follow_the_core_edge():
+    for edge in (226.16, 221.0):
+        detector, layout, blocks, origins = strap_blocks(edge)
+        straps, vb_x = detector._strap_places(layout, blocks, origins)
+        print(edge, straps, vb_x)
+        assert straps["VSS"] == pytest.approx(edge + 1.04)
+        assert straps["VSS"] < straps["VDD"] < straps["PB"] < vb_x
+        assert vb_x == pytest.approx(edge + 6.84)
+
+
+def test_drawn_straps_stand_right_of_the_core_metal5(drawn):
+    detector, _, _ = drawn
+    plan = detector.plan()
+    assert plan["straps"] == pytest.approx({"VSS": 227.2, "VDD": 228.9, "PB": 231.0})
+    assert plan["vb_x"] == pytest.approx(233.0)
+
+
+def test_straps_past_bias_gen_are_refused():
+    # the PB strap at edge + 4.84 must stay 1 um inside bias_gen's right edge at 236 um; VB's
+    # descent at edge + 6.84 may stand past it
+    detector, layout, blocks, origins = strap_blocks(230.16)
+    straps, vb_x = detector._strap_places(layout, blocks, origins)
+    assert vb_x > 236.0
+    detector, layout, blocks, origins = strap_blocks(230.17)
+    with pytest.raises(ValueError, match="PB strap .* leaves bias_gen"):
+        detector._strap_places(layout, blocks, origins)
+
+
+def test_straps_left_of_bias_gen_are_refused():
+    # the VSS strap at edge + 1.04 must stand 1 um inside bias_gen's left edge at 200 um
+    detector, layout, blocks, origins = strap_blocks(199.96)
+    detector._strap_places(layout, blocks, origins)
+    detector, layout, blocks, origins = strap_blocks(199.95)
+    with pytest.raises(ValueError, match="VSS strap .* leaves bias_gen"):
+        detector._strap_places(layout, blocks, origins)
+
+
+def test_straps_over_another_metal5_are_refused():
+    detector, layout, blocks, origins = strap_blocks(226.16, bias_metal5=(229.0, 229.5))
+    with pytest.raises(ValueError, match="crosses bias_gen"):
+        detector._strap_places(layout, blocks, origins)
+    detector, layout, blocks, origins = strap_blocks(226.16, bias_metal5=(233.0, 234.0))
+    detector._strap_places(layout, blocks, origins)
+
+
+def test_core_without_metal5_is_refused():
+    detector, layout, blocks, origins = strap_blocks(226.16, core_metal5=False)
+    with pytest.raises(ValueError, match="no Metal5"):
+        detector._strap_places(layout, blocks, origins)

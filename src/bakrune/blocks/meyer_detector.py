@@ -48,8 +48,12 @@ HOLD_STACK_PITCH = 5.0
 
 STRAP = 1.0
 SUPPLY_STRAP = 1.0
-VB_X = 233.0
-SUPPLY_STRAPS = {"VSS": 227.2, "VDD": 228.9, "PB": 231.0}
+# The supply straps rise on Metal5 right of meyer_core's Metal5 (its capacitors), which moves
+# with the core's size: each strap stands at its offset from that edge, and VB comes down after
+# them on Metal4. plan() refuses a place whose straps cross another block's Metal5 or leave
+# bias_gen's buses.
+SUPPLY_OFFSETS = {"VSS": 1.04, "VDD": 2.74, "PB": 4.84}
+VB_OFFSET = 6.84
 VSS_TIE_OUTSET = 0.6
 TEXT_LAYERS = tuple(f"{metal}.{purpose}" for metal in views.METALS for purpose in ("pin", "text"))
 
@@ -147,10 +151,46 @@ class MeyerDetector(Described):
                     "RFGND": [(signal_x - LANDING_PITCH, landing_y), (signal_x + LANDING_PITCH, landing_y)]}
         if landing_y - LANDING / 2 - BAR_DROP - GROUND_BAR < run_y + 2 * FOLD_STEP:
             raise ValueError(f"{self.name}: the RF landings at y = {landing_y} um reach the OP and ON runs")
+        straps, vb_x = self._strap_places(layout, blocks, origins)
         return {"layout": layout, "blocks": blocks, "origins": origins, "routes": routes, "run_y": run_y,
                 "landings": landings, "middle": devices.snap(rf_edge + ZONE / 2),
+                "straps": straps, "vb_x": vb_x,
                 "pins": {name: {net: at(name, pin) for net, pin in block[1].items()}
                          for name, block in blocks.items()}}
+
+    def _strap_places(self, layout, blocks, origins) -> tuple[dict[str, float], float]:
+        """The x of each supply strap and of VB's descent, from meyer_core's Metal5 edge."""
+        index = layout.find_layer(*tech.layer("Metal5"))
+
+        def metal5(name: str) -> db.DBox:
+            cell = blocks[name][0]
+            if index is None:
+                return db.DBox()
+            x, y = origins[name]
+            box = db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+            return box.moved(db.DVector(x, y)) if not box.empty() else box
+
+        core = metal5(self.core.name)
+        if core.empty():
+            raise ValueError(f"{self.name}: {self.core.name} has no Metal5 to place the supply straps by")
+        straps = {net: devices.snap(core.right + offset) for net, offset in SUPPLY_OFFSETS.items()}
+        vb_x = devices.snap(core.right + VB_OFFSET)
+        bias_cell = blocks[self.bias.name][0]
+        bias_x = origins[self.bias.name][0]
+        bias_box = bias_cell.dbbox().moved(db.DVector(bias_x, origins[self.bias.name][1]))
+        # the straps land on bias_gen's buses; VB's descent comes down beside them to IREF and may
+        # stand past bias_gen, as it does when a filter without its last capacitor moves bias_gen left
+        for net, x in straps.items():
+            if not bias_box.left + SUPPLY_STRAP <= x <= bias_box.right - SUPPLY_STRAP:
+                raise ValueError(f"{self.name}: the {net} strap at x = {x} um leaves bias_gen's buses")
+        for name in (self.bias.name, self.filter.name, self.rf_input.name):
+            other = metal5(name)
+            if other.empty():
+                continue
+            for net, x in straps.items():
+                if other.left < x + SUPPLY_STRAP and x - SUPPLY_STRAP < other.right:
+                    raise ValueError(f"{self.name}: the {net} strap at x = {x} um crosses {name}'s Metal5")
+        return straps, vb_x
 
     def draw(self, cell: db.Cell) -> None:
         layout = cell.layout()
@@ -177,8 +217,8 @@ class MeyerDetector(Described):
         self._hold_return(cell, plan["landings"], core)
         self._ground_shields(cell, routes, rf, core, plan["middle"])
         self._filter_inputs(cell, core, gm, plan["run_y"])
-        self._bias(cell, rf, core, bias)
-        self._supplies(cell, core, bias, gm)
+        self._bias(cell, rf, core, bias, plan["vb_x"])
+        self._supplies(cell, core, bias, gm, plan["straps"])
         self._label_ports(cell, gm, bias)
 
     # routes into the blocks
@@ -296,7 +336,7 @@ class MeyerDetector(Described):
             target = gm[net]
             devices.rect(cell, "Metal3", devices.box(target.left, end_y, target.right, y))
 
-    def _bias(self, cell, rf, core, bias) -> None:
+    def _bias(self, cell, rf, core, bias, vb_x: float) -> None:
         """Join VB from rf_input over the core to its trunk, and on to bias_gen's IREF."""
         width = 0.5
         rf_trunk, core_trunk, iref = rf["VB"], core["VB"], bias["IREF"]
@@ -310,17 +350,17 @@ class MeyerDetector(Described):
         devices.via_stack(cell, "Metal3", "Metal5", rf_x, start)
         devices.rect(cell, "Metal5", devices.box(rf_x - width / 2, start - width / 2, rf_x + width / 2, top + width / 2))
         devices.via_stack(cell, "Metal4", "Metal5", rf_x, top)
-        path = [(rf_x, top), (core_x, top), (core_x, low), (VB_X, low), (VB_X, iref_y), (iref_x, iref_y)]
+        path = [(rf_x, top), (core_x, top), (core_x, low), (vb_x, low), (vb_x, iref_y), (iref_x, iref_y)]
         for (x1, y1), (x2, y2) in zip(path, path[1:]):
             devices.rect(cell, "Metal4", devices.box(min(x1, x2) - width / 2, min(y1, y2) - width / 2,
                                                      max(x1, x2) + width / 2, max(y1, y2) + width / 2))
         devices.via_stack(cell, "Metal3", "Metal4", core_x, low)
         devices.via_stack(cell, "Metal3", "Metal4", iref_x, iref_y)
 
-    def _supplies(self, cell, core, bias, gm) -> None:
+    def _supplies(self, cell, core, bias, gm, straps: dict[str, float]) -> None:
         """Join the filter's and the core's buses to bias_gen's over Metal5 straps."""
         filter_edge = gm["VDD"].right
-        for net, x in SUPPLY_STRAPS.items():
+        for net, x in straps.items():
             target = bias[net]
             source_y = (gm[net].bottom + gm[net].top) / 2
             target_y = (target.bottom + target.top) / 2
