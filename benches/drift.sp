@@ -1,10 +1,14 @@
 Meyer detector output drift at -30 dBm from -40 to 125 C
-* One run per temperature. drift_db is the spread of the settled outputs in dB of power.
+* Two runs per temperature, with the input and without. drift_db is the spread of the settled
+* outputs less the no-input output at the same temperature, in dB of power: the output offset
+* changes with temperature (185 uV at ff_hot on the extracted top cell, against 309 uV of signal at
+* -30 dBm) and has a row of its own, so it is kept out of the detector's drift.
 .param frf = 2.4e9
 .param a30 = {2 * sqrt(100 * 1e-6)}
+.param rf_on = 1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Brf rfsrc 0 v = a30 * sin(2 * 3.14159265358979 * frf * time)
+Brf rfsrc 0 v = rf_on * a30 * sin(2 * 3.14159265358979 * frf * time)
 Rsrc rfsrc rfin 50
 xdut rfin outp outn vdd vss 0 meyer_detector
 Cloadp outp vss 1p
@@ -29,13 +33,33 @@ tran 1n 1.6u 0 40p
 let detected = v(outp) - v(outn)
 meas tran hot avg detected from=1.5u to=1.6u
 set out3 = $&hot
+alterparam rf_on = 0
+reset
+option temp = -40
+tran 1n 1.6u 0 1n
+let detected = v(outp) - v(outn)
+meas tran cold_off avg detected from=1.5u to=1.6u
+set off1 = $&cold_off
+option temp = 27
+tran 1n 1.6u 0 1n
+let detected = v(outp) - v(outn)
+meas tran room_off avg detected from=1.5u to=1.6u
+set off2 = $&room_off
+option temp = 125
+tran 1n 1.6u 0 1n
+let detected = v(outp) - v(outn)
+meas tran hot_off avg detected from=1.5u to=1.6u
+set off3 = $&hot_off
 echo "out_cold_v = $out1"
 echo "out_room_v = $out2"
 echo "out_hot_v = $out3"
+echo "off_cold_v = $off1"
+echo "off_room_v = $off2"
+echo "off_hot_v = $off3"
 let outputs = vector(3)
-let outputs[0] = $out1
-let outputs[1] = $out2
-let outputs[2] = $out3
+let outputs[0] = $out1 - $off1
+let outputs[1] = $out2 - $off2
+let outputs[2] = $out3 - $off3
 let drift = 10 * log10(maximum(outputs) / minimum(outputs))
 echo "drift_db = $&drift"
 .endc

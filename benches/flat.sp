@@ -1,11 +1,14 @@
 Meyer detector flatness at -30 dBm over 1 to 6 GHz
-* One run per frequency, each with a largest step of a tenth of the period or less.
-* flatness_db is the spread of the settled outputs in dB of power.
+* One run per frequency, each with a largest step of a tenth of the period or less, and one run
+* with no input. flatness_db is the spread of the settled outputs less the no-input output, in dB
+* of power: the output offset (185 uV at ff_hot on the extracted top cell, against 309 uV of signal
+* at -30 dBm) does not depend on frequency, and left in, it would shrink the spread.
 .param frf = 2.4e9
 .param a30 = {2 * sqrt(100 * 1e-6)}
+.param rf_on = 1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Brf rfsrc 0 v = a30 * sin(2 * 3.14159265358979 * frf * time)
+Brf rfsrc 0 v = rf_on * a30 * sin(2 * 3.14159265358979 * frf * time)
 Rsrc rfsrc rfin 50
 xdut rfin outp outn vdd vss 0 meyer_detector
 Cloadp outp vss 1p
@@ -33,13 +36,20 @@ tran 1n 1.6u 0 16p
 let detected = v(outp) - v(outn)
 meas tran at6g avg detected from=1.5u to=1.6u
 set out3 = $&at6g
+alterparam rf_on = 0
+reset
+tran 1n 1.6u 0 1n
+let detected = v(outp) - v(outn)
+meas tran off avg detected from=1.5u to=1.6u
+set out0 = $&off
 echo "out_1g_v = $out1"
 echo "out_2g4_v = $out2"
 echo "out_6g_v = $out3"
+echo "out_off_v = $out0"
 let outputs = vector(3)
-let outputs[0] = $out1
-let outputs[1] = $out2
-let outputs[2] = $out3
+let outputs[0] = $out1 - $out0
+let outputs[1] = $out2 - $out0
+let outputs[2] = $out3 - $out0
 let flatness = 10 * log10(maximum(outputs) / minimum(outputs))
 echo "flatness_db = $&flatness"
 .endc
