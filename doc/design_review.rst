@@ -15,8 +15,9 @@ repair, row 42 from a first build on a fresh clone, rows 43 to 50 from
 the floorplan and the layouts of rf_input and bias_gen, rows 51 to 57 from
 the layout of gmc_filter and its figures after extraction, rows 58 to 66 from
 the layout of the top cell, rows 67 to 71 from the review of the plan's
-post-layout revision (its rows 17 to 21), and rows 72 to 77 from the filter's
-revision for speed.
+post-layout revision (its rows 17 to 21), rows 72 to 77 from the filter's
+revision for speed, and rows 78 to 86 from the RF input's ground landings
+and the hold capacitors' return to them.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +99,8 @@ revision for speed.
      - risks the settling row
      - Each crossing runs ``dc`` with its 30-sample Monte Carlo and ``step``.
      - ``studies/crossings.py``. Its first run, on the schematic, is under
-       Runs. It must run again on the extracted top cell, so the study stays
-       on the pending list.
+       Runs, and its run on the extracted top cell at 38897b2 under Runs
+       (RF input landings), after which the study left the pending list.
      - exists
    * - 8
      - The kit's KLayout LVS deck was not in the flow. Signoff's LVS uses
@@ -816,11 +817,14 @@ revision for speed.
        current returns over 12 ohm of VSS wiring to the VSS pins on
        bias_gen.
      - degrades the input match
-     - The RFIN route is 4 um wide with 2 x 2 TopVia2 cuts at the landing,
-       which gives 10.5 dB. A ground landing beside RFIN, tied to the route's
-       shields, would give Rt's current a short return, and is still to come.
-     - The ``rl`` bench and ``studies/return_loss_hand.py``, under Runs.
-     - to come
+     - The RFIN route was made 4 um wide with 2 x 2 TopVia2 cuts at the
+       landing, which gave 10.5 dB. The ground-signal-ground landings beside
+       rf_input, with Rt's return on RFGND and a short bare RFIN lead (row
+       78), give 19.00 / 17.58 / 19.67 dB at tt / ss_cold / ff_hot on the
+       extracted top cell, and the hand calculation 19.00 dB at tt.
+     - The ``rl`` bench and ``studies/return_loss_hand.py``, under Runs
+       (Return loss; RF input landings).
+     - exists
    * - 66
      - The CI run at the commit that added ShieldedRoute and the antenna
        rules reached ``.ci/limit``'s hour in signoff's faults (60 min 00 s)
@@ -968,12 +972,161 @@ revision for speed.
        the wiring; the filter's VSS, VDD and PB are joined at its right edge
        alone. A 20 kohm input resistor leaves it unchanged (62 uV).
      - fails the settling row after extraction
-     - None yet. Averaged over 5 ns the output settles in 0.685, 0.578 and
-       0.668 us. The RF input's ground landings, which return Rt's current
-       without crossing the block's VSS, come next, and the ripple is
-       measured again on them.
+     - Averaged over 5 ns the output settled in 0.685, 0.578 and 0.668 us.
+       The RF input's ground landings, which return Rt's current without
+       crossing the block's VSS (row 78), and the hold capacitors' return
+       to them (row 80) take the ripple out of the 1 % band: on the
+       extracted top cell at 38897b2 the step bench reads 0.694, 0.580 and
+       0.678 us with 3.48, 0.96 and 0.39 % overshoot at tt, ss_cold and
+       ff_hot.
      - The extracted rows and the ripple probe under Runs (Filter revision
-       for speed).
+       for speed; RF input landings).
+     - exists
+   * - 78
+     - After extraction Rt's current returned over about 12 ohm of VSS
+       wiring to the VSS pins on bias_gen, so VSS itself carried RF, and
+       RFIN crossed the filter on a 4 um shielded route that added 292 fF
+       and about 9 ohm before Rt. The review at 6b4cd11 measured on the
+       extracted top cell at tt: -40 dBm output 31.7 uV against 47.3 uV on
+       the schematic, flatness 2.77 dB against 0.107 dB, return loss 10.5 dB
+       against 23.9 dB.
+     - degrades sensitivity, flatness and input match after extraction
+     - A ground-signal-ground landing on TopMetal2 below rf_input: 8 um
+       landings at a 12 um pitch, the signal under RFIN's trunk, the grounds
+       joined by a TopMetal1 bar below it. Rt's and the dummy termination's
+       returns are a new port RFGND of rf_input, whose trunk is carried down
+       to that bar, so their current never crosses VSS. RFIN leads straight
+       up from its landing into its trunk on Metal3, with no plate under it;
+       the shielded routes stay for G1 and G2 (97ae1e2).
+     - The rows on the extracted top cell, the ``rl`` bench and
+       ``studies/return_loss_hand.py`` under Runs (RF input landings).
+     - exists
+   * - 79
+     - Each cut of Via1 to Via4 is 9 ohm in Magic's extraction rules of the
+       kit (TopVia1 2.2 ohm, TopVia2 1.1 ohm, a poly contact 15 ohm), so a
+       stack of one or two cuts puts 5 to 9 ohm in series with an RF net.
+     - degrades flatness and match after extraction
+     - The landings' stacks are grids of 3 x 8 cuts with 3 x 3 TopVia2
+       cuts, the wide nets' tracks meet their trunks in grids as wide as
+       both, and the gate routes enter the trunks on grids of Via3 (97ae1e2).
+     - The extracted netlist's resistors, read by
+       ``studies/return_loss_hand.py`` under Runs (RF input landings).
+     - exists
+   * - 80
+     - With the landings, C1 and C2 still held OP and ON to VSS, so the RF
+       current of M1 and M2 returned through the core's VSS wiring: the
+       flatness estimate of ``studies/flat_ac.py`` on the extracted top cell
+       at 97ae1e2 was 0.959 / 0.896 / 1.114 dB at tt / ss_cold / ff_hot.
+     - degrades flatness after extraction
+     - The bottom plates of C1 and C2 are on RFGND, which runs on a Metal4
+       bus across meyer_core and is strapped on TopMetal1 (8 um wide) from
+       the bus's left end to the right ground landing, with three grids of
+       Metal4 to TopMetal1 cuts on the bus (38897b2). The estimate fell to
+       0.582 / 0.558 / 0.658 dB.
+     - ``studies/flat_ac.py`` and the rows on the extracted top cell under
+       Runs (RF input landings).
+     - exists
+   * - 81
+     - A Metal4 plate on VSS under rf_input's coupling grid added its
+       capacitance to RFIN's bottom plates.
+     - degrades the input match after extraction
+     - The plate is left out (97ae1e2).
+     - The ``rl`` bench under Runs (RF input landings).
+     - exists
+   * - 82
+     - The flatness from 1 to 6 GHz on the extracted top cell stays above
+       the 0.5 dB aimed for at every corner: estimate 0.582 / 0.558 / 0.658
+       dB at tt / ss_cold / ff_hot, 0.605 / 0.579 / 0.681 dB on the flat
+       bench.
+     - misses the flatness stretch row after extraction
+     - None found within the floorplan. Three attempts are recorded under
+       Runs (RF input landings): the landings (row 78), the hold
+       capacitors' return (row 80), and pair units of two fingers, which
+       halve each unit's gate-contact resistance (0.576 / 0.559 / 0.639 dB,
+       not kept, because they lower the 2.4 GHz level by 0.06 dB). Edits of
+       the extracted netlist show the excess spread over the whole RF path:
+       with every wiring resistor and capacitor removed the estimate is
+       0.087 dB at tt; RFIN's resistance from its landing to its hubs cut
+       from 8.8 and 3.1 ohm to 2 and 1 ohm gives 0.527 / 0.596 dB (tt /
+       ff_hot); G1's network between Cc and its hub at half resistance
+       0.542 / 0.609; the gate branches at half 0.544 / 0.611; all of
+       RFIN's, G1's and G2's resistance at half 0.494 dB at ff_hot. The
+       next step is RF tracks wider than the floorplan's 2 um wide nets:
+       at 3 um meyer_core grows by 5 x 8 um and rf_input by 6 x 10 um, and
+       the top cell must be re-placed for it: the attempt's top cell failed
+       drc and lvs at the supply straps, which then stood at fixed places
+       (row 83), and with the straps now placed from the core's edge its
+       core would put them past bias_gen's buses, which the plan refuses.
+       Halving all of the RF nets' resistance, more than 3 um tracks give,
+       still leaves an estimate of 0.494 dB at ff_hot, where the estimate
+       reads 0.023 dB under the flat bench, so the row is taken as out of
+       reach for this floorplan. Its best figure is the flat bench's 0.605
+       dB at tt (0.579 / 0.681 dB at ss_cold / ff_hot).
+     - ``studies/flat_ac.py`` and the flat bench under Runs (RF input
+       landings).
+     - exists
+   * - 83
+     - The top cell's supply straps stand at fixed places
+       (``SUPPLY_STRAPS``), so a meyer_core that grows reaches them: with
+       the RFGND bus the core's capacitor Metal5 reached 226.16 um, over
+       the VSS strap at 226 um, and lvs found VDD and VSS shorted.
+     - breaks lvs when a block grows
+     - The straps were moved to 227.2, 228.9 and 231.0 um (38897b2), and
+       then placed from the right edge of meyer_core's Metal5, at 1.04,
+       2.74 and 4.84 um past it, with VB's descent at 6.84 um, which draws
+       the same layout (no shape differs, by a KLayout XOR of the two
+       builds). The top cell's plan refuses a place whose straps leave
+       bias_gen's buses or cross another block's Metal5, so a core that
+       grows too far fails the build, not lvs. A first form of the check
+       also held VB's descent over bias_gen, and refused the filter without
+       CP2 of ``studies/missing_caps.py``, which is 4.04 um narrower and
+       moves bias_gen left; VB's descent is a Metal4 track beside the
+       straps and is no longer held to bias_gen.
+     - ``tests/test_meyer_detector_layout.py`` (the straps follow the edge,
+       a place just past bias_gen's edge and a strap over bias_gen's Metal5
+       are refused, a core without Metal5 fails); signoff's lvs on the top
+       cell outside CI and the kit's KLayout LVS on it in CI.
+     - exists
+   * - 84
+     - The flat bench takes three transients of 1.6 us, about ten minutes a
+       corner on the extracted top cell, too slow to compare layouts by.
+     - slows the layout work
+     - ``studies/flat_ac.py`` estimates the flatness by an AC analysis of
+       the extracted top cell: the spread of M1's mean squared gate-source voltage at 1, 2.4 and
+       6 GHz, in seconds. It holds the operating point fixed. Against the
+       flat bench on the same extraction it reads 0.021 to 0.023 dB low
+       at each corner.
+     - ``tests/test_studies.py`` (its parsing, spread and deck) and the
+       comparison under Runs (RF input landings).
+     - exists
+   * - 85
+     - The flat and drift benches took the spread of the raw outputs, so an
+       output offset, which does not depend on the frequency, shrank the
+       flatness: on the extracted top cell at ff_hot the offset is 185.5 uV
+       against 309 uV of signal at -30 dBm, and the bench read 0.416 dB
+       where the signal's spread is 0.681 dB.
+     - understates the flatness and the drift
+     - Each bench also runs with no input (at each temperature for drift,
+       with a 1 ns step, which costs little beside the RF runs) and takes
+       the spread of the outputs less the no-input output. On the schematic
+       the no-input output is under 1 nV, and the flatness at tt stays
+       0.107 dB.
+     - The flat bench at three corners and the drift bench at tt on the
+       extracted top cell, and both on the schematic, under Runs (RF input
+       landings).
+     - exists
+   * - 86
+     - The extracted top cell has an output offset without mismatch of
+       185.5 uV at ff_hot (6.3 uV at tt, 1.1 uV at ss_cold, under 1 nV on
+       the schematic). The filter's inputs agree to 0.2 uV, and its first
+       sections' outputs differ by 0.13 mV, so it arises in the filter.
+     - takes 0.19 mV of the offset row's 6 mV at ff_hot
+     - None yet: the offset row holds with margin (-4.22..4.14 mV at
+       ff_hot), and the cause within the filter (its supply wiring, which
+       joins VSS, VDD and PB at its right edge alone, or the leakage of its
+       drawn junctions at 125 C) is not found yet.
+     - The dc bench's operating point on the extracted top cell, under Runs
+       (RF input landings).
      - to come
 
 Runs
@@ -1582,8 +1735,9 @@ Filter revision for speed (rows 67 to 77)
 
     Every crossing settles within the 1.3 us aimed for. The offset's 3 sigma
     of 5.65 mV at ff, 125 C and 1.08 V is the smallest margin to the row's
-    6 mV. The crossings were not run on the extracted top cell, whose step
-    reads the ripple of row 77.
+    6 mV. The crossings were not run on the extracted top cell at 875bc7a,
+    whose step read the ripple of row 77; they were at 38897b2 (RF input
+    landings).
 
     The dc and psrr benches with 300 samples (seed 20261224) on the
     design's schematic converged on all 900 samples with the nodesets and
@@ -1591,3 +1745,132 @@ Filter revision for speed (rows 67 to 77)
     612240182 stopped). The benches keep KLU, under which the 30 samples of
     the rows converge (offset 3 sigma 5.01 mV at ff_hot, psrr_mismatch least
     48.6 dB). A solver that solves every draw was not found (row 72).
+
+RF input landings (rows 65, 77 and 78 to 86)
+    The rows on the extracted top cell at 38897b2, from ``signoff run
+    signoff/meyer_detector.toml --only spec -j 4`` on a copy of the project
+    made by ``studies/variant.py`` with a configuration that gives signoff
+    the top cell's layout (every bench given 120 minutes), outside CI. The
+    spec group took 2,442 s. Every binding row passed, and signoff asked
+    for every ``meyer_detector:spec`` row of the pending list to be
+    removed, which in CI waits for the next issue (row 64).
+
+    ========================================== ============ ============ ============
+    Figure                                     tt           ss_cold      ff_hot
+    ========================================== ============ ============ ============
+    Total current (uA)                         55.90        38.48        88.00
+    Square-law deviation (dB)                  0.135        0.259        0.082
+    Offset, mean -/+ 3 sigma of 30 (mV)        -4.08..3.75  -4.31..3.93  -4.22..4.14
+    Output offset without mismatch (uV)        6.30         1.14         185.53
+    PSRR (dB)                                  74.70        74.98        76.36
+    Settling to 1 % (us)                       0.694        0.580        0.678
+    Settling to 0.5 % (us)                     0.739        0.819        0.720
+    Overshoot (%)                              3.48         0.96         0.39
+    Start-up                                   1            1            1
+    Return loss at 2.4 GHz (dB)                19.00        17.58        19.67
+    Output noise, 1 kHz to 10 MHz (uV)         183.40       153.03       196.24
+    Input noise floor (dBm)                    -33.93       -36.39       -31.91
+    -40 dBm output less no input (uV)          46.733       70.764       31.036
+    Same on the schematic (uV)                 47.337       72.279       31.545
+    Difference (dB of power)                   -0.056       -0.092       -0.071
+    Flatness, 1 to 6 GHz (dB)                  0.605        0.579        0.681
+    ========================================== ============ ============ ============
+
+    The area is 33,711.9 um2, and the least PSRR of the 90 mismatch
+    samples is 56.67 dB (ff_hot sample 24). The -40 dBm levels are the law bench's level
+    at -40 dBm less its level with no input; the schematic's come from
+    ``signoff sim signoff/meyer_detector.toml law --schematic --corner
+    tt,ss_cold,ff_hot`` in a plain copy. Before the landings the review at
+    6b4cd11 read 31.7 uV at tt, 1.7 dB below the schematic.
+
+    The flatness row comes from ``signoff sim signoff/meyer_detector.toml
+    flat --corner tt,ss_cold,ff_hot -j 3`` on a second copy with the same
+    configuration and the flat bench that subtracts its no-input output
+    (row 85). The spec run's flat bench, before that change, read 0.596 dB
+    at tt, and a run of it at ss_cold and ff_hot read 0.578 and 0.416 dB:
+    at ff_hot the 185.5 uV output offset, which does not depend on
+    frequency, had shrunk the spread of the three outputs (501.2, 494.2 and
+    455.4 uV). The drift bench, changed the same way, reads
+    2.943 dB at tt on the extracted top cell (``signoff sim ... drift
+    --corner tt``; 1.939 dB in the spec run before the change, because the
+    output offset at 125 C, 83.5 uV, had raised the hot output) and 2.946
+    dB on the schematic (``signoff sim ... drift --schematic --corner
+    tt``).
+
+    ``studies/flat_ac.py`` on the extracted netlists of ``signoff run
+    --only drawn`` on such copies (tt / ss_cold / ff_hot, dB):
+
+    ============================================== ===== ======= ======
+    Layout                                         tt    ss_cold ff_hot
+    ============================================== ===== ======= ======
+    97ae1e2, landings, C1 and C2 on VSS            0.959 0.896   1.114
+    38897b2, C1 and C2 on RFGND                    0.582 0.558   0.658
+    38897b2 with pair units of two fingers         0.576 0.559   0.639
+    flat bench on 38897b2                          0.605 0.579   0.681
+    ============================================== ===== ======= ======
+
+    The estimate reads 0.021 to 0.023 dB below the flat bench at each
+    corner, close enough to compare layouts by. With pair units of two
+    fingers the 2.4 GHz level falls by 0.06 dB and meyer_core shrinks from
+    6,595.3 to 5,665.9 um2; the change was not kept, because it gains
+    0.006 to 0.019 dB. The edits of the extracted netlist behind row 82
+    were made on the netlist of 38897b2 and measured with the same study.
+
+    ``studies/return_loss_hand.py`` on the extraction of 38897b2 read 2,617
+    resistors of RFIN, RFGND and VSS and 74.3 fF of wiring capacitance on RFIN,
+    and gave 54.74 - 10.83j ohm and a return loss of 19.00 dB at tt,
+    against 19.003 dB from the ``rl`` bench on the same layout.
+
+    Magic's extraction rules of the kit give each cut of Via1 to Via4 9 ohm,
+    of TopVia1 2.2 ohm and of TopVia2 1.1 ohm, a poly contact 15 ohm, and
+    Metal2 to Metal5 88 mohm per square (row 79).
+
+    The attempt with 3 um wide RF tracks (``WIDE_WIDTH`` 3): meyer_core
+    106.14 x 73.21 um, rf_input 104.94 x 63.10 um, the top cell 241.08 x
+    150.69 um; signoff's drc found M5.b and its lvs shorted VDD and VSS at
+    the supply straps, then at fixed places (row 83), and the attempt was
+    not carried further (row 82).
+
+    ``studies/missing_caps.py --extracted --jobs 3`` (settling as the step
+    bench reads it on the extracted top cell, the window being 3 us; the
+    overshoot in percent of the step in brackets):
+
+    ========= ================ ================ ================
+    Missing   tt               ss_cold          ff_hot
+    ========= ================ ================ ================
+    CP1       3 (177.3)        3 (132.5)        3 (19.5)
+    CP2       3 (172.5)        3 (29.9)         3 (151.8)
+    CN1       3 (107.0)        3 (117.0)        3 (8.2)
+    CN2       3 (90.3)         3 (245.4)        3 (1028.4)
+    ========= ================ ================ ================
+
+    Each case reads the window's length, past the 2 us row, at every
+    corner, so all four are caught on the extracted top cell, where the
+    design settles in 0.580 to 0.694 us.
+
+    ``studies/crossings.py --extracted --jobs 3`` (dc with 30 mismatch
+    samples and the step bench's step up):
+
+    ============ ======= ======== ====== ============ ============ ========= =============
+    Crossing     VDD (V) Temp (C) R, C   Current (uA) 3 sigma (mV) settle_us Overshoot (%)
+    ============ ======= ======== ====== ============ ============ ========= =============
+    ss_cold_low  1.08    -40      wcs    36.2         4.15         0.615     0.82
+    ff_hot_low   1.08    125      bcs    84.5         4.57         0.855     0.27
+    ss_cold_bcs  1.2     -40      bcs    47.2         4.04         0.594     4.46
+    ff_hot_wcs   1.2     125      wcs    71.9         3.86         0.895     0.29
+    ============ ======= ======== ====== ============ ============ ========= =============
+
+    The offset means lie between -0.19 and -0.02 mV, and the 0.5 % times
+    between 0.619 and 0.970 us. Every crossing settles within the 1.3 us
+    aimed for and misses no locked row; the least margin is ff_hot_wcs
+    (0.895 us), fast transistors against slow passives, as on the
+    schematic. The review at 6b4cd11, before the filter's revision,
+    measured 1.150 to 1.743 us at the same crossings on the extracted cell.
+
+    The output offset without mismatch at ff_hot (row 86) was located by an
+    operating point of the dc bench's deck on the extracted netlist with
+    every node printed: G1 and G2 agree to 0.1 uV and the filter's inputs
+    INP and INN to 0.2 uV, while the first sections' outputs MIDP and MIDN
+    differ by 0.13 mV piece for piece, so the offset arises in the filter.
+    The pieces of the block's VSS net lie between 0.13 and 1.50 mV and
+    those of VDD between 1.19793 and 1.19985 V at 88 uA.

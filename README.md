@@ -112,7 +112,7 @@ The blocks are drawn on `bakrune.floorplan.Floorplan`, which places arrays in co
 
 The detector core holds the source followers M1 and M2 (4 units of 10/2 um each, ABBA over BAAB, dummies at the row ends), the sinks MB1 and MB2 (4 units of 1/10 um each) mirrored from the reference MS (1 unit, pattern ABA/BRB/ABA), the bias diode MV (one pair unit, diode-connected, stacked on MS), and the hold capacitors C1 and C2 (4 cap_cmim units of 18.25 um each, 2 pF, top plates on OP and ON, pattern ABBA/BAAB). The reference current fed into VB flows through MV and MS, so it must be a quarter of each side's bias current, and the pair's sources then sit at the sinks' gate voltage. M2 is the replica of the detector: with no input ON equals OP, so OP - ON carries only the rectified signal. MV sets only the common-mode level. Each array has its own ptap guard ring on VSS.
 
-The layout is one floorplan column: the sinks at the bottom, the pair beside the bias diode above them, and the hold capacitors over both. The bottom plates of C1 and C2 are on VSS, so they shield the devices without a plate of their own. The pair's tracks and the trunks of G1 and G2 are 2 um wide with two cuts per via, and VDD, VSS and NR run on Metal4 buses. The cell is 95.24 x 58.01 um, 5,524.9 um2 in signoff's report (figure `meyer_core.area_um2`), against 9,760.8 um2 when every array was stacked in one column.
+The layout is one floorplan column: the sinks at the bottom, the pair beside the bias diode above them, and the hold capacitors over both. The bottom plates of C1 and C2 are on RFGND, the RF input's ground landings, so that the RF current that M1 and M2 pass through them returns to the landings and not through the block's VSS wiring, and they shield the devices without a plate of their own. The pair's tracks, the trunks of G1, G2, OP and ON and RFGND's are 2 um wide, and a wide net meets its trunk in a grid of cuts as wide as both, because each cut of Via1 to Via4 is 9 ohm in Magic's extraction of the kit. VDD, VSS, NR and RFGND run on Metal4 buses. The cell is 101.14 x 65.21 um, 6,595.3 um2 in signoff's report (figure `meyer_core.area_um2`, drawn group of the run on the extracted top cell in the design review, Runs, RF input landings).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -121,19 +121,21 @@ The layout is one floorplan column: the sinks at the bottom, the pair beside the
 | G1, G2 | input | gates of M1 and M2 |
 | VB | inout | reference current in, gate bias out to the bias resistors |
 | OP, ON | output | sources of M1 and M2 |
+| RFGND | ground | bottom plates of C1 and C2, returned to the RF input's ground landings |
 
 ### rf_input
 
-The input network terminates RFIN in Rt (4 parallel rppd units of 2/1.275 um, 50 ohm at typ) and couples it to G1 through Cc (4 cap_cmim units of 18.25 um, 2 pF, top plate on the gate). The gate is biased from VB through Rb (8 series rppd units of 0.5/4.775 um, 20 kohm). G2 sees the same network on a dummy termination, so that both gates have the same impedance.
+The input network terminates RFIN in Rt (4 parallel rppd units of 2/1.275 um, 50 ohm at typ) and couples it to G1 through Cc (4 cap_cmim units of 18.25 um, 2 pF, top plate on the gate). The gate is biased from VB through Rb (8 series rppd units of 0.5/4.775 um, 20 kohm). G2 sees the same network on a dummy termination at RFD, so that both gates have the same impedance. Rt and the dummy termination return to RFGND, the ground landings beside RFIN in the top cell, so that their RF current never flows in VSS; the resistors' bodies stay on VSS, which is the substrate.
 
-The layout is one floorplan column whose tracks all leave to the right, into one channel that faces meyer_core, so the gate routes of the top cell are short and equal. Both coupling capacitors form one grid of two rows over the terminations and the Rb chains, CC1 in the upper row and CC2 in the lower, so that each row carries the tracks of one capacitor only, on a Metal4 plate on VSS. Rb is drawn as 8 units of half the length of the first layout's 4, which keeps its squares and lowers the column under the grid. RFIN, RFD, G1, G2 and VSS are wide nets (2 um straps, two cuts per via). Each head of the termination has a 2 um strap and 15 Via1 cuts (three rows of five), which at 9 ohm per cut (Magic's extraction rules of the kit, typical) gives 0.6 ohm per head and 0.15 ohm for each end of the four parallel units. The 2 um Metal2 track that joins the four heads is 9 squares long, 0.8 ohm end to end at 88 mohm/sq and less for current that enters along its length. VSS runs on a Metal4 bus across the cell. The cell holds no transistor and keeps signoff's capacitance-only extraction, so its wiring resistance is measured on the top cell's R/C extraction. It is 96.44 x 53.10 um, 5,121 um2 in signoff's report.
+The layout is one floorplan column whose tracks all leave to the right, into one channel that faces meyer_core, so the gate routes of the top cell are short and equal. Both coupling capacitors form one grid of two rows over the terminations and the Rb chains, CC1 in the upper row and CC2 in the lower, so that each row carries the tracks of one capacitor only. No plate is drawn under the grid, because one would add its capacitance to RFIN's bottom plates. Rb is drawn as 8 units of half the length of the first layout's 4, which keeps its squares and lowers the column under the grid. RFIN, RFGND, RFD, G1, G2 and VSS are wide nets (2 um straps, grids of cuts). Each head of the termination has a 2 um strap and 15 Via1 cuts (three rows of five), which at 9 ohm per cut (Magic's extraction rules of the kit, typical) gives 0.6 ohm per head and 0.15 ohm for each end of the four parallel units. The 2 um Metal2 track that joins the four heads is 9 squares long, 0.8 ohm end to end at 88 mohm/sq and less for current that enters along its length. VSS runs on a Metal4 bus across the cell. The cell holds no transistor and keeps signoff's capacitance-only extraction, so its wiring resistance is measured on the top cell's R/C extraction. It is 98.94 x 53.10 um, 5,253.7 um2 in signoff's report.
 
 | Port | Direction | Description |
 |---|---|---|
 | RFIN | input | RF input, terminated on chip |
 | G1, G2 | output | gates of M1 and M2 |
 | VB | input | gate bias from the replica |
-| VSS | ground | terminations and substrate |
+| RFGND | ground | returns of Rt and the dummy termination, to the ground landings |
+| VSS | ground | substrate, resistor bodies and the VSS bus |
 
 ### bias_gen
 
@@ -170,17 +172,16 @@ The filter was revised for speed from sections with a 1 uA tail, pair units of 1
 |---|---|---|---|---|
 | Settling to 1 %, schematic (us) | 0.634 | 0.600 | 0.705 | `signoff sim ... step --schematic` |
 | Overshoot, schematic (%) | 1.87 | 0.20 | 0.03 | same |
-| Settling to 1 %, extracted top cell, output averaged over 5 ns (us) | 0.685 | 0.578 | 0.668 | the step runs of the extracted rows |
-| Overshoot, extracted, averaged (%) | 3.29 | 0.84 | 0.13 | same |
-| Settling to 1 %, extracted, as the bench reads it (us) | 2.998 | 2.997 | 3.000 | same |
+| Settling to 1 %, extracted top cell (us) | 0.694 | 0.580 | 0.678 | the extracted rows at 38897b2 |
+| Overshoot, extracted (%) | 3.48 | 0.96 | 0.39 | same |
 | Output noise, schematic (uV) | 182.56 | 152.46 | 196.07 | `studies/noise_budget.py` |
-| Output noise, extracted (uV) | 183.41 | 153.04 | 196.25 | the extracted rows |
-| Input noise floor, extracted (dBm) | -32.64 | -35.15 | -30.58 | same |
+| Output noise, extracted (uV) | 183.40 | 153.03 | 196.24 | the extracted rows at 38897b2 |
+| Input noise floor, extracted (dBm) | -33.93 | -36.39 | -31.91 | same |
 | Total current, extracted (uA) | 55.90 | 38.48 | 88.00 | same |
 | Offset, mean -/+ 3 sigma of 300 samples, schematic (mV) | -4.18..4.47 | -4.33..4.62 | -4.29..4.61 | `signoff sim ... dc --samples 300 --seed 20261224` |
-| Offset, mean -/+ 3 sigma of 300 samples, extracted (mV) | -4.47..4.49 | -4.59..4.62 | -4.68..4.94 | same, on the extracted top cell |
+| Offset, mean -/+ 3 sigma of 300 samples, extracted at 875bc7a (mV) | -4.47..4.49 | -4.59..4.62 | -4.68..4.94 | same, on the extracted top cell |
 
-The extracted rows come from `signoff run --only spec` on a copy of the configuration that gives signoff the top cell's layout, outside CI. The bench reads the extracted step as never settled: a 2.4 GHz ripple of about 113 uV peak to peak, sampled on the bench's 1 ns grid, stays on OUTP - OUTN at -20 dBm, wider than the 1 % band of the 3 mV step. It is the difference of a common-mode ripple of 0.3 to 0.8 mV that every filter node carries, because VSS carries Rt's current, and the two chains carry it unequally (0.41 mV on INP against 0.56 mV on INN) although their extracted coupling capacitances agree to 0.04 fF. Averaged over 5 ns, which removes the ripple, the output settles within the 1.0 us aimed for. The settling row after extraction therefore waits for the RF input's own ground return, and it is listed in the design review (row 77). The input noise floor lies above -40 dBm at every corner, so the bottom 7 to 9 dB of the law's range is under the noise in the 1 kHz to 10 MHz band. No filter that fits changes that (about 120 pF a section would be needed), so the shortfall is left to averaging in the BIST comparator.
+The extracted rows come from `signoff run --only spec` on a copy of the configuration that gives signoff the top cell's layout, outside CI, at 38897b2 (design review, Runs, RF input landings). At 875bc7a, before the RF input's ground landings, the bench read the extracted step as never settled (3 us): VSS carried Rt's current, and a 2.4 GHz ripple of about 113 uV peak to peak stayed on OUTP - OUTN at -20 dBm, wider than the 1 % band (design review, row 77). With Rt's and the hold capacitors' currents returned to the landings the extracted cell settles within the 1.0 us aimed for, with at most 5 % overshoot, at every corner. Each of the four missing-capacitor cases reads the 3 us window at every corner on the extracted top cell (`studies/missing_caps.py --extracted`, design review, Runs). The input noise floor lies above -40 dBm at every corner, so the bottom 7 to 9 dB of the law's range is under the noise in the 1 kHz to 10 MHz band. No filter that fits changes that (about 120 pF a section would be needed), so the shortfall is left to averaging in the BIST comparator.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -191,21 +192,31 @@ The extracted rows come from `signoff run --only spec` on a copy of the configur
 
 ### meyer_detector
 
-The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. gmc_filter and bias_gen sit side by side in the lower row, and rf_input and meyer_core in the upper, with a zone for the shielded routes between them. A band over the filter carries the RFIN route and the OP and ON runs, and the upper row stands on bias_gen, which is taller than the filter and its band and lies under the right end of meyer_core. The cell is 236.26 x 135.49 um, 32,011 um2, against the specification's 40,000 um2 and the 25,000 um2 aimed for. gmc_filter alone takes 11,184 um2 of it.
+The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. gmc_filter and bias_gen sit side by side in the lower row, and rf_input and meyer_core in the upper, with a zone for the shielded gate routes between them. A band over the filter carries the RF input's landings and the OP and ON runs, and the upper row stands on bias_gen, which is taller than the filter and its band and lies under the right end of meyer_core. The cell is 236.26 x 142.69 um, 33,712 um2 in signoff's report (drawn group of the run on the extracted top cell, design review, Runs, RF input landings), against the specification's 40,000 um2 and the 25,000 um2 aimed for. gmc_filter alone takes 11,184 um2 of it.
 
 | Net | Route |
 |---|---|
-| RFIN | a TopMetal2 landing at the left edge (2 x 2 TopVia2 cuts), then a ShieldedRoute of 4 um on Metal4 with 8 um plates along the band over the filter, and up the zone into rf_input's RFIN trunk |
-| G1, G2 | two straight ShieldedRoutes of 2 um on Metal4 across the 30 um zone, of equal length, from rf_input's trunks to meyer_core's. meyer_core's G1 trunk is carried 2.3 um down to meet its route |
-| OP, ON | meyer_core's trunks carried down on Metal3 into the band, then Metal4 2.5 um above the filter to over its inputs, the shorter folded back on a second track, and on Metal3 down the line of the filter's own OP and ON trunks, because the filter's buses cross its channels on Metal4. Both are 105.85 um long from the band to the filter's trunks |
-| VB | Metal4 from rf_input's trunk over meyer_core's top to its trunk, and on to bias_gen's IREF |
-| VDD, VSS, PB | the blocks' Metal4 buses joined by Metal5 straps over bias_gen, right of meyer_core. The filter's VSS bus rises to Metal5 in the gap between the filter and bias_gen, because it faces bias_gen's VDD bus and the filter's capacitors reach its edge on Metal5 |
+| RFIN, RFGND | a ground-signal-ground landing on TopMetal2 in the band below rf_input: three 8 um landings at a 12 um pitch, each with 3 x 3 TopVia2 cuts, the signal under RFIN's trunk. RFIN leads straight up from a 3 x 8 grid of cuts into its trunk on Metal3, with no plate under it. The ground landings join on a 3 um TopMetal1 bar below the signal landing, to which rf_input's RFGND trunk is carried down, so that the terminations' current never flows in VSS. An 8 um TopMetal1 strap runs from the right ground landing to the left end of meyer_core's RFGND bus and lands on it in three grids of cuts, so that the hold capacitors' current returns there too |
+| G1, G2 | two straight ShieldedRoutes of 2 um on Metal4 across the 30 um zone, of equal length, from rf_input's trunks to meyer_core's, entering each trunk on a grid of Via3 cuts. meyer_core's G1 trunk is carried down to meet its route. The routes' shields are strapped to rf_input's and meyer_core's VSS buses |
+| OP, ON | meyer_core's trunks carried down on Metal3 into the band, then Metal4 2.5 um above the filter to over its inputs, the shorter folded back on a second track, and on Metal3 down the line of the filter's own OP and ON trunks, because the filter's buses cross its channels on Metal4 |
+| VB | Metal5 up from rf_input's trunk over its VSS bus, then Metal4 over meyer_core's top to its trunk, and on to bias_gen's IREF |
+| VDD, VSS, PB | the blocks' Metal4 buses joined by Metal5 straps over bias_gen, placed at fixed offsets right of meyer_core's Metal5 (design review, row 83). The filter's VSS bus rises to Metal5 in the gap between the filter and bias_gen, because it faces bias_gen's VDD bus and the filter's capacitors reach its edge on Metal5 |
 
-Every shield is tied to VSS: the RFIN route's neighbours touch rf_input's and meyer_core's VSS buses, and a Metal5 strap in the zone joins the upper plates of the three routes. VDD and VSS are pinned on bias_gen's Metal4 buses, OUTP and OUTN on the filter's Metal3 trunks, and RFIN on its TopMetal2 landing. The cell passes the kit's KLayout LVS, the guard-ring rule and the antenna rules in CI, and signoff's drc and lvs in a run outside CI on a configuration that gives signoff its layout (design review, Runs).
+VDD and VSS are pinned on bias_gen's Metal4 buses, OUTP and OUTN on the filter's Metal3 trunks, and RFIN and RFGND on their TopMetal2 landings. The cell passes the kit's KLayout LVS, the guard-ring rule and the antenna rules in CI, and signoff's drc and lvs in a run outside CI on a configuration that gives signoff its layout (design review, Runs).
 
-The configuration still gives the top cell no layout, so signoff holds the rows to its schematic. On the R/C-extracted top cell one simulated microsecond of the step bench costs about 8 times the schematic's, and about 3 times with ngspice's KLU solver (design review, Runs), so the rows at three corners would take CI far past its hour. They are run outside CI.
+The configuration still gives the top cell no layout, so signoff holds the rows to its schematic in CI. The rows on the R/C-extracted top cell are run outside CI with a copy of the configuration that gives it (`studies/variant.py`, every bench given 120 minutes); giving signoff the layout in CI is the next issue's work.
 
-The input return loss at 2.4 GHz is 23.9 dB on the schematic and 11.1 dB on the extracted cell at tt (bench `rl`, 10.5 dB before the filter's revision). The figures below were measured before the revision. The extracted RFIN carries 292 fF of wiring capacitance and about 9 ohm from the landing to Rt, and Rt's current returns over 12 ohm of VSS wiring to the VSS pins on bias_gen's buses. `studies/return_loss_hand.py` solves the extracted wiring of RFIN and VSS with Rt and the schematic's gate branch by hand and gives 10.2 dB (69.6 - 33.1j ohm against ngspice's 67.7 - 32.0j ohm).
+The figures of the RF input on the extracted top cell at 38897b2 come from `signoff run --only spec` and `signoff sim ... flat` on copies that give signoff the layout, outside CI (design review, Runs, RF input landings); the schematic's from `signoff sim ... --schematic`.
+
+| Figure | tt | ss_cold | ff_hot | Aimed for |
+|---|---|---|---|---|
+| -40 dBm output less the no-input output, schematic (uV) | 47.337 | 72.279 | 31.545 | |
+| Same, extracted (uV) | 46.733 | 70.764 | 31.036 | |
+| Difference (dB of power) | -0.056 | -0.092 | -0.071 | within 0.5 dB |
+| Return loss at 2.4 GHz, extracted (dB) | 19.00 | 17.58 | 19.67 | at least 15 |
+| Flatness 1 to 6 GHz, extracted (dB) | 0.605 | 0.579 | 0.681 | at most 0.5 (stretch) |
+
+Before the landings the extracted cell read 31.7 uV at -40 dBm and tt (1.7 dB of sensitivity lost), 2.77 dB of flatness and 10.5 dB of return loss. `studies/return_loss_hand.py` on the same extraction gives 54.74 - 10.83j ohm and 19.00 dB at tt, against the `rl` bench's 19.003 dB. The flatness misses the 0.5 dB aimed for at every corner, and it is left unmet with these figures as its best: the landings, the hold capacitors' return and two-finger pair units were tried, and edits of the extracted netlist show the excess spread over the resistance and capacitance of the whole RF path, so that even half of the RF nets' resistance leaves about 0.5 dB (design review, row 82). The extracted cell also has an output offset without mismatch of 185.5 uV at ff_hot, which arises in the filter and is not explained yet (design review, row 86).
 
 ## Testbenches
 
@@ -217,8 +228,8 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 | `law` | one transient at 2.4 GHz: no input for 0.3 us, then -40 to -20 dBm in 5 dB steps of 1.5 us, and a noise analysis with no input | `law_error_db` and `floor_dbm`, from `benches/law_post.py` |
 | `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.3 us, end at 4.3 us | `settle_us`, `settle_half_pct_us` and `overshoot_pct`, from `benches/step_post.py` |
 | `psrr` | AC on VDD at 1 MHz | `psrr_db`, -20 log10 of OUTP - OUTN against the ripple |
-| `flat` | three transients at -30 dBm, at 1, 2.4 and 6 GHz (tt only) | `flatness_db` |
-| `drift` | three transients at -30 dBm, at -40, 27 and 125 C (tt only) | `drift_db` |
+| `flat` | three transients at -30 dBm, at 1, 2.4 and 6 GHz, and one with no input (tt only) | `flatness_db`, the spread of the three outputs less the no-input output |
+| `drift` | three transients at -30 dBm, at -40, 27 and 125 C, and one with no input at each (tt only) | `drift_db`, the spread of the three outputs, each less the no-input output at its temperature |
 | `rl` | AC at 2.4 GHz from the 50 ohm source | `return_loss_db`, `zin_real_ohm`, `zin_imag_ohm` |
 | `noise` | noise analysis with no RF input, OUTP - OUTN from 1 kHz to 10 MHz | `noise_uv` |
 | `startup` | three copies: a 1 us and a 10 ms supply ramp in one transient from every node at 0 V, then full supply from the zero-current state in a 10 us transient from an operating point with PB at VDD and NB at VSS held | `started`, `dead_start_ua` |
@@ -235,7 +246,7 @@ Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`,
 
 The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them. `studies/ripple.sp` measures the 2.4 GHz ripple on each node of the filter at -20 dBm, run the same way. `studies/filter_extracted.py` runs those two decks at tt and ss_cold on the schematic filter and on signoff's extracted one (`signoff extract signoff/meyer_detector.toml gmc_filter` first). `studies/miller_size.py` compares Miller capacitors of 4, 3 and 2 units on settling, overshoot, the loop of one section (`studies/section_loop.py`), offset, output noise (`studies/detector_noise.sp`) and area, and reruns the missing-capacitor cases at each size.
 
-`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/noise_budget.py` runs the detector's schematic noise analysis at tt, ss_cold and ff_hot and prints the rms output noise of each part (core pair, core sinks and replica, rf_input with the 50 ohm source, bias_gen, the filter's input resistors, and the pair, mirror, driver and current sources of each filter section), with their quadrature sum against `noise_uv`. It adds up the noise sources of each device and leaves out ngspice's device lines, which for the kit's OSDI models do not hold the sum of their sources. A device that no part holds, an unknown noise source or parts that miss ngspice's total by more than 0.1 % stop it. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`. With `--extracted`, `missing_caps.py` and `crossings.py` give signoff the top cell's layout in their copy of the configuration, with 120 minutes for every bench, and run on its R/C extraction. On the extracted cell `crossings.py` times the bench's step up alone, because both steps take twice as long.
+`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN, RFGND and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/flat_ac.py` estimates the flatness from 1 to 6 GHz on the extracted top cell in seconds, from an AC analysis of the extracted netlist: the spread of M1's mean squared gate-source voltage at 1, 2.4 and 6 GHz, at a fixed operating point, so it leaves out the shift of M1's bias with the input; the flat bench's three transients take about ten minutes a corner. `studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/noise_budget.py` runs the detector's schematic noise analysis at tt, ss_cold and ff_hot and prints the rms output noise of each part (core pair, core sinks and replica, rf_input with the 50 ohm source, bias_gen, the filter's input resistors, and the pair, mirror, driver and current sources of each filter section), with their quadrature sum against `noise_uv`. It adds up the noise sources of each device and leaves out ngspice's device lines, which for the kit's OSDI models do not hold the sum of their sources. A device that no part holds, an unknown noise source or parts that miss ngspice's total by more than 0.1 % stop it. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`. With `--extracted`, `missing_caps.py` and `crossings.py` give signoff the top cell's layout in their copy of the configuration, with 120 minutes for every bench, and run on its R/C extraction. On the extracted cell `crossings.py` times the bench's step up alone, because both steps take twice as long.
 
 ## Open items
 
