@@ -883,3 +883,26 @@ def test_checks_catch_an_rf_net_drawn_plain(monkeypatch):
     print(f"plain G1: single Via2 cuts at {singles}, narrow Metal2 at {[str(box) for box in narrow]}")
     assert singles and narrow
     assert not narrow_straps(extracted.shapes("RFIN", "Metal2"), landings(extracted, "RFIN", "Metal2"))
+
+
+@pytest.mark.parametrize("via", ["Via1", "Via2", "Via3", "Via4"])
+def test_cut_grid_at_its_limits(via):
+    # across: 1.93 um holds 5 cuts and 1.925 um 4; up: 1.11 um holds 3 rows and 1.10 um 2, and
+    # 1.52 um would hold 4, which stop at three, where V1.b1 and Vn.b1 would widen the spacing
+    assert devices.cut_grid(via, 1.93, 0.29) == (5, 1)
+    assert devices.cut_grid(via, 1.925, 0.29) == (4, 1)
+    assert devices.cut_grid(via, 0.29, 1.10) == (1, 2)
+    assert devices.cut_grid(via, 0.29, 1.11) == (1, 3)
+    assert devices.cut_grid(via, 0.29, 1.52) == (1, 3)
+    assert devices.cut_grid(via, 0.29, 1.93) == (1, 3)
+
+
+def test_cut_grid_width_and_height_are_not_swapped():
+    assert devices.cut_grid("Via3", 2.0, 0.7) == (5, 2)
+    assert devices.cut_grid("Via3", 0.7, 2.0) == (2, 3)
+
+
+@pytest.mark.parametrize("via", ["TopVia1", "Via5", "", "via2"])
+def test_cut_grid_refuses_another_cut(via):
+    with pytest.raises(ValueError, match=r"^cut: "):
+        devices.cut_grid(via, 2.0, 2.0)

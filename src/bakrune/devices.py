@@ -268,6 +268,21 @@ def cuts_across(cut: str, width: float, enclosure: float) -> int:
     return max(1, int((width - 2 * enclosure - size) / cut_pitch(cut) + 1e-9) + 1)
 
 
+def cut_grid(cut: str, width: float, height: float) -> tuple[int, int]:
+    """Return the cuts and rows of a grid of cut on metal width um wide and height um tall.
+
+    The rows stop at the count that V1.b1 and Vn.b1 allow at the plain spacing (three in the
+    kit), past which a larger array needs a wider space between its cuts.
+    """
+    if cut == "Via1":
+        enclosure, most = tech.rule("V1_c1"), tech.rule("V1_b1_nr")
+    elif cut in ("Via2", "Via3", "Via4"):
+        enclosure, most = tech.rule("Vn_c1"), tech.rule("Vn_b1_nr")
+    else:
+        raise ValueError(f"cut: {cut!r} is not one of Via1 to Via4")
+    return cuts_across(cut, width, enclosure), min(cuts_across(cut, height, enclosure), int(most))
+
+
 def cut_pitch(cut: str) -> float:
     """Return the centre distance of two cuts in a row, kept even on the grid so that both centres stay on it."""
     size = cut_rules(cut)[0]

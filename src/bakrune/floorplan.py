@@ -415,9 +415,7 @@ class Floorplan:
             if entry.net in self.wide and track.width >= WIDE_WIDTH:
                 # A wide net carries RF or a return current: it meets its trunk in a grid as wide as
                 # the trunk and as tall as the track allows, within the rows that Vn.b1 leaves at Vn.b.
-                enclosure = tech.rule("Vn_c1")
-                cuts = devices.cuts_across("Via2", self._trunk_width(entry.net), enclosure)
-                rows = min(devices.cuts_across("Via2", track.width, enclosure), int(tech.rule("Vn_b1_nr")))
+                cuts, rows = devices.cut_grid("Via2", self._trunk_width(entry.net), track.width)
             devices.via_stack(cell, "Metal2", "Metal3", trunk_x, track.y, cuts, rows)
             return
 
@@ -426,10 +424,8 @@ class Floorplan:
         drop_x = drop_at(channel, entry.origin)
         drop_cuts, rows = cuts, 1
         if entry.net in self.wide and track.width >= WIDE_WIDTH:
-            enclosure = tech.rule("Vn_c1")
-            drop_cuts = devices.cuts_across("Via3", DROP, enclosure)
-            cuts = devices.cuts_across("Via3", self._trunk_width(entry.net), enclosure)
-            rows = min(devices.cuts_across("Via3", track.width, enclosure), int(tech.rule("Vn_b1_nr")))
+            drop_cuts, rows = devices.cut_grid("Via3", DROP, track.width)
+            cuts, _ = devices.cut_grid("Via3", self._trunk_width(entry.net), track.width)
         devices.rect(cell, "Metal3", devices.box(min(track.left, drop_x), track.y - track.width / 2,
                                                  max(track.right, drop_x), track.y + track.width / 2))
         devices.via_stack(cell, "Metal3", "Metal4", drop_x, track.y, drop_cuts, rows)

@@ -240,9 +240,7 @@ class MeyerDetector(Described):
                     devices.rect(cell, "Metal3", devices.box(trunk.left, min(trunk.bottom, y - half), trunk.right,
                                                              max(trunk.top, y + half)))
                 # the grid of rf_input's own drop of G1 and G2 at this place, so that the cuts coincide
-                enclosure = tech.rule("Vn_c1")
-                devices.via_stack(cell, "Metal3", ROUTE_LAYER, x, y, devices.cuts_across("Via3", trunk.width(), enclosure),
-                                  min(devices.cuts_across("Via3", route.width, enclosure), int(tech.rule("Vn_b1_nr"))))
+                devices.via_stack(cell, "Metal3", ROUTE_LAYER, x, y, *devices.cut_grid("Via3", trunk.width(), route.width))
 
     def _rf_input(self, cell, landings, rf) -> None:
         """Land RFIN and RFGND on TopMetal2 below rf_input: a short bare lead up RFIN's trunk, and the grounds to RFGND's.

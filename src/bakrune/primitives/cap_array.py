@@ -260,9 +260,7 @@ def stack_grid(net: str, wide, metal5: float) -> tuple[int, int]:
     """
     if net not in wide:
         return track_cuts(net, wide), 1
-    enclosure = tech.rule("Vn_c1")
-    return (devices.cuts_across("Via4", metal5, enclosure),
-            min(devices.cuts_across("Via4", track_width(net, wide), enclosure), int(tech.rule("Vn_b1_nr"))))
+    return devices.cut_grid("Via4", metal5, track_width(net, wide))
 
 
 def layer_box(cell: db.Cell, name: str) -> db.DBox:

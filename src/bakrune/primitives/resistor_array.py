@@ -147,10 +147,9 @@ class ResistorArray(Described):
                 stub = min(max(STUB_WIDTH, head.width()), WIDE_WIDTH) if full else STUB_WIDTH
                 cuts, rows = track_cuts(net, wide), 1
                 if full:
-                    cuts = max(cuts, devices.cuts_across("Via1", stub, tech.rule("V1_c1")))
-                    # keep the array at three rows, where V1.b1 would widen the spacing
-                    rows = min(devices.cuts_across("Via1", track_width(net, wide), tech.rule("V1_c1")),
-                               int(tech.rule("V1_b1_nr")))
+                    # a grid as wide as the strap, at three rows at most, where V1.b1 would widen the spacing
+                    grid_cuts, rows = devices.cut_grid("Via1", stub, track_width(net, wide))
+                    cuts = max(cuts, grid_cuts)
                 pads = devices.via_stack(cell, "Metal1", "Metal2", centre, track_y, cuts, rows)
                 devices.rect(cell, "Metal1", devices.box(centre - stub / 2, track_y - pads["Metal1"] / 2,
                                                          centre + stub / 2, head.center().y))
