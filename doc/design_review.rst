@@ -1121,12 +1121,18 @@ and the hold capacitors' return to them.
        the schematic). The filter's inputs agree to 0.2 uV, and its first
        sections' outputs differ by 0.13 mV, so it arises in the filter.
      - takes 0.19 mV of the offset row's 6 mV at ff_hot
-     - None yet: the offset row holds with margin (-4.22..4.14 mV at
-       ff_hot), and the cause within the filter (its supply wiring, which
-       joins VSS, VDD and PB at its right edge alone, or the leakage of its
-       drawn junctions at 125 C) is not found yet.
-     - The dc bench's operating point on the extracted top cell, under Runs
-       (RF input landings).
+     - None yet. Edits of the extracted netlist place the cause in the
+       drops on the supply wiring: with every wiring resistor of VSS, VDD
+       and PB set to 10 mohm the offset falls to 0.1 uV, with VSS's alone
+       to 60.3 uV and with VDD's alone to 128.9 uV, while PB's alone and
+       the drain and source junctions left out change nothing. The filter's
+       VSS, VDD and PB are joined at its right edge alone, so its two chains
+       see different drops. Feeding its buses at its axis as well would
+       change the top cell's supply straps and needs every extracted row
+       run again; it is left for now, because the offset row holds with
+       margin (-4.22..4.14 mV at ff_hot).
+     - The dc bench's operating point on the extracted top cell and its
+       edits, under Runs (RF input landings).
      - to come
 
 Runs
@@ -1873,4 +1879,9 @@ RF input landings (rows 65, 77 and 78 to 86)
     INP and INN to 0.2 uV, while the first sections' outputs MIDP and MIDN
     differ by 0.13 mV piece for piece, so the offset arises in the filter.
     The pieces of the block's VSS net lie between 0.13 and 1.50 mV and
-    those of VDD between 1.19793 and 1.19985 V at 88 uA.
+    those of VDD between 1.19793 and 1.19985 V at 88 uA. The same deck on
+    copies of the extracted netlist read an offset of 0.1 uV with every
+    resistor between two pieces of VSS, VDD or PB set to 10 mohm, 60.3 uV
+    with those of VSS alone, 128.9 uV with those of VDD alone and 185.3 uV
+    with those of PB alone, and 185.5 uV with the area and perimeter of
+    every transistor's drain and source set to zero.

@@ -216,7 +216,7 @@ The figures of the RF input on the extracted top cell at 38897b2 come from `sign
 | Return loss at 2.4 GHz, extracted (dB) | 19.00 | 17.58 | 19.67 | at least 15 |
 | Flatness 1 to 6 GHz, extracted (dB) | 0.605 | 0.579 | 0.681 | at most 0.5 (stretch) |
 
-Before the landings the extracted cell read 31.7 uV at -40 dBm and tt (1.7 dB of sensitivity lost), 2.77 dB of flatness and 10.5 dB of return loss. `studies/return_loss_hand.py` on the same extraction gives 54.74 - 10.83j ohm and 19.00 dB at tt, against the `rl` bench's 19.003 dB. The flatness misses the 0.5 dB aimed for at every corner, and it is left unmet with these figures as its best: the landings, the hold capacitors' return and two-finger pair units were tried, and edits of the extracted netlist show the excess spread over the resistance and capacitance of the whole RF path, so that even half of the RF nets' resistance leaves about 0.5 dB (design review, row 82). The extracted cell also has an output offset without mismatch of 185.5 uV at ff_hot, which arises in the filter and is not explained yet (design review, row 86).
+Before the landings the extracted cell read 31.7 uV at -40 dBm and tt (1.7 dB of sensitivity lost), 2.77 dB of flatness and 10.5 dB of return loss. `studies/return_loss_hand.py` on the same extraction gives 54.74 - 10.83j ohm and 19.00 dB at tt, against the `rl` bench's 19.003 dB. The flatness misses the 0.5 dB aimed for at every corner, and it is left unmet with these figures as its best: the landings, the hold capacitors' return and two-finger pair units were tried, and edits of the extracted netlist show the excess spread over the resistance and capacitance of the whole RF path, so that even half of the RF nets' resistance leaves about 0.5 dB (design review, row 82). The extracted cell also has an output offset without mismatch of 185.5 uV at ff_hot, which comes from the drops on the filter's VSS and VDD wiring, joined at its right edge alone, and is left within the offset row's margin (design review, row 86).
 
 ## Testbenches
 
