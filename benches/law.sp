@@ -2,7 +2,11 @@ Meyer detector square law, one staircase of input power at 2.4 GHz
 * The source amplitude is 2 sqrt(2 * 50 ohm * P), so the terminated input sees sqrt(2 * 50 ohm * P).
 .param frf = 2.4e9
 .param start = 0.3u
-.param hold = 1.5u
+.param hold = 0.9u
+.param bound = 60p
+.csparam start = {start}
+.csparam hold = {hold}
+.csparam bound = {bound}
 .param a40 = {2 * sqrt(100 * 1e-7)}
 .param a35 = {2 * sqrt(100 * 1e-7 * 10^0.5)}
 .param a30 = {2 * sqrt(100 * 1e-6)}
@@ -28,15 +32,34 @@ Cloadn outn vss 1p
 .nodeset v(xdut.pb)=0.66
 
 .control
-tran 40p 7.8u 0 40p
+* Each hold is sized from the filter's settling to 0.5 % (0.72 to 0.82 us over the corners), so each
+* level's average over its last 100 ns lies well inside its 0.05 dB budget. Only the outputs are
+* saved, which cuts the run's time by about a sixth on the extracted top cell.
+* The 60 ps bound holds every level within 0.03 dB of reltol 1e-6 with a 10 ps bound (studies/law_tolerance.py).
+save outp outn
+let stop = start + 5 * hold
+tran $&bound $&stop 0 $&bound
 let detected = v(outp) - v(outn)
-* averages over the last 100 ns of each level; keep them in step with start and hold
-meas tran off avg detected from=0.2u to=0.3u
-meas tran m40 avg detected from=1.7u to=1.8u
-meas tran m35 avg detected from=3.2u to=3.3u
-meas tran m30 avg detected from=4.7u to=4.8u
-meas tran m25 avg detected from=6.2u to=6.3u
-meas tran m20 avg detected from=7.7u to=7.8u
+
+* average the last 100 ns of each level
+let end_off = start + 0 * hold
+let begin_off = end_off - 100n
+meas tran off avg detected from=$&begin_off to=$&end_off
+let end_m40 = start + 1 * hold
+let begin_m40 = end_m40 - 100n
+meas tran m40 avg detected from=$&begin_m40 to=$&end_m40
+let end_m35 = start + 2 * hold
+let begin_m35 = end_m35 - 100n
+meas tran m35 avg detected from=$&begin_m35 to=$&end_m35
+let end_m30 = start + 3 * hold
+let begin_m30 = end_m30 - 100n
+meas tran m30 avg detected from=$&begin_m30 to=$&end_m30
+let end_m25 = start + 4 * hold
+let begin_m25 = end_m25 - 100n
+meas tran m25 avg detected from=$&begin_m25 to=$&end_m25
+let end_m20 = start + 5 * hold
+let begin_m20 = end_m20 - 100n
+meas tran m20 avg detected from=$&begin_m20 to=$&end_m20
 echo "law_level power_dbm=off out_v=$&off"
 echo "law_level power_dbm=-40 out_v=$&m40"
 echo "law_level power_dbm=-35 out_v=$&m35"
@@ -46,7 +69,9 @@ echo "law_level power_dbm=-20 out_v=$&m20"
 
 * Integrate the noise of OUTP - OUTN from 1 kHz to 10 MHz at the no-input operating point. ngspice
 * refuses a noise analysis under the configuration's KLU solver, so switch to the sparse solver
-* here, after the transient, which keeps KLU.
+* here, after the transient, which keeps KLU. Clear the transient's save list first, because the
+* noise analysis saves nothing under it.
+delete all
 option sparse
 noise v(outp, outn) vamp dec 20 1k 10meg
 setplot noise2

@@ -37,6 +37,9 @@ Cloadn_dead outn_dead vss 1p
 .option rshunt=1e12
 
 .control
+* Save only what the figures read, which cuts the run's time on the extracted top cell
+save vfast#branch vslow#branch vdead#branch outp_fast outn_fast outp_slow outn_slow outp_dead outn_dead
+
 * the supply ramps, from every node at 0 V
 tran 100n 10.02m 0 1u uic
 let current_fast = -i(vfast)

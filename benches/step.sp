@@ -1,11 +1,17 @@
 Meyer detector settling after a 10 dB input step at 2.4 GHz
-* -30 dBm from t = 0, up to -20 dBm at tup, held 3 us to tend. By 1.3 us the -30 dBm level
-* lies within 0.21 % of the step of its final value, and the -20 dBm level is held 3 us,
-* so that an output slower than the 2 us limit, or one that never settles, reads above it.
-* benches/step_post.py takes the final value from the last 100 ns. The step down is timed by studies/step_both.sp.
+* -30 dBm from t = 0, up to -20 dBm at tup, held for after. The -30 dBm level settles to 0.5 % of
+* itself in 0.72 to 0.82 us from the operating point, which is 0.06 % of the 10 dB step.
+* benches/step_post.py takes the final value from the last 100 ns, and reads the window's length
+* when the last two 100 ns still differ by more than 0.1 % of the step, so an output slower than
+* the 2 us limit, or one that never settles, reads above it. The step down is timed by
+* studies/step_both.sp.
 .param frf = 2.4e9
-.param tup = 1.3u
-.param tend = 4.3u
+.param tup = 0.8u
+.param after = 2.2u
+.param bound = 60p
+.csparam tup = {tup}
+.csparam after = {after}
+.csparam bound = {bound}
 .param edge = 1n
 .param a30 = {2 * sqrt(100 * 1e-6)}
 .param a20 = {2 * sqrt(100 * 1e-5)}
@@ -22,11 +28,12 @@ Cloadn outn vss 1p
 .nodeset v(xdut.pb)=0.66
 
 .control
-tran 1n 4.3u 0 40p
+save outp outn
+let tend = tup + after
+tran 1n $&tend 0 $&bound
 let detected = v(outp) - v(outn)
 linearize detected
 wrdata step.txt detected
-* keep these times equal to the parameters above
-echo "step_times t_up=1.3e-06 t_end=4.3e-06"
+echo "step_times t_up=$&tup t_end=$&tend"
 .endc
 .end

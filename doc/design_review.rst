@@ -17,7 +17,8 @@ the layout of gmc_filter and its figures after extraction, rows 58 to 66 from
 the layout of the top cell, rows 67 to 71 from the review of the plan's
 post-layout revision (its rows 17 to 21), rows 72 to 77 from the filter's
 revision for speed, and rows 78 to 86 from the RF input's ground landings
-and the hold capacitors' return to them.
+and the hold capacitors' return to them, and rows 87 to 90 from running
+every row on the extracted top cell in CI.
 
 .. list-table::
    :header-rows: 1
@@ -805,11 +806,16 @@ and the hold capacitors' return to them.
        and 245 s with ngspice's KLU solver. The rows at three corners would
        take CI far past its hour.
      - blocks sign-off of the rows after extraction in CI
-     - None yet. The configuration gives signoff no layout of the top cell,
-       so CI holds the rows to the schematic, and the rows on the extracted
-       top cell are run outside CI.
-     - The bench cost and the extracted rows under Runs.
-     - to come
+     - signoff is given the top cell's layout in CI. Every simulation runs
+       at reltol 1e-4, and the law, step and drift benches at a 60 ps bound,
+       each within its tolerance of a fine reference at three corners. The
+       law holds are 0.9 us, the step bench holds 2.2 us after its step at
+       0.8 us (row 67), the flat and drift runs are read at 1.0 us, the
+       transient benches save only the nets their figures read (row 89),
+       and the example cells have capacitance-only extraction.
+     - The tolerance study and the CI run on the extracted top cell, under
+       Runs (Every row on the extracted top cell).
+     - exists
    * - 65
      - The input return loss at 2.4 GHz falls from 23.9 dB on the schematic
        to 10.1 dB on the extracted top cell: 292 fF of wiring on RFIN, 15 ohm
@@ -848,11 +854,12 @@ and the hold capacitors' return to them.
        output with a true 1 % time of 2.5 us reads 1.985 us in a 2.2 us
        window (2.36 us with the 3 us hold).
      - a binding row passes falsely
-     - The step bench keeps its 3 us after the step. A shorter hold needs a
-       guard that reports the window length when the means of the last two
-       100 ns differ by more than 0.1 % of the step, which is still to come.
-     - ``benches/step.sp`` (step at 1.3 us, end at 4.3 us); the guard's test
-       wave of a true 2.5 us in a 2.2 us window is to come with the guard.
+     - The settling search reads the window's length when the means of the
+       last two 100 ns differ by more than 0.1 % of the step, and the step
+       bench holds 2.2 us after its step at 0.8 us. A two-pole output with a
+       true 1 % time of 2.5 us then reads 2.2 us.
+     - ``tests/test_settling.py`` (the slow two-pole waves, cases each side
+       of 0.1 % in both senses and orders, short and missing windows)
      - exists
    * - 68
      - Output noise of 120 uV cannot be bought with capacitance inside the
@@ -881,14 +888,12 @@ and the hold capacitors' return to them.
        at reltol 1e-4 every time point of the extracted top cell sits at the
        40 ps bound whatever the bandwidth.
      - blocks CI (time-out)
-     - None in this revision. A 60 ps bound where the tolerance study allows
-       it, the step guard of row 67, capacitance-only extraction of the
-       example cells and a CI target of 50 minutes come with the rows on the
-       extracted top cell in CI.
+     - The law, step and drift benches take a 60 ps bound, which the
+       tolerance study allows at every corner, with the step guard of row
+       67 and capacitance-only extraction of the example cells (row 64).
      - The bench cost before and after the revision, under Runs (Filter
-       revision for speed); the law tolerance study on the extracted top
-       cell is to come.
-     - to come
+       revision for speed), and ``doc/law_tolerance.md``.
+     - exists
    * - 71
      - With every target met, the bottom of the input range stays under the
        noise: the -40 dBm output is smaller than the rms output noise at
@@ -1134,6 +1139,45 @@ and the hold capacitors' return to them.
      - The dc bench's operating point on the extracted top cell and its
        edits, under Runs (RF input landings).
      - to come
+   * - 87
+     - The law bench's noise analysis saved nothing once the transient
+       saved only OUTP and OUTN, so every law run gave no value and the
+       square-law row failed on the extracted top cell.
+     - voids the square-law and noise-floor rows
+     - The save list is cleared with ``delete all`` before the noise
+       analysis.
+     - The law bench in CI.
+     - exists
+   * - 88
+     - With the guard of row 67 and a 2.2 us hold, an output whose true 1 % time
+       lies between 1.73 and 2.0 us reads 2.2 us and fails the row.
+     - a false failure near the limit, far from the 0.58 to 0.70 us
+       measured
+     - None. The guard errs toward failing, and a longer hold would cost
+       CI's time on every run.
+     - ``tests/test_settling.py`` (the slow two-pole cases)
+     - exists
+   * - 89
+     - The start-up bench costs 140 s of one core a corner on the extracted
+       top cell, most of it in 10,000 steps of 1 us along the 10 ms ramp.
+     - costs CI 7 minutes of one core
+     - Steps of up to 10 us took 29 s and read every current and level the
+       same to four digits at tt, but the copy of the design without MS3
+       then stopped at ss_cold on the schematic with a time step too small,
+       where 1 us steps read started = 0. The 1 us steps are kept, and the
+       bench saves only the currents and outputs that it reads.
+     - ``studies/startup_without_ms3.py`` and the start-up bench under Runs
+       (Every row on the extracted top cell).
+     - exists
+   * - 90
+     - The reference for the bound of the law bench recorded by the plan's
+       review (60 ps 0.080 dB from reltol 1e-6 at -40 dBm) was taken before
+       the filter's revision, and no longer holds: the revised cell reads
+       at most 0.021 dB at 60 ps.
+     - none, the bound is chosen from the new run
+     - The 60 ps bound is taken for the law, step and drift benches.
+     - ``doc/law_tolerance.md``
+     - exists
 
 Runs
 ----
@@ -1885,3 +1929,42 @@ RF input landings (rows 65, 77 and 78 to 86)
     with those of VSS alone, 128.9 uV with those of VDD alone and 185.3 uV
     with those of PB alone, and 185.5 uV with the area and perimeter of
     every transistor's drain and source set to zero.
+
+Every row on the extracted top cell (rows 64, 67, 70 and 87 to 90)
+    ``python studies/law_tolerance.py --corners tt,ss_cold,ff_hot -j 6``
+    ran every transient bench in its CI form at reltol 1e-4 with 40 and
+    60 ps bounds, a reference at reltol 1e-6 with a 10 ps bound (the step
+    bench at reltol 1e-5 with 40 ps) and a long form (law holds 1.5 us, step
+    at 1.3 us held 3 us, flat and drift read at 1.6 us) on the extracted top
+    cell at the three corners. Its table is ``doc/law_tolerance.md``. The
+    largest distances from the reference are:
+
+    ===== ============== ============== ============== ==========
+    Bench 40 ps          60 ps          Long form      Tolerance
+    ===== ============== ============== ============== ==========
+    law   0.022 dB       0.021 dB       0.013 dB       0.05 dB
+    step  0.70 %         0.70 %         0.30 %         2 %
+    flat  0.017 dB (own  bounds)        0.004 dB       0.05 dB
+    drift 0.007 dB       0.015 dB       0.025 dB       0.05 dB
+    ===== ============== ============== ============== ==========
+
+    The flat bench keeps a tenth of a period or less (100, 40 and 16 ps).
+    The reference reads settling in 0.694 / 0.580 / 0.675 us, flatness
+    0.589 / 0.563 / 0.666 dB and drift 2.932 / 2.893 / 2.496 dB at tt /
+    ss_cold / ff_hot.
+
+    The cost of one run at tt on one core (``signoff sim`` with ``-j 1``,
+    two other cores busy): the step bench 3.2 us at 60 ps 301 s with every
+    vector saved, and 0.5 us of it 56.2 s with every vector against 47.6 s
+    with OUTP and OUTN alone; the law bench with 1.0 us holds at 40 ps
+    676 s; the start-up bench 140 s with 1 us steps and 29 s with 10 us
+    steps (kept at 1 us, row 89); dc with 30 samples 51 s, psrr with 30
+    samples 51 s, noise 12 s and rl 6 s. A run of ``.ci/run`` on a copy of
+    the working tree with the law and drift benches still at 40 ps and the
+    start-up bench at 10 us took 46 min 54 s on two cores (spec 1,876 s,
+    faults 652 s), and failed only on row 87.
+
+    ``python studies/startup_without_ms3.py`` with the start-up bench's save
+    list and 1 us steps reads started = 0 at tt and ss_cold on the
+    schematic (zero-current copy 0.051 and 0.0003 uA) and 1 at ff_hot.
+

@@ -51,7 +51,7 @@ def prepare(work: Path, crossings, extracted: bool = False) -> Path:
     if config.count(STEP_DECK) != 1:
         raise RuntimeError(f"expected one bench with {STEP_DECK} in the configuration")
     if extracted:
-        config = variant.with_top_layout(config)
+        config = variant.with_minutes(config)
         variant.rebuild(copy)
     else:
         config = config.replace(STEP_DECK, BOTH_STEPS_DECK)

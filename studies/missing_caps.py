@@ -27,7 +27,7 @@ def prepare(section: str, work: Path, extracted: bool = False) -> Path:
     variant.rebuild(copy)
     if extracted:
         config = copy / CONFIG
-        config.write_text(variant.with_top_layout(config.read_text()))
+        config.write_text(variant.with_minutes(config.read_text()))
     return copy
 
 

@@ -42,17 +42,12 @@ TOP_SCHEMATIC_ONLY = '[[cell]]\nname = "meyer_detector"\nlayout = ""\nlef = []\n
 BENCH_HEADER = re.compile(r'^\[\[bench\]\]\nname = "(\w+)"\n', re.MULTILINE)
 
 
-def with_top_layout(config: str, minutes: int = 120) -> str:
-    """Give signoff the top cell's layout in a copy of the configuration, so benches run on its extraction.
-
-    Each bench gets a time-out of minutes, because a run on the extracted top cell can take
-    several times the schematic's.
-    """
-    if config.count(TOP_SCHEMATIC_ONLY) != 1:
-        raise RuntimeError("the configuration does not hold the one entry that keeps the top cell to its schematic")
+def with_minutes(config: str, minutes: int = 120) -> str:
+    """Give every bench of a configuration a time-out of minutes, for runs slower than CI's."""
+    if config.count(TOP_SCHEMATIC_ONLY):
+        raise RuntimeError("the configuration keeps the top cell to its schematic")
     if "\nminutes = " in config:
         raise RuntimeError("the configuration already sets a bench's minutes")
-    config = config.replace(TOP_SCHEMATIC_ONLY, "")
     config, count = BENCH_HEADER.subn(lambda found: found.group(0) + f"minutes = {minutes}\n", config)
     if not count:
         raise RuntimeError("the configuration holds no bench")

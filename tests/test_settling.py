@@ -1,5 +1,6 @@
 """Settling time of the step bench."""
 
+import functools
 import math
 import os
 import re
@@ -20,6 +21,7 @@ WINDOWS = [("up", T_UP, T_DOWN), ("down", T_DOWN, T_END)]
 ONE_PERCENT_X = 6.6384
 HALF_PERCENT_X = 7.4301
 LOW_V, HIGH_V = 0.5e-3, 5e-3
+HOLD_START, HOLD_END = 1e-6, 3.2e-6
 
 
 def poles(tau: float, time: float) -> float:
@@ -36,6 +38,34 @@ def damped(zeta: float, natural_hz: float, time: float) -> float:
     damped_omega = omega * math.sqrt(1 - zeta * zeta)
     return 1 - math.exp(-zeta * omega * time) / math.sqrt(1 - zeta * zeta) * math.sin(
         damped_omega * time + math.acos(zeta))
+
+
+def two_poles(tau_a: float, tau_b: float, time: float) -> float:
+    """Unit step of two real poles."""
+    if time <= 0:
+        return 0.0
+    if tau_a == tau_b:
+        return poles(tau_a, time)
+    return 1 - (tau_a * math.exp(-time / tau_a) - tau_b * math.exp(-time / tau_b)) / (tau_a - tau_b)
+
+
+def one_pole(tau: float, time: float) -> float:
+    return 1 - math.exp(-time / tau) if time > 0 else 0.0
+
+
+def true_settle_s(response, band: float = settling.BAND, stop: float = 20e-6) -> float:
+    """Last entry of a unit step response into the band around 1, found numerically."""
+    # Find the last 1 ns step that leaves the band
+    step = 1e-9
+    outside = [index for index in range(round(stop / step) + 1) if abs(response(index * step) - 1) > band]
+    assert outside and outside[-1] * step < stop / 2, "the response does not settle before the search stops"
+
+    # Bisect inside it
+    low, high = outside[-1] * step, (outside[-1] + 1) * step
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if abs(response(middle) - 1) > band else (low, middle)
+    return high
 
 
 def peak_pct(zeta: float) -> float:
@@ -214,15 +244,24 @@ def test_final_value_comes_from_the_window_end():
     # Two equal poles of 0.452 us reach 1 % at 3.0 us. A window ending at 1.9 us
     # sees a final value that is still 7.8 % short, so the band closes early. The
     # design review read 1.84 us with the final value taken at 1.9 us, and the
-    # 100 ns average reads lower again.
+    # 100 ns average reads lower again. The last two means catch the output still
+    # moving, so the window length is read instead.
     tau = 0.452e-6
     wave = sampled(lambda time: poles(tau, time - 1e-6), 5e-6)
     assert settled_us(wave, 1e-6, 4e-6) > 2.0
 
-    short = settled_us(wave, 1e-6, 2.9e-6)
-    assert short < 2.0
-    assert short == pytest.approx(1.79, abs=0.01)
-    assert settled_us(wave, 1e-6, 2.9e-6, average=1e-9) == pytest.approx(1.84, abs=0.01)
+    # Time the short window without the drift check
+    _, final = settling.step_levels(wave, 1e-6, 2.9e-6)
+    print(f"final value {final:.4f} of the step")
+    assert 1 - poles(tau, 1.9e-6) == pytest.approx(0.078, abs=5e-4)
+    assert final < poles(tau, 1.9e-6)
+    unguarded = settled_us(wave, 1e-6, 2.9e-6, drift_limit=math.inf)
+    assert unguarded == pytest.approx(1.79, abs=0.01)
+    assert settled_us(wave, 1e-6, 2.9e-6, average=1e-9, drift_limit=math.inf) == pytest.approx(1.84, abs=0.01)
+
+    # Time it with the check
+    assert settling.drift(wave, 1e-6, 2.9e-6) > settling.DRIFT_LIMIT
+    assert settled_us(wave, 1e-6, 2.9e-6) == pytest.approx(1.9, abs=1e-9)
 
 
 def test_zero_step_fails():
@@ -237,6 +276,109 @@ def test_empty_window_fails():
         settled_us(wave, 1e-6, 3e-6)
 
 
+@pytest.mark.parametrize("ratio", [1.0, 2.0])
+def test_slow_output_in_a_short_hold_fails_the_row(ratio):
+    # Scale two poles, equal or a factor of two apart, to a true 1 % time of 2.5 us
+    unit_s = true_settle_s(lambda time: two_poles(1e-6, 1e-6 / ratio, time))
+    tau = 1e-6 * 2.5e-6 / unit_s
+    true_us = true_settle_s(lambda time: two_poles(tau, tau / ratio, time)) * 1e6
+    print(f"poles of {tau * 1e6:.4f} and {tau / ratio * 1e6:.4f} us settle to 1 % in {true_us:.4f} us")
+    assert true_us == pytest.approx(2.5, rel=1e-6)
+
+    # Sample it for 2.2 us after the step
+    wave = sampled(lambda time: two_poles(tau, tau / ratio, time - HOLD_START), HOLD_END)
+    unguarded = settled_us(wave, HOLD_START, HOLD_END, drift_limit=math.inf)
+    assert unguarded < 2.0
+    drift = settling.drift(wave, HOLD_START, HOLD_END)
+    print(f"last two means differ by {drift * 100:.4f} % of the step")
+    assert drift > settling.DRIFT_LIMIT
+
+    # Read the window for both bands
+    for band in (settling.BAND, settling.HALF_BAND):
+        figure = settled_us(wave, HOLD_START, HOLD_END, band=band)
+        assert figure > 2.0
+        assert figure == pytest.approx(2.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("shape", ["one pole", "two poles"])
+def test_clean_output_in_a_short_hold_reads_its_true_time(shape):
+    if shape == "one pole":
+        tau = 1e-6 / math.log(100)
+        response = functools.partial(one_pole, tau)
+    else:
+        tau = 1e-6 / ONE_PERCENT_X
+        response = functools.partial(poles, tau)
+    true_us = true_settle_s(response) * 1e6
+    print(f"{shape} of {tau * 1e6:.4f} us settles to 1 % in {true_us:.4f} us")
+    assert true_us == pytest.approx(1.0, rel=1e-3)
+
+    wave = sampled(lambda time: response(time - HOLD_START), HOLD_END)
+    assert settling.drift(wave, HOLD_START, HOLD_END) < settling.DRIFT_LIMIT / 10
+    assert settled_us(wave, HOLD_START, HOLD_END) == pytest.approx(true_us, rel=0.01)
+
+
+@pytest.mark.parametrize("fraction, guarded", [(0.0009, False), (0.0011, True)])
+@pytest.mark.parametrize("later", ["higher", "lower"])
+@pytest.mark.parametrize("sense", ["rising", "falling"])
+def test_drift_just_each_side_of_the_limit(sense, later, fraction, guarded):
+    tau = 0.1e-6
+    initial, settled = (LOW_V, HIGH_V) if sense == "rising" else (HIGH_V, LOW_V)
+    rising = 1 if sense == "rising" else -1
+    upward = 1 if later == "higher" else -1
+
+    # Ramp the last 200 ns by a rise of `ramp` per 100 ns. The later mean then lies one
+    # rise past the earlier one and the final value 1.5 rises past the settled level,
+    # which moves the step too:
+    #   ramp = fraction * |settled - initial + 1.5 * upward * ramp|
+    ramp = fraction * abs(settled - initial) / (1 - 1.5 * rising * upward * fraction)
+    ramp_start = HOLD_END - 2 * settling.DRIFT_WINDOW_S
+
+    def shape(time):
+        level = initial + (settled - initial) * poles(tau, time - HOLD_START)
+        return level + upward * ramp * max(time - ramp_start, 0.0) / settling.DRIFT_WINDOW_S
+
+    wave = sampled(shape, HOLD_END)
+    drift = settling.drift(wave, HOLD_START, HOLD_END)
+    print(f"{sense} step, later mean {later}: means differ by {drift * 100:.4f} % of the step")
+    assert drift == pytest.approx(fraction, rel=0.01)
+
+    # Solve for the entry into each band around the shifted final value
+    final = settled + upward * 1.5 * ramp
+    for band in (settling.BAND, settling.HALF_BAND):
+        figure = settled_us(wave, HOLD_START, HOLD_END, band=band)
+        if guarded:
+            assert figure == pytest.approx(2.2, abs=1e-9)
+            continue
+        limit = band * abs(final - initial)
+        low, high = 0.0, 2e-6
+        for _ in range(60):
+            middle = (low + high) / 2
+            outside = abs(initial + (settled - initial) * poles(tau, middle) - final) > limit
+            low, high = (middle, high) if outside else (low, middle)
+        print(f"hand solution {high * 1e6:.4f} us")
+        assert figure < 1.0
+        assert figure == pytest.approx(high * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("end, removed, reason", [
+    (1.15e-6, (), "too short for two means"),
+    (HOLD_END, range(3050, 3201), "no points between"),
+    (HOLD_END, range(3151, 3201), "points cover 50 ns"),
+    (HOLD_END, range(3000, 3101), "0 points cover"),
+    (HOLD_END, range(3000, 3100), "1 point covers 0 ns"),
+    (HOLD_END, range(3000, 3060), "points cover 40 ns"),
+])
+def test_sparse_end_of_window_fails(end, removed, reason):
+    # Remove samples by their index on the 1 ns grid
+    removed = set(removed)
+    wave = [row for index, row in enumerate(sampled(lambda time: poles(0.1e-6, time - HOLD_START), HOLD_END))
+            if index not in removed]
+    print(f"window to {end * 1e6:g} us, {len(removed)} samples removed")
+    for band in (settling.BAND, settling.HALF_BAND):
+        with pytest.raises(ValueError, match=reason):
+            settled_us(wave, HOLD_START, end, band=band)
+
+
 def test_good_log_reads_the_times():
     assert settling.read_times((CASES / "good_log.txt").read_text()) == WINDOWS
 
@@ -245,13 +387,13 @@ def test_one_step_log_reads_one_window():
     assert settling.read_times("step_times t_up=1.5e-06 t_end=4.5e-06\n") == [("up", 1.5e-6, 4.5e-6)]
 
 
-@pytest.mark.parametrize("end_us, passed", [(4.5, True), (4.499, False)])
+@pytest.mark.parametrize("end_us, passed", [(3.7, True), (3.699, False)])
 def test_one_step_hold_just_past_the_limit_fails(end_us, passed):
     windows = settling.read_times(f"step_times t_up=1.5e-06 t_end={end_us * 1e-6:.6g}\n")
     if passed:
         settling.check_holds(windows)
     else:
-        with pytest.raises(ValueError, match="up level is held 2.999 us"):
+        with pytest.raises(ValueError, match="up level is held 2.199 us, shorter than 2.2 us"):
             settling.check_holds(windows)
 
 
@@ -309,17 +451,41 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
 
 
 def test_main_times_a_single_up_step(tmp_path, monkeypatch, capsys):
-    # The bench's CI form holds -20 dBm for 3 us after one up step at 2 us
+    # The bench's CI form holds -20 dBm for 2.2 us after one up step at 2 us
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("step_times t_up=2e-06 t_end=5e-06\n")
-    write_wave(tmp_path / "step.txt", [row for row in bench_wave(0.25e-6, 0.2e-6) if row[0] <= 5e-6 + 1e-15])
+    (tmp_path / "run.log").write_text("step_times t_up=2e-06 t_end=4.2e-06\n")
+    write_wave(tmp_path / "step.txt", [row for row in bench_wave(0.2e-6, 0.25e-6) if row[0] <= 4.2e-6 + 1e-15])
 
     assert settling.main([]) == 0
     output = capsys.readouterr()
     found = re.fullmatch(r"settle_us = (\S+)\novershoot_pct = (\S+)\nsettle_half_pct_us = (\S+)\n", output.out)
     assert found, output.out
-    assert float(found.group(1)) == pytest.approx(ONE_PERCENT_X * 0.25, rel=0.01)
+    assert float(found.group(1)) == pytest.approx(ONE_PERCENT_X * 0.2, rel=0.01)
     assert "up at 2 us" in output.err and "down" not in output.err
+
+
+def test_main_reports_an_unsettled_step(tmp_path, monkeypatch, capsys):
+    # Hold 2.2 us after the up step, behind two equal poles that settle in 2.5 us
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("step_times t_up=2e-06 t_end=4.2e-06\n")
+    tau = 2.5e-6 / ONE_PERCENT_X
+    write_wave(tmp_path / "step.txt", sampled(lambda time: LOW_V + (HIGH_V - LOW_V) * poles(tau, time - 2e-6), 4.2e-6))
+
+    assert settling.main([]) == 0
+    output = capsys.readouterr()
+    found = re.fullmatch(r"settle_us = (\S+)\novershoot_pct = (\S+)\nsettle_half_pct_us = (\S+)\n", output.out)
+    assert found, output.out
+    assert float(found.group(1)) == pytest.approx(2.2, abs=1e-5)
+    assert float(found.group(3)) == pytest.approx(2.2, abs=1e-5)
+    reported = re.search(r"up not settled within the window: last two 100 ns means differ by (\S+) % of the step",
+                         output.err)
+    assert reported, output.err
+    assert float(reported.group(1)) > 0.1
+
+    # Leave a settled run unreported
+    good_run(tmp_path)
+    assert settling.main([]) == 0
+    assert "not settled" not in capsys.readouterr().err
 
 
 def test_main_prints_the_larger_overshoot(tmp_path, monkeypatch, capsys):
@@ -371,6 +537,26 @@ def test_main_refuses_short_holds_and_cut_runs(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert "before t_end" in output.err
+
+
+def test_main_refuses_garbled_empty_and_sparse_waves(tmp_path, monkeypatch, capsys):
+    def refused(reason):
+        assert settling.main([]) == 1
+        output = capsys.readouterr()
+        assert output.out == ""
+        assert reason in output.err
+
+    # Garble the wave, then empty it
+    monkeypatch.setenv("SIGNOFF_DIR", str(good_run(tmp_path)))
+    shutil.copy(CASES / "garbled_wave.txt", tmp_path / "step.txt")
+    refused("line 7 is not a time and a value")
+    (tmp_path / "step.txt").write_text("")
+    refused("holds 0 points")
+
+    # Leave a single sample in the 100 ns before the down step
+    wave = [row for row in bench_wave(0.2e-6, 0.25e-6) if not 5.4e-6 - 1e-15 < row[0] < 5.5e-6 - 1e-15]
+    write_wave(tmp_path / "step.txt", wave)
+    refused("1 point covers 0 ns between 5.4 us and 5.5 us")
 
 
 @pytest.mark.parametrize("first_us, passed", [(1.9, True), (1.901, False), (2.5, False)])

@@ -49,31 +49,37 @@ def test_figures_reads_corners_and_skips_mismatch_lines():
 
 
 # law_tolerance
-def test_law_deck_stops_at_the_end_of_minus_40():
-    deck = law_tolerance.derive_deck(LAW, "10p")
-    assert "tran 10p 1.8u 0 10p" in deck.splitlines()
-    assert "power_dbm=-40" in deck and "power_dbm=off" in deck
-    assert not any(f"m{level}" in deck for level in (35, 30, 25, 20))
+def test_forms_hold_each_bound_to_the_reference_and_the_long_form_to_40_ps():
+    for bench in ("law", "step", "drift"):
+        forms = {form.name: form for form in law_tolerance.forms(bench)}
+        assert forms["b40p"].against == forms["b60p"].against == "reference"
+        assert forms["reference"].against == ""
+        assert forms["long"].against == "b40p" and forms["long"].params["bound"] == "40p"
+    assert {form.name for form in law_tolerance.forms("flat")} == {"bench", "reference", "long"}
+    with pytest.raises(ValueError):
+        law_tolerance.forms("rl")
 
 
-def test_law_deck_keeps_the_bench_step_when_none_is_given():
-    assert "tran 40p 1.8u 0 40p" in law_tolerance.derive_deck(LAW, None).splitlines()
+def test_law_deck_takes_the_new_hold_and_bound_and_drops_the_noise():
+    deck = law_tolerance.derive_deck(LAW, {"hold": "1.5u", "bound": "10p"})
+    assert ".param hold = 1.5u" in deck.splitlines() and ".param bound = 10p" in deck.splitlines()
+    assert "noise v(outp, outn)" not in deck and "law_noise" not in deck
+    assert deck.rstrip().endswith(".endc\n.end") or deck.rstrip().endswith(".end")
+    assert "tran $&bound $&stop 0 $&bound" in deck
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("meas tran m40 avg", "meas tran m41 avg", "no averaging line for m40"),
-    ("tran 40p 7.8u 0 40p", "tran 40p 7.8u", "0 tran lines"),
-    ('echo "law_level power_dbm=-35 out_v=$&m35"\n', "", "prints the level m35 in 0 lines"),
-])
-def test_law_deck_refuses_a_changed_bench(old, new, message):
-    assert old in LAW
-    with pytest.raises(RuntimeError, match=message):
-        law_tolerance.derive_deck(LAW.replace(old, new), "10p")
+def test_every_transient_bench_holds_the_parameters_its_forms_change():
+    for bench in ("law", "step", "flat", "drift"):
+        text = (variant.ROOT / "benches" / f"{bench}.sp").read_text()
+        for form in law_tolerance.forms(bench):
+            law_tolerance.derive_deck(text, form.params)
 
 
-def test_law_deck_refuses_two_tran_lines():
-    with pytest.raises(RuntimeError, match="2 tran lines"):
-        law_tolerance.derive_deck(LAW.replace("tran 40p 7.8u 0 40p", "tran 40p 7.8u 0 40p\ntran 1p 1u 0 1p"), None)
+@pytest.mark.parametrize("text", [LAW.replace(".param hold = ", ".param held = "),
+                                  LAW.replace(".param hold = 0.9u", ".param hold = 0.9u\n.param hold = 2u")])
+def test_law_deck_refuses_a_missing_or_repeated_parameter(text):
+    with pytest.raises(RuntimeError, match="expected exactly one"):
+        law_tolerance.derive_deck(text, {"hold": "1.5u"})
 
 
 def test_set_reltol():
@@ -84,9 +90,10 @@ def test_set_reltol():
         law_tolerance.set_reltol('[spice]\noptions = "abstol=1e-15"\n', "1e-6")
 
 
-def test_rectified_level():
-    log = "law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=4.8e-5\n"
-    assert law_tolerance.rectified(log) == pytest.approx(4.7e-5)
+def test_rectified_levels():
+    log = ("law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=4.8e-5\n"
+           "law_level power_dbm=-35 out_v=1.5e-4\n")
+    assert law_tolerance.rectified(log) == pytest.approx({"-40": 4.7e-5, "-35": 1.49e-4})
 
 
 @pytest.mark.parametrize("log", [
@@ -94,18 +101,79 @@ def test_rectified_level():
     "law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=\n",
     "law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=1e-6\n",
     "law_level power_dbm=off out_v=1e-6\nlaw_level power_dbm=-40 out_v=5e-5\nlaw_level power_dbm=-40 out_v=5e-5\n",
+    "law_level power_dbm=-40 out_v=5e-5\n",
     "",
 ])
-def test_rectified_level_refuses_missing_garbled_or_flat(log):
+def test_rectified_levels_refuse_missing_garbled_or_flat(log):
     with pytest.raises(RuntimeError):
         law_tolerance.rectified(log)
+
+
+FLAT_OUTPUT = ("flat_bench tt: flatness_db=0.605, out_1g_v=3.2e-04, out_2g4_v=3.1e-04, out_6g_v=2.8e-04, "
+               "out_off_v=6.3e-06\n")
+
+
+def test_flat_figures_subtract_the_no_input_output():
+    form = law_tolerance.forms("flat")[0]
+    found = law_tolerance.figures(form, "", FLAT_OUTPUT, "tt")
+    assert found["out_1g_v"] == pytest.approx(3.137e-4) and found["flatness_db"] == pytest.approx(0.605)
+
+
+@pytest.mark.parametrize("output", [FLAT_OUTPUT.replace("flatness_db=0.605, ", ""),
+                                    FLAT_OUTPUT.replace("tt:", "ff_hot:"),
+                                    FLAT_OUTPUT.replace("out_6g_v=2.8e-04", "out_6g_v=1e-06"),
+                                    FLAT_OUTPUT.replace("0.605", "nan"), ""])
+def test_flat_figures_refuse_a_missing_garbled_or_flat_output(output):
+    with pytest.raises(RuntimeError):
+        law_tolerance.figures(law_tolerance.forms("flat")[0], "", output, "tt")
+
+
+def test_step_figure_is_read_for_its_own_form_and_corner():
+    form = law_tolerance.forms("step")[0]
+    output = "step_b40p tt: overshoot_pct=3.5, settle_us=0.694\nstep_b60p tt: settle_us=0.8\n"
+    assert law_tolerance.figures(form, "", output, "tt") == {"settle_us": pytest.approx(0.694)}
+    with pytest.raises(RuntimeError):
+        law_tolerance.figures(form, "", output, "ss_cold")
 
 
 def test_difference_in_both_orders_and_past_the_limit():
     assert law_tolerance.difference_db(47.2582, 47.2894) == pytest.approx(law_tolerance.difference_db(47.2894, 47.2582))
     assert law_tolerance.difference_db(47.2582, 47.2894) == pytest.approx(0.00287, abs=1e-5)
-    assert law_tolerance.difference_db(1.0, 10 ** 0.00501) > law_tolerance.LIMIT_DB
-    assert law_tolerance.difference_db(10 ** 0.00499, 1.0) < law_tolerance.LIMIT_DB
+    assert law_tolerance.difference_db(1.0, 10 ** 0.00501) > law_tolerance.LEVEL_LIMIT_DB
+    assert law_tolerance.difference_db(10 ** 0.00499, 1.0) < law_tolerance.LEVEL_LIMIT_DB
+
+
+def test_compare_just_each_side_of_the_limits_in_both_orders():
+    for low, high in ((0.600, 0.651), (0.651, 0.600)):
+        assert not law_tolerance.compare("flat", {"flatness_db": low}, {"flatness_db": high})["flatness_db"][1]
+    for low, high in ((0.600, 0.649), (0.649, 0.600)):
+        assert law_tolerance.compare("flat", {"flatness_db": low}, {"flatness_db": high})["flatness_db"][1]
+    assert law_tolerance.compare("step", {"settle_us": 0.7139}, {"settle_us": 0.7})["settle_us"][1]
+    assert not law_tolerance.compare("step", {"settle_us": 0.7141}, {"settle_us": 0.7})["settle_us"][1]
+    assert not law_tolerance.compare("step", {"settle_us": 0.6859}, {"settle_us": 0.7})["settle_us"][1]
+    with pytest.raises(RuntimeError, match="differ"):
+        law_tolerance.compare("law", {"-40 dBm": 1.0}, {"-35 dBm": 1.0})
+
+
+@pytest.mark.parametrize("holds, bound", [({"40p": True, "60p": True}, "60p"), ({"60p": True, "40p": True}, "60p"),
+                                          ({"40p": True, "60p": False}, "40p"), ({"60p": False, "40p": True}, "40p"),
+                                          ({"40p": False, "60p": False}, None)])
+def test_largest_bound_that_holds_in_either_order(holds, bound):
+    assert law_tolerance.largest_bound(holds) == bound
+
+
+def test_report_takes_60_ps_only_where_every_corner_holds():
+    results = {}
+    for corner in ("tt", "ff_hot"):
+        results[("step", "reference", corner)] = {"settle_us": 0.70}
+        results[("step", "b40p", corner)] = {"settle_us": 0.701}
+        results[("step", "long", corner)] = {"settle_us": 0.701}
+    results[("step", "b60p", "tt")] = {"settle_us": 0.705}
+    results[("step", "b60p", "ff_hot")] = {"settle_us": 0.72}
+    lines, ok = law_tolerance.report("step", ["tt", "ff_hot"], results)
+    assert ok and lines[-1].endswith("| 40p | |")
+    results[("step", "long", "ff_hot")] = {"settle_us": 0.80}
+    assert not law_tolerance.report("step", ["tt", "ff_hot"], results)[1]
 
 
 # startup_without_ms3
@@ -264,27 +332,25 @@ def test_filter_deck_refuses_a_deck_that_changed(monkeypatch, tmp_path):
 CONFIG = (variant.ROOT / "signoff" / "meyer_detector.toml").read_text()
 
 
-def test_top_layout_is_given_and_every_bench_gets_minutes():
-    config = variant.with_top_layout(CONFIG, minutes=90)
-    assert variant.TOP_SCHEMATIC_ONLY not in config
+def test_every_bench_gets_minutes():
+    config = variant.with_minutes(CONFIG, minutes=90)
     benches = re.findall(r'^\[\[bench\]\]\nname = "\w+"\nminutes = 90\n', config, re.MULTILINE)
     assert len(benches) == CONFIG.count("[[bench]]") > 0
 
 
-def test_top_layout_refuses_a_configuration_without_the_schematic_entry():
+def test_minutes_refuse_a_configuration_that_keeps_the_top_cell_to_its_schematic():
     with pytest.raises(RuntimeError, match="keeps the top cell"):
-        variant.with_top_layout(CONFIG.replace(variant.TOP_SCHEMATIC_ONLY, ""))
+        variant.with_minutes(CONFIG + variant.TOP_SCHEMATIC_ONLY)
 
 
-def test_top_layout_refuses_a_configuration_with_minutes():
+def test_minutes_refuse_a_configuration_with_minutes():
     with pytest.raises(RuntimeError, match="minutes"):
-        variant.with_top_layout(CONFIG.replace('name = "law"\n', 'name = "law"\nminutes = 40\n'))
+        variant.with_minutes(CONFIG.replace('name = "law"\n', 'name = "law"\nminutes = 40\n'))
 
 
-def test_top_layout_refuses_a_configuration_without_benches():
-    config = variant.TOP_SCHEMATIC_ONLY + 'include = "limits.toml"\n'
+def test_minutes_refuse_a_configuration_without_benches():
     with pytest.raises(RuntimeError, match="no bench"):
-        variant.with_top_layout(config)
+        variant.with_minutes('include = "limits.toml"\n')
 
 
 # flat_ac

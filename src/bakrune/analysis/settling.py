@@ -10,10 +10,13 @@ from pathlib import Path
 LOG_NAME = "run.log"
 WAVE_NAME = "step.txt"
 MIN_POINTS = 3
-MIN_HOLD_S = 3e-6
+MIN_HOLD_S = 2.2e-6
 AVERAGE_S = 100e-9
 BAND = 0.01
 HALF_BAND = 0.005
+DRIFT_WINDOW_S = 100e-9
+DRIFT_LIMIT = 0.001
+MIN_COVER = 0.9
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TIMES_LINE = re.compile(rf"step_times t_up=({NUMBER})(?: t_down=({NUMBER}))? t_end=({NUMBER})")
@@ -29,6 +32,7 @@ class Step:
     settle_s: float
     half_settle_s: float
     overshoot_pct: float
+    drift: float
 
 
 def microseconds(seconds: float) -> str:
@@ -134,17 +138,53 @@ def step_levels(wave: list, start: float, end: float, average: float = AVERAGE_S
     return mean(wave, start - average, start), mean(wave, end - average, end)
 
 
-def settle_time(wave: list, start: float, end: float, band: float = BAND, average: float = AVERAGE_S) -> float:
-    if not band > 0:
-        raise ValueError(f"band {band:g} is not positive")
-
-    # Find the levels on each side of the step
+def step_span(wave: list, start: float, end: float, average: float = AVERAGE_S) -> tuple:
     initial, final = step_levels(wave, start, end, average)
 
     # Compare with a tolerance, because the average of a flat output carries rounding residue
     if math.isclose(initial, final, rel_tol=1e-9):
         raise ValueError(f"no step at {microseconds(start)}, the output stays at {final:.6g} V")
+    return initial, final
+
+
+def covered_mean(wave: list, start: float, end: float) -> float:
+    # Require points across most of the range. A lone sample, such as the one shared
+    # with the next range, or a few at one side would otherwise pass for its mean.
+    times = [time for time, volts in wave if start <= time <= end]
+    if len(times) < 2 or times[-1] - times[0] < MIN_COVER * (end - start):
+        covered = times[-1] - times[0] if times else 0.0
+        count = "1 point covers" if len(times) == 1 else f"{len(times)} points cover"
+        raise ValueError(f"{count} {covered * 1e9:.4g} ns between {microseconds(start)} "
+                         f"and {microseconds(end)}, too little for a mean")
+    return mean(wave, start, end)
+
+
+def drift(wave: list, start: float, end: float, average: float = AVERAGE_S) -> float:
+    """Difference of the means over the last two 100 ns of the window, as a fraction of the step."""
+    if end - start < 2 * DRIFT_WINDOW_S:
+        raise ValueError(f"window from {microseconds(start)} to {microseconds(end)} is too short "
+                         f"for two means of {microseconds(DRIFT_WINDOW_S)}")
+    initial, final = step_span(wave, start, end, average)
+    earlier = covered_mean(wave, end - 2 * DRIFT_WINDOW_S, end - DRIFT_WINDOW_S)
+    later = covered_mean(wave, end - DRIFT_WINDOW_S, end)
+    return abs(later - earlier) / abs(final - initial)
+
+
+def settle_time(wave: list, start: float, end: float, band: float = BAND, average: float = AVERAGE_S,
+                drift_limit: float = DRIFT_LIMIT) -> float:
+    if not band > 0:
+        raise ValueError(f"band {band:g} is not positive")
+    if not drift_limit > 0:
+        raise ValueError(f"drift limit {drift_limit:g} is not positive")
+
+    # Find the levels on each side of the step
+    initial, final = step_span(wave, start, end, average)
     limit = band * abs(final - initial)
+
+    # Read the window length while the output still moves at the end. The final value
+    # would be short of the true one, and the band would close early.
+    if drift(wave, start, end, average) > drift_limit:
+        return end - start
 
     # Find the last sample outside the band
     window = [(time, volts) for time, volts in wave if start < time <= end]
@@ -166,9 +206,7 @@ def settle_time(wave: list, start: float, end: float, band: float = BAND, averag
 
 def overshoot_pct(wave: list, start: float, end: float, average: float = AVERAGE_S) -> float:
     """Largest excursion past the final value in the step's direction, in percent of the step."""
-    initial, final = step_levels(wave, start, end, average)
-    if math.isclose(initial, final, rel_tol=1e-9):
-        raise ValueError(f"no step at {microseconds(start)}, the output stays at {final:.6g} V")
+    initial, final = step_span(wave, start, end, average)
 
     # Leave out the averaging window, whose samples straddle the final value by construction
     window = [volts for time, volts in wave if start < time <= end - average]
@@ -188,7 +226,8 @@ def time_steps(wave: list, windows: list[tuple[str, float, float]]) -> list[Step
     for name, start, end in windows:
         initial, final = step_levels(wave, start, end)
         steps.append(Step(name, start, initial, final, settle_time(wave, start, end),
-                          settle_time(wave, start, end, band=HALF_BAND), overshoot_pct(wave, start, end)))
+                          settle_time(wave, start, end, band=HALF_BAND), overshoot_pct(wave, start, end),
+                          drift(wave, start, end)))
     return steps
 
 
@@ -238,6 +277,9 @@ def main(argv=None) -> int:
         print(f"step: {step.name} at {microseconds(step.start)} from {step.initial:.4g} V to {step.final:.4g} V, "
               f"settled to 1 % in {microseconds(step.settle_s)} and to 0.5 % in {microseconds(step.half_settle_s)}, "
               f"overshoot {step.overshoot_pct:.3g} %", file=sys.stderr)
+        if step.drift > DRIFT_LIMIT:
+            print(f"step: {step.name} not settled within the window: last two {DRIFT_WINDOW_S * 1e9:.3g} ns "
+                  f"means differ by {step.drift * 100:.3g} % of the step", file=sys.stderr)
     sys.stderr.flush()
 
     for name, value in figures(steps).items():

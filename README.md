@@ -202,9 +202,9 @@ The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. gmc_filter and
 | VB | Metal5 up from rf_input's trunk over its VSS bus, then Metal4 over meyer_core's top to its trunk, and on to bias_gen's IREF |
 | VDD, VSS, PB | the blocks' Metal4 buses joined by Metal5 straps over bias_gen, placed at fixed offsets right of meyer_core's Metal5 (design review, row 83). The filter's VSS bus rises to Metal5 in the gap between the filter and bias_gen, because it faces bias_gen's VDD bus and the filter's capacitors reach its edge on Metal5 |
 
-VDD and VSS are pinned on bias_gen's Metal4 buses, OUTP and OUTN on the filter's Metal3 trunks, and RFIN and RFGND on their TopMetal2 landings. The cell passes the kit's KLayout LVS, the guard-ring rule and the antenna rules in CI, and signoff's drc and lvs in a run outside CI on a configuration that gives signoff its layout (design review, Runs).
+VDD and VSS are pinned on bias_gen's Metal4 buses, OUTP and OUTN on the filter's Metal3 trunks, and RFIN and RFGND on their TopMetal2 landings. The cell passes the kit's KLayout LVS, the guard-ring rule and the antenna rules, and signoff's drc, lvs and R/C extraction, in CI.
 
-The configuration still gives the top cell no layout, so signoff holds the rows to its schematic in CI. The rows on the R/C-extracted top cell are run outside CI with a copy of the configuration that gives it (`studies/variant.py`, every bench given 120 minutes); giving signoff the layout in CI is the next issue's work.
+signoff is given the top cell's layout, so every row of the specification is judged on the R/C-extracted top cell at the three corners in CI. To fit CI's hour on two cores, every simulation runs at reltol 1e-4, the law, step and drift benches take steps of at most 60 ps, the holds are sized from the filter's settling, and the transient benches save only the nets that they read. Each of these cuts is held to a finer run on the extracted top cell in `doc/law_tolerance.md`, which `studies/law_tolerance.py` writes (design review, row 64 and Runs, Every row on the extracted top cell).
 
 The figures of the RF input on the extracted top cell at 38897b2 come from `signoff run --only spec` and `signoff sim ... flat` on copies that give signoff the layout, outside CI (design review, Runs, RF input landings); the schematic's from `signoff sim ... --schematic`.
 
@@ -225,16 +225,16 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 | Bench | Analysis | Prints |
 |---|---|---|
 | `dc` | operating point, no RF | `supply_current_ua`, `offset_mv` (OUTP - OUTN) |
-| `law` | one transient at 2.4 GHz: no input for 0.3 us, then -40 to -20 dBm in 5 dB steps of 1.5 us, and a noise analysis with no input | `law_error_db` and `floor_dbm`, from `benches/law_post.py` |
-| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 1.3 us, end at 4.3 us | `settle_us`, `settle_half_pct_us` and `overshoot_pct`, from `benches/step_post.py` |
+| `law` | one transient at 2.4 GHz: no input for 0.3 us, then -40 to -20 dBm in 5 dB steps of 0.9 us, at steps of at most 60 ps, and a noise analysis with no input | `law_error_db` and `floor_dbm`, from `benches/law_post.py` |
+| `step` | one transient at 2.4 GHz: -30 dBm, up to -20 dBm at 0.8 us, end 2.2 us later, at steps of at most 60 ps. When the last two 100 ns of the window differ by more than 0.1 % of the step, the settling time reads the window's length | `settle_us`, `settle_half_pct_us` and `overshoot_pct`, from `benches/step_post.py` |
 | `psrr` | AC on VDD at 1 MHz | `psrr_db`, -20 log10 of OUTP - OUTN against the ripple |
-| `flat` | three transients at -30 dBm, at 1, 2.4 and 6 GHz, and one with no input (tt only) | `flatness_db`, the spread of the three outputs less the no-input output |
-| `drift` | three transients at -30 dBm, at -40, 27 and 125 C, and one with no input at each (tt only) | `drift_db`, the spread of the three outputs, each less the no-input output at its temperature |
+| `flat` | three transients of 1.0 us at -30 dBm, at 1, 2.4 and 6 GHz with steps of at most a tenth of the period, and one with no input (tt only) | `flatness_db`, the spread of the three outputs less the no-input output |
+| `drift` | three transients of 1.0 us at -30 dBm, at -40, 27 and 125 C and steps of at most 60 ps, and one with no input at each (tt only) | `drift_db`, the spread of the three outputs, each less the no-input output at its temperature |
 | `rl` | AC at 2.4 GHz from the 50 ohm source | `return_loss_db`, `zin_real_ohm`, `zin_imag_ohm` |
 | `noise` | noise analysis with no RF input, OUTP - OUTN from 1 kHz to 10 MHz | `noise_uv` |
 | `startup` | three copies: a 1 us and a 10 ms supply ramp in one transient from every node at 0 V, then full supply from the zero-current state in a 10 us transient from an operating point with PB at VDD and NB at VSS held | `started`, `dead_start_ua` |
 
-`settle_us` is the time after which the output stays within 1 % of its step, with the final value averaged over the last 100 ns of the 3 us window. An output that never stays in the band reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the overshoot past the final value, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest. The bench times the step up alone, because the detector's output follows the input power linearly and the step down settles as fast: on the schematic, the two differ by 0.003 us or less at every corner (design review, Runs). `studies/step_both.sp` holds both steps, and `studies/crossings.py` runs it in place of the bench. By 1.3 us the -30 dBm level before the step lies within 0.21 % of the step of its final value, which moves the band by a fifth of its width at most.
+`settle_us` is the time after which the output stays within 1 % of its step, with the final value averaged over the last 100 ns of the 2.2 us window. An output that never stays in the band, or whose last two 100 ns still differ by more than 0.1 % of the step, reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the overshoot past the final value, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest. The bench times the step up alone, because the detector's output follows the input power linearly and the step down settles as fast: on the schematic, the two differ by 0.003 us or less at every corner (design review, Runs). `studies/step_both.sp` holds both steps, and `studies/crossings.py` runs it in place of the bench. By 0.8 us the -30 dBm level before the step lies within 0.5 % of itself of its final value, 0.06 % of the step.
 
 Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels (the dc and psrr benches also seed OP, ON, OUTP and OUTN at 0.375 V, without which a few mismatch samples found no operating point), the configuration runs ngspice's KLU solver, and it switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. ngspice refuses a noise analysis under KLU, so the noise bench sets `.option sparse`, and the law bench switches to the sparse solver in its control block after the transient, which runs with KLU as before. The law bench's noise analysis needs an input source with an AC value, so the amplitude source carries `ac 1`, which the transient ignores. The zero-current copy runs from an operating point rather than with uic, because in an extracted netlist .ic reaches the other pieces of a net (NET__*) only without uic. Its supply current at t = 0 (`dead_start_ua`) must stay under a quarter of the 4 uA minimum, or the copy did not start from the zero-current state and `started` reads 0. The dead detector leaks 0.61 uA at ff_hot (design review, Runs). Each node of the startup deck has a 1 Tohm path to ground (`.option rshunt`), without which that operating point found no solution at ss_cold. Besides the locked rows, the configuration holds five rows of the project's own: `startup` (`started` at least 1 at every corner), `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB) and the stretch rows `return_loss`, `noise_uv` and `floor_dbm` (printed, no limit).
 
@@ -246,7 +246,7 @@ Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`,
 
 The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them. `studies/ripple.sp` measures the 2.4 GHz ripple on each node of the filter at -20 dBm, run the same way. `studies/filter_extracted.py` runs those two decks at tt and ss_cold on the schematic filter and on signoff's extracted one (`signoff extract signoff/meyer_detector.toml gmc_filter` first). `studies/miller_size.py` compares Miller capacitors of 4, 3 and 2 units on settling, overshoot, the loop of one section (`studies/section_loop.py`), offset, output noise (`studies/detector_noise.sp`) and area, and reruns the missing-capacitor cases at each size.
 
-`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN, RFGND and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/flat_ac.py` estimates the flatness from 1 to 6 GHz on the extracted top cell in seconds, from an AC analysis of the extracted netlist: the spread of M1's mean squared gate-source voltage at 1, 2.4 and 6 GHz, at a fixed operating point, so it leaves out the shift of M1's bias with the input; the flat bench's three transients take about ten minutes a corner. `studies/law_tolerance.py` compares the law bench's -40 dBm level with a run at reltol 1e-6 and a 10 ps step, and fails above 0.05 dB. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/noise_budget.py` runs the detector's schematic noise analysis at tt, ss_cold and ff_hot and prints the rms output noise of each part (core pair, core sinks and replica, rf_input with the 50 ohm source, bias_gen, the filter's input resistors, and the pair, mirror, driver and current sources of each filter section), with their quadrature sum against `noise_uv`. It adds up the noise sources of each device and leaves out ngspice's device lines, which for the kit's OSDI models do not hold the sum of their sources. A device that no part holds, an unknown noise source or parts that miss ngspice's total by more than 0.1 % stop it. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`. With `--extracted`, `missing_caps.py` and `crossings.py` give signoff the top cell's layout in their copy of the configuration, with 120 minutes for every bench, and run on its R/C extraction. On the extracted cell `crossings.py` times the bench's step up alone, because both steps take twice as long.
+`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN, RFGND and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/flat_ac.py` estimates the flatness from 1 to 6 GHz on the extracted top cell in seconds, from an AC analysis of the extracted netlist: the spread of M1's mean squared gate-source voltage at 1, 2.4 and 6 GHz, at a fixed operating point, so it leaves out the shift of M1's bias with the input; the flat bench's three transients take about ten minutes a corner. `studies/law_tolerance.py` runs the law, step, flat and drift benches on the extracted top cell at the three corners, each at reltol 1e-4 with 40 and 60 ps bounds, against a reference at reltol 1e-6 with a 10 ps bound (the step bench at reltol 1e-5), and a long form of each (longer holds) against its 40 ps form. It fails when a level or spread lies more than 0.05 dB, or a settling time more than 2 %, from its reference, or when no bound holds, and writes the table of `doc/law_tolerance.md`. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/noise_budget.py` runs the detector's schematic noise analysis at tt, ss_cold and ff_hot and prints the rms output noise of each part (core pair, core sinks and replica, rf_input with the 50 ohm source, bias_gen, the filter's input resistors, and the pair, mirror, driver and current sources of each filter section), with their quadrature sum against `noise_uv`. It adds up the noise sources of each device and leaves out ngspice's device lines, which for the kit's OSDI models do not hold the sum of their sources. A device that no part holds, an unknown noise source or parts that miss ngspice's total by more than 0.1 % stop it. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`. With `--extracted`, `missing_caps.py` and `crossings.py` run on the top cell's R/C extraction, with 120 minutes for every bench in their copy of the configuration. On the extracted cell `crossings.py` times the bench's step up alone, because both steps take twice as long.
 
 ## Open items
 
