@@ -499,24 +499,25 @@ def test_main_prints_the_larger_overshoot(tmp_path, monkeypatch, capsys):
     assert float(found.group(1)) == pytest.approx(16.30, abs=0.01)
 
 
-def test_main_without_input_fails(tmp_path, monkeypatch, capsys):
-    def refused(reason):
-        assert settling.main([]) == 1
-        output = capsys.readouterr()
-        assert output.out == ""
-        assert reason in output.err
+def refused(capsys, reason):
+    assert settling.main([]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert reason in output.err
 
+
+def test_main_without_input_fails(tmp_path, monkeypatch, capsys):
     # Leave SIGNOFF_DIR unset
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    refused("SIGNOFF_DIR")
+    refused(capsys, "SIGNOFF_DIR")
 
     # Remove the log, then the wave
     monkeypatch.setenv("SIGNOFF_DIR", str(good_run(tmp_path)))
     (tmp_path / "run.log").unlink()
-    refused("run.log not found")
+    refused(capsys, "run.log not found")
     good_run(tmp_path)
     (tmp_path / "step.txt").unlink()
-    refused("step.txt not found")
+    refused(capsys, "step.txt not found")
 
 
 def test_main_refuses_short_holds_and_cut_runs(tmp_path, monkeypatch, capsys):
@@ -525,38 +526,26 @@ def test_main_refuses_short_holds_and_cut_runs(tmp_path, monkeypatch, capsys):
     # Shorten the down level to 1.9 us
     log = tmp_path / "run.log"
     log.write_text(log.read_text().replace("t_end=9e-06", "t_end=7.4e-06"))
-    assert settling.main([]) == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert "down level is held 1.9 us" in output.err
+    refused(capsys, "down level is held 1.9 us")
 
     # Stop the wave 50 ns early, which still leaves points in the last window
     good_run(tmp_path)
     write_wave(tmp_path / "step.txt", [row for row in bench_wave(0.2e-6, 0.25e-6) if row[0] <= 8.95e-6])
-    assert settling.main([]) == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert "before t_end" in output.err
+    refused(capsys, "before t_end")
 
 
 def test_main_refuses_garbled_empty_and_sparse_waves(tmp_path, monkeypatch, capsys):
-    def refused(reason):
-        assert settling.main([]) == 1
-        output = capsys.readouterr()
-        assert output.out == ""
-        assert reason in output.err
-
     # Garble the wave, then empty it
     monkeypatch.setenv("SIGNOFF_DIR", str(good_run(tmp_path)))
     shutil.copy(CASES / "garbled_wave.txt", tmp_path / "step.txt")
-    refused("line 7 is not a time and a value")
+    refused(capsys, "line 7 is not a time and a value")
     (tmp_path / "step.txt").write_text("")
-    refused("holds 0 points")
+    refused(capsys, "holds 0 points")
 
     # Leave a single sample in the 100 ns before the down step
     wave = [row for row in bench_wave(0.2e-6, 0.25e-6) if not 5.4e-6 - 1e-15 < row[0] < 5.5e-6 - 1e-15]
     write_wave(tmp_path / "step.txt", wave)
-    refused("1 point covers 0 ns between 5.4 us and 5.5 us")
+    refused(capsys, "1 point covers 0 ns between 5.4 us and 5.5 us")
 
 
 @pytest.mark.parametrize("first_us, passed", [(1.9, True), (1.901, False), (2.5, False)])
