@@ -17,8 +17,9 @@ the layout of gmc_filter and its figures after extraction, rows 58 to 66 from
 the layout of the top cell, rows 67 to 71 from the review of the plan's
 post-layout revision (its rows 17 to 21), rows 72 to 77 from the filter's
 revision for speed, and rows 78 to 86 from the RF input's ground landings
-and the hold capacitors' return to them, and rows 87 to 90 from running
-every row on the extracted top cell in CI.
+and the hold capacitors' return to them, rows 87 to 90 from running
+every row on the extracted top cell in CI, and row 91 from a reading of the
+step bench's settling search after that.
 
 .. list-table::
    :header-rows: 1
@@ -892,7 +893,8 @@ every row on the extracted top cell in CI.
        tolerance study allows at every corner, with the step guard of row
        67 and capacitance-only extraction of the example cells (row 64).
      - The bench cost before and after the revision, under Runs (Filter
-       revision for speed), and ``doc/law_tolerance.md``.
+       revision for speed), and the tolerance study's table, *Tolerance of
+       the transient benches on the extracted top cell*.
      - exists
    * - 71
      - With every target met, the bottom of the input range stays under the
@@ -1176,7 +1178,20 @@ every row on the extracted top cell in CI.
        at most 0.021 dB at 60 ps.
      - none, the bound is chosen from the new run
      - The 60 ps bound is taken for the law, step and drift benches.
-     - ``doc/law_tolerance.md``
+     - The tolerance study's table, *Tolerance of the transient benches on
+       the extracted top cell*.
+     - exists
+   * - 91
+     - The step bench's level before the step was the mean of whatever
+       samples lay in the 100 ns before it, so a lone sample there, or a
+       few at one side, passed for the level. The two means of the guard
+       already required 90 % cover; the levels did not.
+     - a wrong step size, so a wrong band, on a sparse wave; never seen on
+       a bench wave, whose steps are at most 60 ps
+     - Both levels of each step require points across 90 % of their 100 ns,
+       as the guard's means do.
+     - ``tests/test_settling.py`` (the sparse level before the step, 90 ns
+       passing and 89 ns failing)
      - exists
 
 Runs
@@ -1936,7 +1951,8 @@ Every row on the extracted top cell (rows 64, 67, 70 and 87 to 90)
     60 ps bounds, a reference at reltol 1e-6 with a 10 ps bound (the step
     bench at reltol 1e-5 with 40 ps) and a long form (law holds 1.5 us, step
     at 1.3 us held 3 us, flat and drift read at 1.6 us) on the extracted top
-    cell at the three corners. Its table is ``doc/law_tolerance.md``. The
+    cell at the three corners. Its table is *Tolerance of the transient
+    benches on the extracted top cell*. The
     largest distances from the reference are:
 
     ===== ============== ============== ============== ==========
@@ -1968,3 +1984,38 @@ Every row on the extracted top cell (rows 64, 67, 70 and 87 to 90)
     list and 1 us steps reads started = 0 at tt and ss_cold on the
     schematic (zero-current copy 0.051 and 0.0003 uA) and 1 at ff_hot.
 
+
+    ``python studies/crossings.py --extracted --jobs 3`` with the step
+    bench of 43fd91f (60 ps bound, 2.2 us window and the guard of row 67)
+    and the settling search of row 91 reads, on the extracted top cell:
+
+    ============ ======= ======== ====== ============ ============ ========= =============
+    Crossing     VDD (V) Temp (C) R, C   Current (uA) 3 sigma (mV) settle_us Overshoot (%)
+    ============ ======= ======== ====== ============ ============ ========= =============
+    ss_cold_low  1.08    -40      wcs    36.2         4.15         0.615     0.80
+    ff_hot_low   1.08    125      bcs    84.5         4.57         0.845     0.26
+    ss_cold_bcs  1.2     -40      bcs    47.2         4.04         0.589     4.43
+    ff_hot_wcs   1.2     125      wcs    71.9         3.86         0.890     0.27
+    ============ ======= ======== ====== ============ ============ ========= =============
+
+    The 0.5 % times are 0.849, 0.930, 0.619 and 0.963 us, so no crossing
+    comes near the guard's false failures of row 88, and none misses a
+    locked row. The times lie within 0.01 us of the earlier bench's
+    (RF input landings).
+
+    ``python studies/missing_caps.py --extracted --jobs 3`` with the same
+    bench reads 2.2 us, the window's length, for each of CP1, CP2, CN1 and
+    CN2 left out, at tt, ss_cold and ff_hot, so all four cases are still
+    caught at every corner on the extracted top cell with the shorter
+    window.
+
+    ``.ci/run`` on a clean clone of 43fd91f pinned to two cores
+    (``taskset -c 0,1``), with the crossings and missing-capacitor studies
+    above running on three other cores each for its first 20 minutes,
+    ended with SIGNOFF PASS and exit 0 in 49 min 40 s: install 0 s, views
+    3 s, guard-check 4 s, test 3 min 5 s, layout-checks 1 min 55 s, signoff
+    44 min 20 s (spec 1,829 s, faults 827 s). In spec each law run took
+    402 to 423 s, each step run 294 to 311 s, flat 519 s, drift 269 s and
+    each start-up run 125 to 141 s. The missing-capacitor fault's three
+    step runs took 555 s (tt), 256 s (ss_cold, beside tt) and 264 s
+    (ff_hot, after tt), and set the length of the faults stage.

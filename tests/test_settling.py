@@ -250,17 +250,17 @@ def test_final_value_comes_from_the_window_end():
     wave = sampled(lambda time: poles(tau, time - 1e-6), 5e-6)
     assert settled_us(wave, 1e-6, 4e-6) > 2.0
 
-    # Time the short window without the drift check
+    # Time the short window without the tail check
     _, final = settling.step_levels(wave, 1e-6, 2.9e-6)
     print(f"final value {final:.4f} of the step")
     assert 1 - poles(tau, 1.9e-6) == pytest.approx(0.078, abs=5e-4)
     assert final < poles(tau, 1.9e-6)
-    unguarded = settled_us(wave, 1e-6, 2.9e-6, drift_limit=math.inf)
+    unguarded = settled_us(wave, 1e-6, 2.9e-6, tail_limit=math.inf)
     assert unguarded == pytest.approx(1.79, abs=0.01)
-    assert settled_us(wave, 1e-6, 2.9e-6, average=1e-9, drift_limit=math.inf) == pytest.approx(1.84, abs=0.01)
+    assert settled_us(wave, 1e-6, 2.9e-6, average=1e-9, tail_limit=math.inf) == pytest.approx(1.84, abs=0.01)
 
     # Time it with the check
-    assert settling.drift(wave, 1e-6, 2.9e-6) > settling.DRIFT_LIMIT
+    assert settling.tail_change(wave, 1e-6, 2.9e-6) > settling.TAIL_LIMIT
     assert settled_us(wave, 1e-6, 2.9e-6) == pytest.approx(1.9, abs=1e-9)
 
 
@@ -272,7 +272,7 @@ def test_zero_step_fails():
 
 def test_empty_window_fails():
     wave = sampled(lambda time: poles(0.1e-6, time - 1e-6), 2e-6)
-    with pytest.raises(ValueError, match="no points between"):
+    with pytest.raises(ValueError, match="0 points cover 0 ns between 2.9 us and 3 us"):
         settled_us(wave, 1e-6, 3e-6)
 
 
@@ -287,11 +287,11 @@ def test_slow_output_in_a_short_hold_fails_the_row(ratio):
 
     # Sample it for 2.2 us after the step
     wave = sampled(lambda time: two_poles(tau, tau / ratio, time - HOLD_START), HOLD_END)
-    unguarded = settled_us(wave, HOLD_START, HOLD_END, drift_limit=math.inf)
+    unguarded = settled_us(wave, HOLD_START, HOLD_END, tail_limit=math.inf)
     assert unguarded < 2.0
-    drift = settling.drift(wave, HOLD_START, HOLD_END)
-    print(f"last two means differ by {drift * 100:.4f} % of the step")
-    assert drift > settling.DRIFT_LIMIT
+    change = settling.tail_change(wave, HOLD_START, HOLD_END)
+    print(f"last two means differ by {change * 100:.4f} % of the step")
+    assert change > settling.TAIL_LIMIT
 
     # Read the window for both bands
     for band in (settling.BAND, settling.HALF_BAND):
@@ -313,14 +313,14 @@ def test_clean_output_in_a_short_hold_reads_its_true_time(shape):
     assert true_us == pytest.approx(1.0, rel=1e-3)
 
     wave = sampled(lambda time: response(time - HOLD_START), HOLD_END)
-    assert settling.drift(wave, HOLD_START, HOLD_END) < settling.DRIFT_LIMIT / 10
+    assert settling.tail_change(wave, HOLD_START, HOLD_END) < settling.TAIL_LIMIT / 10
     assert settled_us(wave, HOLD_START, HOLD_END) == pytest.approx(true_us, rel=0.01)
 
 
 @pytest.mark.parametrize("fraction, guarded", [(0.0009, False), (0.0011, True)])
 @pytest.mark.parametrize("later", ["higher", "lower"])
 @pytest.mark.parametrize("sense", ["rising", "falling"])
-def test_drift_just_each_side_of_the_limit(sense, later, fraction, guarded):
+def test_tail_change_just_each_side_of_the_limit(sense, later, fraction, guarded):
     tau = 0.1e-6
     initial, settled = (LOW_V, HIGH_V) if sense == "rising" else (HIGH_V, LOW_V)
     rising = 1 if sense == "rising" else -1
@@ -331,16 +331,16 @@ def test_drift_just_each_side_of_the_limit(sense, later, fraction, guarded):
     # which moves the step too:
     #   ramp = fraction * |settled - initial + 1.5 * upward * ramp|
     ramp = fraction * abs(settled - initial) / (1 - 1.5 * rising * upward * fraction)
-    ramp_start = HOLD_END - 2 * settling.DRIFT_WINDOW_S
+    ramp_start = HOLD_END - 2 * settling.TAIL_WINDOW_S
 
     def shape(time):
         level = initial + (settled - initial) * poles(tau, time - HOLD_START)
-        return level + upward * ramp * max(time - ramp_start, 0.0) / settling.DRIFT_WINDOW_S
+        return level + upward * ramp * max(time - ramp_start, 0.0) / settling.TAIL_WINDOW_S
 
     wave = sampled(shape, HOLD_END)
-    drift = settling.drift(wave, HOLD_START, HOLD_END)
-    print(f"{sense} step, later mean {later}: means differ by {drift * 100:.4f} % of the step")
-    assert drift == pytest.approx(fraction, rel=0.01)
+    change = settling.tail_change(wave, HOLD_START, HOLD_END)
+    print(f"{sense} step, later mean {later}: means differ by {change * 100:.4f} % of the step")
+    assert change == pytest.approx(fraction, rel=0.01)
 
     # Solve for the entry into each band around the shifted final value
     final = settled + upward * 1.5 * ramp
@@ -362,7 +362,7 @@ def test_drift_just_each_side_of_the_limit(sense, later, fraction, guarded):
 
 @pytest.mark.parametrize("end, removed, reason", [
     (1.15e-6, (), "too short for two means"),
-    (HOLD_END, range(3050, 3201), "no points between"),
+    (HOLD_END, range(3050, 3201), "0 points cover 0 ns between 3.1 us and 3.2 us"),
     (HOLD_END, range(3151, 3201), "points cover 50 ns"),
     (HOLD_END, range(3000, 3101), "0 points cover"),
     (HOLD_END, range(3000, 3100), "1 point covers 0 ns"),
@@ -377,6 +377,30 @@ def test_sparse_end_of_window_fails(end, removed, reason):
     for band in (settling.BAND, settling.HALF_BAND):
         with pytest.raises(ValueError, match=reason):
             settled_us(wave, HOLD_START, end, band=band)
+
+
+@pytest.mark.parametrize("removed, reason", [
+    (range(1900, 1910), None),
+    (range(1900, 1911), "points cover 89 ns"),
+    (set(range(1900, 2001)) - {1950}, "1 point covers 0 ns between 1.9 us and 2 us"),
+    (range(1900, 2001), "0 points cover"),
+])
+def test_sparse_level_before_the_step_fails(removed, reason):
+    # The level before the step at 2 us is the mean from 1.9 to 2 us. Remove samples
+    # there by their index on the 1 ns grid: 90 ns of cover passes, 89 ns fails.
+    removed = set(removed)
+    wave = [row for index, row in enumerate(sampled(lambda time: poles(0.1e-6, time - 2e-6), 4.5e-6))
+            if index not in removed]
+    print(f"{len(removed)} samples removed before the step")
+    if reason is None:
+        initial, final = settling.step_levels(wave, 2e-6, 4.5e-6)
+        assert initial == pytest.approx(0.0, abs=1e-12)
+        assert final == pytest.approx(1.0, abs=1e-3)
+        return
+    with pytest.raises(ValueError, match=reason):
+        settling.step_levels(wave, 2e-6, 4.5e-6)
+    with pytest.raises(ValueError, match=reason):
+        settled_us(wave, 2e-6, 4.5e-6)
 
 
 def test_good_log_reads_the_times():

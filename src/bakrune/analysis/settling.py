@@ -14,8 +14,8 @@ MIN_HOLD_S = 2.2e-6
 AVERAGE_S = 100e-9
 BAND = 0.01
 HALF_BAND = 0.005
-DRIFT_WINDOW_S = 100e-9
-DRIFT_LIMIT = 0.001
+TAIL_WINDOW_S = 100e-9
+TAIL_LIMIT = 0.001
 MIN_COVER = 0.9
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -32,7 +32,7 @@ class Step:
     settle_s: float
     half_settle_s: float
     overshoot_pct: float
-    drift: float
+    tail_change: float
 
 
 def microseconds(seconds: float) -> str:
@@ -135,7 +135,9 @@ def step_levels(wave: list, start: float, end: float, average: float = AVERAGE_S
         raise ValueError(f"averaging time {average:g} s is not positive")
     if not end > start:
         raise ValueError(f"window from {microseconds(start)} to {microseconds(end)} is empty")
-    return mean(wave, start - average, start), mean(wave, end - average, end)
+
+    # Require points across each average, so that a lone sample does not pass for a level
+    return covered_mean(wave, start - average, start), covered_mean(wave, end - average, end)
 
 
 def step_span(wave: list, start: float, end: float, average: float = AVERAGE_S) -> tuple:
@@ -159,23 +161,23 @@ def covered_mean(wave: list, start: float, end: float) -> float:
     return mean(wave, start, end)
 
 
-def drift(wave: list, start: float, end: float, average: float = AVERAGE_S) -> float:
+def tail_change(wave: list, start: float, end: float, average: float = AVERAGE_S) -> float:
     """Difference of the means over the last two 100 ns of the window, as a fraction of the step."""
-    if end - start < 2 * DRIFT_WINDOW_S:
+    if end - start < 2 * TAIL_WINDOW_S:
         raise ValueError(f"window from {microseconds(start)} to {microseconds(end)} is too short "
-                         f"for two means of {microseconds(DRIFT_WINDOW_S)}")
+                         f"for two means of {microseconds(TAIL_WINDOW_S)}")
     initial, final = step_span(wave, start, end, average)
-    earlier = covered_mean(wave, end - 2 * DRIFT_WINDOW_S, end - DRIFT_WINDOW_S)
-    later = covered_mean(wave, end - DRIFT_WINDOW_S, end)
+    earlier = covered_mean(wave, end - 2 * TAIL_WINDOW_S, end - TAIL_WINDOW_S)
+    later = covered_mean(wave, end - TAIL_WINDOW_S, end)
     return abs(later - earlier) / abs(final - initial)
 
 
 def settle_time(wave: list, start: float, end: float, band: float = BAND, average: float = AVERAGE_S,
-                drift_limit: float = DRIFT_LIMIT) -> float:
+                tail_limit: float = TAIL_LIMIT) -> float:
     if not band > 0:
         raise ValueError(f"band {band:g} is not positive")
-    if not drift_limit > 0:
-        raise ValueError(f"drift limit {drift_limit:g} is not positive")
+    if not tail_limit > 0:
+        raise ValueError(f"tail limit {tail_limit:g} is not positive")
 
     # Find the levels on each side of the step
     initial, final = step_span(wave, start, end, average)
@@ -183,7 +185,7 @@ def settle_time(wave: list, start: float, end: float, band: float = BAND, averag
 
     # Read the window length while the output still moves at the end. The final value
     # would be short of the true one, and the band would close early.
-    if drift(wave, start, end, average) > drift_limit:
+    if tail_change(wave, start, end, average) > tail_limit:
         return end - start
 
     # Find the last sample outside the band
@@ -227,7 +229,7 @@ def time_steps(wave: list, windows: list[tuple[str, float, float]]) -> list[Step
         initial, final = step_levels(wave, start, end)
         steps.append(Step(name, start, initial, final, settle_time(wave, start, end),
                           settle_time(wave, start, end, band=HALF_BAND), overshoot_pct(wave, start, end),
-                          drift(wave, start, end)))
+                          tail_change(wave, start, end)))
     return steps
 
 
@@ -277,9 +279,9 @@ def main(argv=None) -> int:
         print(f"step: {step.name} at {microseconds(step.start)} from {step.initial:.4g} V to {step.final:.4g} V, "
               f"settled to 1 % in {microseconds(step.settle_s)} and to 0.5 % in {microseconds(step.half_settle_s)}, "
               f"overshoot {step.overshoot_pct:.3g} %", file=sys.stderr)
-        if step.drift > DRIFT_LIMIT:
-            print(f"step: {step.name} not settled within the window: last two {DRIFT_WINDOW_S * 1e9:.3g} ns "
-                  f"means differ by {step.drift * 100:.3g} % of the step", file=sys.stderr)
+        if step.tail_change > TAIL_LIMIT:
+            print(f"step: {step.name} not settled within the window: last two {TAIL_WINDOW_S * 1e9:.3g} ns "
+                  f"means differ by {step.tail_change * 100:.3g} % of the step", file=sys.stderr)
     sys.stderr.flush()
 
     for name, value in figures(steps).items():

@@ -204,7 +204,27 @@ The top cell joins rf_input, meyer_core, bias_gen and gmc_filter. gmc_filter and
 
 VDD and VSS are pinned on bias_gen's Metal4 buses, OUTP and OUTN on the filter's Metal3 trunks, and RFIN and RFGND on their TopMetal2 landings. The cell passes the kit's KLayout LVS, the guard-ring rule and the antenna rules, and signoff's drc, lvs and R/C extraction, in CI.
 
-signoff is given the top cell's layout, so every row of the specification is judged on the R/C-extracted top cell at the three corners in CI. To fit CI's hour on two cores, every simulation runs at reltol 1e-4, the law, step and drift benches take steps of at most 60 ps, the holds are sized from the filter's settling, and the transient benches save only the nets that they read. Each of these cuts is held to a finer run on the extracted top cell in `doc/law_tolerance.md`, which `studies/law_tolerance.py` writes (design review, row 64 and Runs, Every row on the extracted top cell).
+signoff is given the top cell's layout, so every row of the specification is judged on the R/C-extracted top cell at the three corners in CI. To fit CI's hour on two cores, every simulation runs at reltol 1e-4, the law, step and drift benches take steps of at most 60 ps, the holds are sized from the filter's settling, and the transient benches save only the nets that they read. Each of these cuts is held to a finer run on the extracted top cell in the table *Tolerance of the transient benches on the extracted top cell*, which `studies/law_tolerance.py` writes (design review, row 64 and Runs, Every row on the extracted top cell).
+
+The specification's rows on the R/C-extracted top cell, from the CI run of 43fd91f on a clean clone pinned to two cores (`taskset -c 0,1`, 2026-12-24), `signoff run` whole, which read each figure below from its spec table and values:
+
+| Row | Limit | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|
+| Total current (uA) | at most 150 | 55.90 | 38.48 | 88.00 | 88.00 at ff_hot |
+| Deviation from the fitted square law, -40 to -20 dBm (dB) | at most 1 | 0.126 | 0.262 | 0.078 | 0.262 at ss_cold |
+| Offset, mean -/+ 3 sigma of 30 samples (mV) | within -6 and 6 | -4.08..3.75 | -4.31..3.93 | -4.22..4.14 | -4.31 at ss_cold |
+| Output PSRR at 1 MHz (dB) | at least 40 | 74.48 | 74.75 | 76.31 | 74.48 at tt |
+| Settling to 1 % after a 10 dB step (us) | at most 2 | 0.699 | 0.580 | 0.675 | 0.699 at tt |
+| Area (um2) | at most 40,000 | 33,712 | | | |
+| Start-up (`started`) | at least 1 | 1 | 1 | 1 | 1 |
+| PSRR, least of 30 mismatch samples (dB) | at least 40 | 66.84 | 66.22 | 56.60 | 56.60 at ff_hot, sample 24 |
+| Flatness 1 to 6 GHz (dB), stretch | none | 0.604 | | | |
+| Drift from -40 to 125 C (dB), stretch | none | 2.935 | | | |
+| Return loss at 2.4 GHz (dB), stretch | none | 19.00 | 17.58 | 19.67 | |
+| Output noise, 1 kHz to 10 MHz (uV), stretch | none | 183.40 | 153.03 | 196.24 | |
+| Input noise floor (dBm), stretch | none | -33.92 | -36.40 | -31.91 | |
+
+The same run's step bench read 3.46 / 0.95 / 0.44 % of overshoot and 0.739 / 0.824 / 0.713 us to 0.5 % at tt / ss_cold / ff_hot. The flatness and drift rows run at tt alone, as the specification asks; the flatness misses its 0.5 dB stretch aim (below).
 
 The figures of the RF input on the extracted top cell at 38897b2 come from `signoff run --only spec` and `signoff sim ... flat` on copies that give signoff the layout, outside CI (design review, Runs, RF input landings); the schematic's from `signoff sim ... --schematic`.
 
@@ -246,7 +266,7 @@ Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`,
 
 The scripts in `studies/` are run by hand, outside CI, and their results are recorded in `doc/design_review.rst` with the command that made them. `studies/missing_caps.py` runs the step bench at the three corners with each filter capacitor left out in turn, in a copy of the sources under `build/missing_caps/`. `studies/offset_budget.py` runs the dc bench with mismatch on one part of the detector at a time and prints the offset sigma each part adds. `studies/filter_ac.sp` and `studies/filter_step.sp` drive the filter alone from an ideal source; copy the kit's `.spiceinit` beside them and set `PDK=ihp-sg13g2` to run them. `studies/ripple.sp` measures the 2.4 GHz ripple on each node of the filter at -20 dBm, run the same way. `studies/filter_extracted.py` runs those two decks at tt and ss_cold on the schematic filter and on signoff's extracted one (`signoff extract signoff/meyer_detector.toml gmc_filter` first). `studies/miller_size.py` compares Miller capacitors of 4, 3 and 2 units on settling, overshoot, the loop of one section (`studies/section_loop.py`), offset, output noise (`studies/detector_noise.sp`) and area, and reruns the missing-capacitor cases at each size.
 
-`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN, RFGND and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/flat_ac.py` estimates the flatness from 1 to 6 GHz on the extracted top cell in seconds, from an AC analysis of the extracted netlist: the spread of M1's mean squared gate-source voltage at 1, 2.4 and 6 GHz, at a fixed operating point, so it leaves out the shift of M1's bias with the input; the flat bench's three transients take about ten minutes a corner. `studies/law_tolerance.py` runs the law, step, flat and drift benches on the extracted top cell at the three corners, each at reltol 1e-4 with 40 and 60 ps bounds, against a reference at reltol 1e-6 with a 10 ps bound (the step bench at reltol 1e-5), and a long form of each (longer holds) against its 40 ps form. It fails when a level or spread lies more than 0.05 dB, or a settling time more than 2 %, from its reference, or when no bound holds, and writes the table of `doc/law_tolerance.md`. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/noise_budget.py` runs the detector's schematic noise analysis at tt, ss_cold and ff_hot and prints the rms output noise of each part (core pair, core sinks and replica, rf_input with the 50 ohm source, bias_gen, the filter's input resistors, and the pair, mirror, driver and current sources of each filter section), with their quadrature sum against `noise_uv`. It adds up the noise sources of each device and leaves out ngspice's device lines, which for the kit's OSDI models do not hold the sum of their sources. A device that no part holds, an unknown noise source or parts that miss ngspice's total by more than 0.1 % stop it. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`. With `--extracted`, `missing_caps.py` and `crossings.py` run on the top cell's R/C extraction, with 120 minutes for every bench in their copy of the configuration. On the extracted cell `crossings.py` times the bench's step up alone, because both steps take twice as long.
+`studies/return_loss_hand.py` computes the input impedance and return loss from the extracted wiring of RFIN, RFGND and VSS (`signoff extract` first), for comparison with the `rl` bench. `studies/flat_ac.py` estimates the flatness from 1 to 6 GHz on the extracted top cell in seconds, from an AC analysis of the extracted netlist: the spread of M1's mean squared gate-source voltage at 1, 2.4 and 6 GHz, at a fixed operating point, so it leaves out the shift of M1's bias with the input; the flat bench's three transients take about ten minutes a corner. `studies/law_tolerance.py` runs the law, step, flat and drift benches on the extracted top cell at the three corners, each at reltol 1e-4 with 40 and 60 ps bounds, against a reference at reltol 1e-6 with a 10 ps bound (the step bench at reltol 1e-5), and a long form of each (longer holds) against its 40 ps form. It fails when a level or spread lies more than 0.05 dB, or a settling time more than 2 %, from its reference, or when no bound holds, and writes the table *Tolerance of the transient benches on the extracted top cell* under `doc/`. `studies/startup_without_ms3.py` runs the startup bench with the start-up device MS3 left out, which must read `started = 0` at ss_cold at least. `studies/noise_budget.py` runs the detector's schematic noise analysis at tt, ss_cold and ff_hot and prints the rms output noise of each part (core pair, core sinks and replica, rf_input with the 50 ohm source, bias_gen, the filter's input resistors, and the pair, mirror, driver and current sources of each filter section), with their quadrature sum against `noise_uv`. It adds up the noise sources of each device and leaves out ngspice's device lines, which for the kit's OSDI models do not hold the sum of their sources. A device that no part holds, an unknown noise source or parts that miss ngspice's total by more than 0.1 % stop it. `studies/crossings.py` runs `dc` with 30 mismatch samples and `step` at the crossings of the corners: ss at -40 C and ff at 125 C at 1.08 V, and each transistor corner against the opposite passive corner. The scripts that change the design (`missing_caps.py`, `startup_without_ms3.py`) work in a copy of the project under `build/`, made by `studies/variant.py`. With `--extracted`, `missing_caps.py` and `crossings.py` run on the top cell's R/C extraction, with 120 minutes for every bench in their copy of the configuration. On the extracted cell `crossings.py` times the bench's step up alone, because both steps take twice as long.
 
 ## Open items
 
