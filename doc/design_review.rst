@@ -18,8 +18,9 @@ the layout of the top cell, rows 67 to 71 from the review of the plan's
 post-layout revision (its rows 17 to 21), rows 72 to 77 from the filter's
 revision for speed, and rows 78 to 86 from the RF input's ground landings
 and the hold capacitors' return to them, rows 87 to 90 from running
-every row on the extracted top cell in CI, and row 91 from a reading of the
-step bench's settling search after that.
+every row on the extracted top cell in CI, row 91 from a reading of the
+step bench's settling search after that, and row 92 from a second CI run
+of the same design.
 
 .. list-table::
    :header-rows: 1
@@ -1193,6 +1194,27 @@ step bench's settling search after that.
      - ``tests/test_settling.py`` (the sparse level before the step, 90 ns
        passing and 89 ns failing)
      - exists
+   * - 92
+     - Two CI runs of the same design on clean clones read the PSRR rows
+       differently on the extracted top cell: 74.48 / 74.75 / 76.31 dB at
+       tt / ss_cold / ff_hot at 43fd91f and 75.01 / 75.33 / 76.47 dB at
+       e171281, the least mismatch sample 66.84 / 66.22 / 56.60 against
+       67.09 / 66.50 / 56.74 dB, and the overshoots 3.46 / 0.95 / 0.44
+       against 3.47 / 0.96 / 0.46 %. Every other row read the same to the
+       digits that the README gives.
+     - a published figure that a rerun does not repeat, by up to 0.53 dB;
+       the PSRR rows keep 16 dB or more of margin
+     - None found. signoff's R/C extraction of one GDS differs between runs
+       in its segment names and, by up to 1.5e-5, in its values, and the
+       operating point is the same at reltol 1e-3 to 1e-7 (psrr deck of the
+       e171281 run, 75.0124 dB each), but three ``signoff sim ... psrr
+       --corner tt`` runs on one tree read 75.013, 75.015 and 75.016 dB, so
+       that spread is 0.003 dB. The extraction of the 43fd91f run was not
+       kept, and signoff here is the one installed when this machine
+       started. The README names the run behind each figure.
+     - The CI runs of 43fd91f and e171281 under Runs (Every row on the
+       extracted top cell).
+     - exists
 
 Runs
 ----
@@ -2019,3 +2041,17 @@ Every row on the extracted top cell (rows 64, 67, 70 and 87 to 90)
     each start-up run 125 to 141 s. The missing-capacitor fault's three
     step runs took 555 s (tt), 256 s (ss_cold, beside tt) and 264 s
     (ff_hot, after tt), and set the length of the faults stage.
+
+    ``.ci/run`` on a clean clone of e171281 pinned to two cores
+    (``taskset -c 0,1``) on an otherwise idle machine ended with SIGNOFF
+    PASS and exit 0 in 40 min 32 s: install 1 s, views 3 s, guard-check
+    3 s, test 2 min 37 s, layout-checks 1 min 17 s, signoff 36 min 20 s
+    (drc 20 s, lvs 14 s, pex 14 s, spec 1,584 s, faults 592 s). In spec
+    each law run took 350 to 370 s, each step run 240 to 260 s, flat 477 s,
+    drift 250 s, each start-up run 107 to 136 s, each noise run 4 to 5 s,
+    and each dc, psrr and rl run, the mismatch samples among them, 2 s or
+    less. The missing-capacitor fault's three step runs took 388 s (tt),
+    192 s (ss_cold, beside tt) and 197 s (ff_hot, after tt), 589 s in all,
+    beside the half-width replica fault's 96 s, and set the length of the
+    faults stage. Its figures are in the README's table (row 92 for those
+    that differ from the run of 43fd91f).

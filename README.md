@@ -206,25 +206,25 @@ VDD and VSS are pinned on bias_gen's Metal4 buses, OUTP and OUTN on the filter's
 
 signoff is given the top cell's layout, so every row of the specification is judged on the R/C-extracted top cell at the three corners in CI. To fit CI's hour on two cores, every simulation runs at reltol 1e-4, the law, step and drift benches take steps of at most 60 ps, the holds are sized from the filter's settling, and the transient benches save only the nets that they read. Each of these cuts is held to a finer run on the extracted top cell in the table *Tolerance of the transient benches on the extracted top cell*, which `studies/law_tolerance.py` writes (design review, row 64 and Runs, Every row on the extracted top cell).
 
-The specification's rows on the R/C-extracted top cell, from the CI run of 43fd91f on a clean clone pinned to two cores (`taskset -c 0,1`, 2026-12-24), `signoff run` whole, which read each figure below from its spec table and values:
+The specification's rows on the R/C-extracted top cell, from the CI run of e171281 on a clean clone pinned to two cores (`taskset -c 0,1`, 2026-12-24, 40 min 32 s), `signoff run` whole, which read each figure below from its spec table and values:
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|---|
 | Total current (uA) | at most 150 | 55.90 | 38.48 | 88.00 | 88.00 at ff_hot |
 | Deviation from the fitted square law, -40 to -20 dBm (dB) | at most 1 | 0.126 | 0.262 | 0.078 | 0.262 at ss_cold |
 | Offset, mean -/+ 3 sigma of 30 samples (mV) | within -6 and 6 | -4.08..3.75 | -4.31..3.93 | -4.22..4.14 | -4.31 at ss_cold |
-| Output PSRR at 1 MHz (dB) | at least 40 | 74.48 | 74.75 | 76.31 | 74.48 at tt |
+| Output PSRR at 1 MHz (dB) | at least 40 | 75.01 | 75.33 | 76.47 | 75.01 at tt |
 | Settling to 1 % after a 10 dB step (us) | at most 2 | 0.699 | 0.580 | 0.675 | 0.699 at tt |
 | Area (um2) | at most 40,000 | 33,712 | | | |
 | Start-up (`started`) | at least 1 | 1 | 1 | 1 | 1 |
-| PSRR, least of 30 mismatch samples (dB) | at least 40 | 66.84 | 66.22 | 56.60 | 56.60 at ff_hot, sample 24 |
+| PSRR, least of 30 mismatch samples (dB) | at least 40 | 67.09 | 66.50 | 56.74 | 56.74 at ff_hot, sample 24 |
 | Flatness 1 to 6 GHz (dB), stretch | none | 0.604 | | | |
 | Drift from -40 to 125 C (dB), stretch | none | 2.935 | | | |
 | Return loss at 2.4 GHz (dB), stretch | none | 19.00 | 17.58 | 19.67 | |
 | Output noise, 1 kHz to 10 MHz (uV), stretch | none | 183.40 | 153.03 | 196.24 | |
 | Input noise floor (dBm), stretch | none | -33.92 | -36.40 | -31.91 | |
 
-The same run's step bench read 3.46 / 0.95 / 0.44 % of overshoot and 0.739 / 0.824 / 0.713 us to 0.5 % at tt / ss_cold / ff_hot. The flatness and drift rows run at tt alone, as the specification asks; the flatness misses its 0.5 dB stretch aim (below).
+The same run's step bench read 3.47 / 0.96 / 0.46 % of overshoot and 0.739 / 0.824 / 0.713 us to 0.5 % at tt / ss_cold / ff_hot. The CI run of 43fd91f, the same design, read every figure of the table the same to the digits shown except the PSRR rows (74.48 / 74.75 / 76.31 dB, and 66.84 / 66.22 / 56.60 dB for the least sample) and the overshoots (3.46 / 0.95 / 0.44 %): the cause is not found. signoff's R/C extraction of the same GDS differs from run to run in its segment names and, by up to 1.5e-5, in its values, but three `signoff sim ... psrr --corner tt` runs on one tree, each on its own extraction, read 75.013, 75.015 and 75.016 dB, and the earlier run's extraction was not kept to compare (design review, row 92). The flatness and drift rows run at tt alone, as the specification asks; the flatness misses its 0.5 dB stretch aim (below).
 
 The figures of the RF input on the extracted top cell at 38897b2 come from `signoff run --only spec` and `signoff sim ... flat` on copies that give signoff the layout, outside CI (design review, Runs, RF input landings); the schematic's from `signoff sim ... --schematic`.
 
