@@ -1200,20 +1200,28 @@ of the same design.
        tt / ss_cold / ff_hot at 43fd91f and 75.01 / 75.33 / 76.47 dB at
        e171281, the least mismatch sample 66.84 / 66.22 / 56.60 against
        67.09 / 66.50 / 56.74 dB, and the overshoots 3.46 / 0.95 / 0.44
-       against 3.47 / 0.96 / 0.46 %. Every other row read the same to the
-       digits that the README gives.
+       against 3.47 / 0.96 / 0.46 %. A third run, of 6355ffa, read 74.71 /
+       74.98 / 76.36 dB, 66.95 / 66.34 / 56.67 dB and 3.47 / 0.96 / 0.45 %.
+       Every other row read the same to the digits that the README gives.
      - a published figure that a rerun does not repeat, by up to 0.53 dB;
        the PSRR rows keep 16 dB or more of margin
-     - None found. signoff's R/C extraction of one GDS differs between runs
-       in its segment names and, by up to 1.5e-5, in its values, and the
-       operating point is the same at reltol 1e-3 to 1e-7 (psrr deck of the
-       e171281 run, 75.0124 dB each), but three ``signoff sim ... psrr
-       --corner tt`` runs on one tree read 75.013, 75.015 and 75.016 dB, so
-       that spread is 0.003 dB. The extraction of the 43fd91f run was not
-       kept, and signoff here is the one installed when this machine
-       started. The README names the run behind each figure.
-     - The CI runs of 43fd91f and e171281 under Runs (Every row on the
-       extracted top cell).
+     - None in the design. signoff's R/C extraction puts the wiring
+       capacitance of VDD, 48 capacitors and 131 fF (36 fF of it to PB,
+       32 fF to VSS, 7.8 fF to each of MIDN and MIDP), on one node of VDD's
+       resistor network, and which node it picks can change from run to
+       run: 44.5 ohm from VDD's pin node in the run of e171281 and 49.8 ohm
+       in the run of 6355ffa. Besides that node and the ends of two wires
+       in the filter (Runs), every capacitance, each device terminal's
+       resistance to its net's pin node and each net's resistance between
+       terminals agree between the two extractions within 1.5e-5. Moving
+       that node in the e171281 extraction to the 6355ffa one's place moves
+       the tt PSRR from 75.012 to 74.704 dB, the 6355ffa run's 74.705. The
+       layout spreads this capacitance along the bus, so neither lumping is
+       the truer. The 43fd91f run's extraction was not kept, so its 74.48
+       dB was not traced the same way. The
+       README names the run behind each figure and gives the spread.
+     - The CI runs of 43fd91f, e171281 and 6355ffa, and the edit of the
+       extraction, under Runs (Every row on the extracted top cell).
      - exists
 
 Runs
@@ -2055,3 +2063,22 @@ Every row on the extracted top cell (rows 64, 67, 70 and 87 to 90)
     beside the half-width replica fault's 96 s, and set the length of the
     faults stage. Its figures are in the README's table (row 92 for those
     that differ from the run of 43fd91f).
+
+    ``.ci/run`` on a clean clone of 6355ffa, the same design, pinned to two
+    cores on an otherwise idle machine, ended with SIGNOFF PASS and exit 0
+    in 38 min 19 s: test 2 min 24 s, layout-checks 1 min 25 s, signoff
+    34 min 16 s (spec 1,416 s, faults 638 s). Each law run took 304 to
+    310 s, each step run 206 to 232 s, flat 432 s, drift 239 s and each
+    start-up run 109 to 120 s; the missing-capacitor fault's step runs took
+    425 s (tt), 202 s (ss_cold, beside tt) and 205 s (ff_hot, after tt).
+    Its PSRR figures are in row 92.
+
+    The psrr deck of the e171281 run at tt reads 75.0124 dB at reltol 1e-3
+    to 1e-7, so the operating point is not the cause of row 92. The same
+    deck with the 6355ffa run's extracted cells reads 74.7053 dB, that
+    run's figure, and with its own cells but VDD's wiring capacitance moved
+    to the node where the 6355ffa extraction put it, 74.7044 dB. Moving
+    the ends of the 74 ohm wire on XFILTER_N1_Y1 and the 71 ohm wire on
+    XFILTER_N2_X1, the only other places where the two extractions differ,
+    changes it by 0.003 dB, as much as three ``signoff sim ... psrr
+    --corner tt`` runs on one tree (75.013, 75.015, 75.016 dB) differ.
