@@ -1201,27 +1201,20 @@ of the same design.
        e171281, the least mismatch sample 66.84 / 66.22 / 56.60 against
        67.09 / 66.50 / 56.74 dB, and the overshoots 3.46 / 0.95 / 0.44
        against 3.47 / 0.96 / 0.46 %. A third run, of 6355ffa, read 74.71 /
-       74.98 / 76.36 dB, 66.95 / 66.34 / 56.67 dB and 3.47 / 0.96 / 0.45 %.
-       Every other row read the same to the digits that the README gives.
+       74.98 / 76.36 dB, 66.95 / 66.34 / 56.67 dB and 3.47 / 0.96 / 0.45 %,
+       and a fourth, of d1cebde, the figures of 43fd91f again. Every other
+       row read the same to the digits that the README gives.
      - a published figure that a rerun does not repeat, by up to 0.53 dB;
        the PSRR rows keep 16 dB or more of margin
-     - None in the design. signoff's R/C extraction puts the wiring
-       capacitance of VDD, 48 capacitors and 131 fF (36 fF of it to PB,
-       32 fF to VSS, 7.8 fF to each of MIDN and MIDP), on one node of VDD's
-       resistor network, and which node it picks can change from run to
-       run: 44.5 ohm from VDD's pin node in the run of e171281 and 49.8 ohm
-       in the run of 6355ffa. Besides that node and the ends of two wires
-       in the filter (Runs), every capacitance, each device terminal's
-       resistance to its net's pin node and each net's resistance between
-       terminals agree between the two extractions within 1.5e-5. Moving
-       that node in the e171281 extraction to the 6355ffa one's place moves
-       the tt PSRR from 75.012 to 74.704 dB, the 6355ffa run's 74.705. The
+     - None in the design. signoff's R/C extraction puts the 131 fF of
+       VDD's wiring capacitance on one node of VDD's resistor network, and
+       which node it picks can change from run to run; moving that node
+       alone in one run's extraction gives the other run's PSRR (Runs). The
        layout spreads this capacitance along the bus, so neither lumping is
-       the truer. The 43fd91f run's extraction was not kept, so its 74.48
-       dB was not traced the same way. The
-       README names the run behind each figure and gives the spread.
-     - The CI runs of 43fd91f, e171281 and 6355ffa, and the edit of the
-       extraction, under Runs (Every row on the extracted top cell).
+       the truer. The README names the run behind each figure and gives
+       the spread.
+     - The CI runs of 43fd91f, e171281, 6355ffa and d1cebde, and the edit
+       of the extraction, under Runs (Every row on the extracted top cell).
      - exists
 
 Runs
@@ -2074,11 +2067,30 @@ Every row on the extracted top cell (rows 64, 67, 70 and 87 to 90)
     Its PSRR figures are in row 92.
 
     The psrr deck of the e171281 run at tt reads 75.0124 dB at reltol 1e-3
-    to 1e-7, so the operating point is not the cause of row 92. The same
+    to 1e-7, so the operating point is not the cause of row 92. Between the
+    extractions of the e171281 and 6355ffa runs, every capacitance, each
+    device terminal's resistance to its net's pin node and each net's
+    resistance between terminals agree within 1.5e-5, except in two
+    places. One is the node of VDD's resistor network that carries VDD's
+    wiring capacitance, 48 capacitors and 131 fF (36 fF of it to PB, 32 fF
+    to VSS, 7.8 fF to each of MIDN and MIDP): 44.5 ohm from VDD's pin node
+    in the e171281 extraction and 49.8 ohm in the 6355ffa one. The other is
+    which end of the 74 ohm wire on XFILTER_N1_Y1 and of the 71 ohm wire on
+    XFILTER_N2_X1 carries its capacitance. The same
     deck with the 6355ffa run's extracted cells reads 74.7053 dB, that
     run's figure, and with its own cells but VDD's wiring capacitance moved
-    to the node where the 6355ffa extraction put it, 74.7044 dB. Moving
-    the ends of the 74 ohm wire on XFILTER_N1_Y1 and the 71 ohm wire on
-    XFILTER_N2_X1, the only other places where the two extractions differ,
-    changes it by 0.003 dB, as much as three ``signoff sim ... psrr
-    --corner tt`` runs on one tree (75.013, 75.015, 75.016 dB) differ.
+    to the node where the 6355ffa extraction put it, 74.7044 dB. Swapping
+    the ends of the two filter wires changes it by 0.003 dB, as much as
+    three ``signoff sim ... psrr --corner tt`` runs on one tree (75.013,
+    75.015, 75.016 dB) differ. The extraction of the 43fd91f run was not
+    kept, so its figures were not traced the same way.
+
+    ``.ci/run`` on a clean clone of d1cebde, the same design, pinned to two
+    cores on an otherwise idle machine, ended with SIGNOFF PASS and exit 0
+    in 38 min 32 s: test 2 min 29 s, layout-checks 1 min 30 s, signoff
+    34 min 15 s (pex 366 s, spec 1,474 s, faults 577 s). Its R/C
+    extraction of meyer_core and gmc_filter took 365 and 352 s, against
+    14 s for all of pex in the two runs before, with no change to
+    signoff's total; why it was slower was not looked into. It read PSRR
+    74.49 / 74.75 / 76.31 dB, least samples 66.84 / 66.22 / 56.60 dB and
+    overshoots 3.46 / 0.95 / 0.44 %, the figures of the 43fd91f run.

@@ -77,6 +77,12 @@ def sampled(shape, stop: float, points_per_s: float = 1e9) -> list:
     return [(index / points_per_s, shape(index / points_per_s)) for index in range(round(stop * points_per_s) + 1)]
 
 
+def thinned(shape, stop: float, removed) -> list:
+    """A wave on the 1 ns grid with the samples of the given indices left out."""
+    removed = set(removed)
+    return [row for index, row in enumerate(sampled(shape, stop)) if index not in removed]
+
+
 def bench_wave(tau_up: float, tau_down: float) -> list:
     def shape(time):
         return LOW_V + (HIGH_V - LOW_V) * (poles(tau_up, time - T_UP) - poles(tau_down, time - T_DOWN))
@@ -370,10 +376,8 @@ def test_tail_change_just_each_side_of_the_limit(sense, later, fraction, guarded
 ])
 def test_sparse_end_of_window_fails(end, removed, reason):
     # Remove samples by their index on the 1 ns grid
-    removed = set(removed)
-    wave = [row for index, row in enumerate(sampled(lambda time: poles(0.1e-6, time - HOLD_START), HOLD_END))
-            if index not in removed]
-    print(f"window to {end * 1e6:g} us, {len(removed)} samples removed")
+    wave = thinned(lambda time: poles(0.1e-6, time - HOLD_START), HOLD_END, removed)
+    print(f"window to {end * 1e6:g} us, {len(set(removed))} samples removed")
     for band in (settling.BAND, settling.HALF_BAND):
         with pytest.raises(ValueError, match=reason):
             settled_us(wave, HOLD_START, end, band=band)
@@ -388,10 +392,8 @@ def test_sparse_end_of_window_fails(end, removed, reason):
 def test_sparse_level_before_the_step_fails(removed, reason):
     # The level before the step at 2 us is the mean from 1.9 to 2 us. Remove samples
     # there by their index on the 1 ns grid: 90 ns of cover passes, 89 ns fails.
-    removed = set(removed)
-    wave = [row for index, row in enumerate(sampled(lambda time: poles(0.1e-6, time - 2e-6), 4.5e-6))
-            if index not in removed]
-    print(f"{len(removed)} samples removed before the step")
+    wave = thinned(lambda time: poles(0.1e-6, time - 2e-6), 4.5e-6, removed)
+    print(f"{len(set(removed))} samples removed before the step")
     if reason is None:
         initial, final = settling.step_levels(wave, 2e-6, 4.5e-6)
         assert initial == pytest.approx(0.0, abs=1e-12)

@@ -224,7 +224,7 @@ The specification's rows on the R/C-extracted top cell, from the CI run of e1712
 | Output noise, 1 kHz to 10 MHz (uV), stretch | none | 183.40 | 153.03 | 196.24 | |
 | Input noise floor (dBm), stretch | none | -33.92 | -36.40 | -31.91 | |
 
-The same run's step bench read 3.47 / 0.96 / 0.46 % of overshoot and 0.739 / 0.824 / 0.713 us to 0.5 % at tt / ss_cold / ff_hot. The CI run of 43fd91f, the same design, read every figure of the table the same to the digits shown except the PSRR rows (74.48 / 74.75 / 76.31 dB, and 66.84 / 66.22 / 56.60 dB for the least sample) and the overshoots (3.46 / 0.95 / 0.44 %): a third run, of 6355ffa, read 74.71 / 74.98 / 76.36 dB and 66.95 / 66.34 / 56.67 dB, so the PSRR rows spread by about 0.5 dB from run to run on one design. signoff's R/C extraction lumps the 131 fF of VDD's wiring capacitance on one node of VDD's resistor network, and the node it picks can change from run to run; moving that node alone in one run's extraction to where the other run put it gives the other run's PSRR (design review, row 92). The flatness and drift rows run at tt alone, as the specification asks; the flatness misses its 0.5 dB stretch aim (below).
+The same run's step bench read 3.47 / 0.96 / 0.46 % of overshoot and 0.739 / 0.824 / 0.713 us to 0.5 % at tt / ss_cold / ff_hot. The CI run of 43fd91f, the same design, read every figure of the table the same to the digits shown except the PSRR rows (74.48 / 74.75 / 76.31 dB, and 66.84 / 66.22 / 56.60 dB for the least sample) and the overshoots (3.46 / 0.95 / 0.44 %): a third run, of 6355ffa, read 74.71 / 74.98 / 76.36 dB and 66.95 / 66.34 / 56.67 dB, and a fourth, of d1cebde, the figures of 43fd91f again, so the PSRR rows spread by about 0.5 dB from run to run on one design. signoff's R/C extraction lumps the 131 fF of VDD's wiring capacitance on one node of VDD's resistor network, and the node it picks can change from run to run; moving that node alone in one run's extraction to where the other run put it gives the other run's PSRR (design review, row 92). The flatness and drift rows run at tt alone, as the specification asks; the flatness misses its 0.5 dB stretch aim (below).
 
 The figures of the RF input on the extracted top cell at 38897b2 come from `signoff run --only spec` and `signoff sim ... flat` on copies that give signoff the layout, outside CI (design review, Runs, RF input landings); the schematic's from `signoff sim ... --schematic`.
 
