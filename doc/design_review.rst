@@ -92,7 +92,8 @@ of the same design.
        SIGNOFF ERROR. A row missing from the locked list fails the lock.
      - blocks CI
      - Rows of the project's own use other prefixes (``library:``,
-       ``study:``, ``release2:``) and are all on the locked list.
+       ``study:``) or the names of the release's other configurations
+       (``r72r_ladder:*``), and are all on the locked list.
      - The lock check of every CI run.
      - exists
    * - 7
