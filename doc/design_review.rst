@@ -1217,6 +1217,15 @@ of the same design.
      - The CI runs of 43fd91f, e171281, 6355ffa and d1cebde, and the edit
        of the extraction, under Runs (Every row on the extracted top cell).
      - exists
+   * - 93
+     - Two README sentences were false: filter sections lose unity gain at
+       ff_hot, where each pair's feedback transistor leaves saturation, and
+       the narrow-finger figure named no device, though nmos goes the other
+       way.
+     - false documents
+     - Both sentences narrowed.
+     - none
+     - none
 
 Runs
 ----

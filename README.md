@@ -57,7 +57,7 @@ Each primitive checks its fields when it is built. An off-grid size, a finger th
 
 Every unit is a kit PCell, flattened into the cell. The library reads the PCell's diffusion, gate, stripes and contacts before it places anything, because a finger under 0.3 um wide gets 0.3 um diffusion heads. Each gate gets a contacted poly pad above the diffusion, and a gate shorter than 0.3 um gets a square poly pad that carries the contact. Source and drain stripes, which alternate along the fingers of a unit, drop on Metal1 to Metal2 tracks below each row, and gates rise to Metal2 tracks above it. Every via lands on pads sized by the width and area rules of its metals (0.30 um on Metal1, 0.38 um on Metal2 and Metal3 for one cut). Dummies have every terminal on the bulk net. Taps are drawn as plain diffusion, without the kit's Substrate marker, so that both LVS flows treat them as wires.
 
-A unit of several fingers is written as one device with `w` the whole width and `ng` the number of fingers, as the kit's PCell takes them. Each finger must be on the 5 nm grid and contactable. The kit's models split `w` over the fingers, so a unit of 24 um in 6 fingers has the operating point of six single-finger units of 4 um, and its mismatch, which scales with the whole gate area, is that of the six together. A single finger of the whole width differs by the narrow-width effect: at tt, one 4/4 um finger carries 11 % less than four 1/4 um fingers at the same bias. Use fingers for a device that matches nothing, and units in a pattern for devices that must match.
+A unit of several fingers is written as one device with `w` the whole width and `ng` the number of fingers, as the kit's PCell takes them. Each finger must be on the 5 nm grid and contactable. The kit's models split `w` over the fingers, so a unit of 24 um in 6 fingers has the operating point of six single-finger units of 4 um, and its mismatch, which scales with the whole gate area, is that of the six together. A single finger of the whole width differs by the narrow-width effect. At tt, one 4/4 um sg13_lv_pmos finger at the filter tail's bias carries 11 % less than four 1/4 um fingers, while an sg13_lv_nmos finger can carry more instead. Use fingers for a device that matches nothing, and units in a pattern for devices that must match.
 
 An array's outline includes the well of its ntap ring (or the implant of its ptap ring). Arrays stacked by `primitives.array.stack` keep 0.62 um between wells of one net (NW.b), 1.8 um between wells of two nets (NW.b1) and 0.24 um from a well to a ptap array (NW.f).
 
@@ -151,7 +151,7 @@ The layout is one floorplan column, bottom up: the resistor chain, MN1 and MN2 (
 
 ### gmc_filter
 
-The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 10 kohm rppd resistor (2 series units of 0.5/9.55 um), which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a unity-gain two-stage Miller follower. A PMOS pair in weak inversion (2 units of 10/4 um per side, wells on VDD, 2 uA tail) drives an NMOS mirror of two series units of 1/7.5 um per device, and the second stage is an NMOS driver (16/2.5 um in 2 fingers) on a 12 uA PMOS source. The tail is one device of 4/4 um in 4 fingers and the source one of 24/4 um in 6 fingers, so each has the operating point of the four 1/4 um or six 4/4 um units it replaces. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS device on PB from bias_gen, so gm1/C follows 1/(RC) of the reference.
+The filter takes OP to OUTP and ON to OUTN through two identical chains. Each chain starts with a 10 kohm rppd resistor (2 series units of 0.5/9.55 um), which with the first pair's gate capacitance keeps the 2.4 GHz ripple on OP and ON out of the outputs, and continues with two sections. Each section is a two-stage Miller follower in unity-gain feedback. At ff_hot the feedback transistor of each input pair, whose gate is on the section's output, leaves saturation at the detector's output level, so the chain's gain rises above 1 and the outputs sit below OP and ON. A PMOS pair in weak inversion (2 units of 10/4 um per side, wells on VDD, 2 uA tail) drives an NMOS mirror of two series units of 1/7.5 um per device, and the second stage is an NMOS driver (16/2.5 um in 2 fingers) on a 12 uA PMOS source. The tail is one device of 4/4 um in 4 fingers and the source one of 24/4 um in 6 fingers, so each has the operating point of the four 1/4 um or six 4/4 um units it replaces. The 2 pF Miller capacitor (4 cap_cmim units of 18.25 um, top plate on the first-stage output) is both the filter capacitor and the only compensation, so each section has its pole at gm1/C and its output is a low-impedance node for the comparator's 1 pF. Every current source is a PMOS device on PB from bias_gen, so gm1/C follows 1/(RC) of the reference.
 
 A section's Miller capacitor is part of the section's description (`Section.parts`), which the netlist and the layout are both made from, so a capacitor left out there is gone from both views.
 
