@@ -30,6 +30,10 @@ Cloadn outn vss 1p
 * Seed PB at its live level (0.64 to 0.69 V over the corners). From all nodes at zero, gmin and source
 * stepping both failed on an ss_cold mismatch sample, and a failed operating point stops the run with an error.
 .nodeset v(xdut.pb)=0.66
+* Seed OP, ON and the outputs at their live level too. The noise analysis below solves its own
+* operating point under the sparse solver, and from PB alone that failed in CI at ss_cold on one
+* extraction of the top cell, where every stepping method gave up.
+.nodeset v(xdut.op)=0.375 v(xdut.on)=0.375 v(outp)=0.375 v(outn)=0.375
 
 .control
 * Each hold is sized from the filter's settling to 0.5 % (0.72 to 0.82 us over the corners), so each

@@ -19,8 +19,9 @@ post-layout revision (its rows 17 to 21), rows 72 to 77 from the filter's
 revision for speed, and rows 78 to 86 from the RF input's ground landings
 and the hold capacitors' return to them, rows 87 to 90 from running
 every row on the extracted top cell in CI, row 91 from a reading of the
-step bench's settling search after that, and row 92 from a second CI run
-of the same design.
+step bench's settling search after that, row 92 from a second CI run
+of the same design, row 93 from the README's claims at ff_hot, and row 94
+from the CI run of that change.
 
 .. list-table::
    :header-rows: 1
@@ -1226,6 +1227,20 @@ of the same design.
      - Both sentences narrowed.
      - none
      - none
+   * - 94
+     - In the CI run of 83c8fdb the law bench's noise analysis found no
+       operating point at ss_cold on the extracted top cell, after gmin,
+       true gmin and source stepping had failed, so square_law gave no value
+       there and signoff failed. Earlier CI runs of the same design passed.
+     - a failed CI run of a design that meets its rows; the noise floor lost
+       at one corner
+     - The law and noise benches seed OP, ON and the outputs at 0.375 V, as
+       the dc and psrr benches do. On that run's extraction the operating
+       point then converges at the first attempt, and the law levels
+       agree with the failed run's (Runs).
+     - The law and noise benches in every CI run, and Runs (Noise analysis
+       operating point).
+     - exists
 
 Runs
 ----
@@ -2104,3 +2119,20 @@ Every row on the extracted top cell (rows 64, 67, 70 and 87 to 90)
     signoff's total; why it was slower was not looked into. It read PSRR
     74.49 / 74.75 / 76.31 dB, least samples 66.84 / 66.22 / 56.60 dB and
     overshoots 3.46 / 0.95 / 0.44 %, the figures of the 43fd91f run.
+
+Noise analysis operating point (row 94)
+    The law deck of the CI run of 83c8fdb at ss_cold was run again with its
+    extracted cells, by ``ngspice -b`` with the kit's ``.spiceinit`` beside
+    it, outside signoff. As it stood, dynamic gmin, true gmin and source
+    stepping all failed before the noise analysis. ngspice then reached
+    153.887 uV through its transient fallback, which the configuration
+    switches off, so the run under signoff had stopped on "Too many
+    iterations without convergence". With the nodesets on OP, ON, OUTP and
+    OUTN, the
+    operating point converged at the first attempt and the noise read
+    153.028 uV, the noise bench's figure at ss_cold in the same CI run. The
+    law levels from -40 to -20 dBm agree with the failed run's to six
+    digits, and the no-input level reads 1.13768 against 1.13772 uV. The
+    noise bench's decks of the same run read 183.399 / 153.028 / 196.237 uV
+    at tt / ss_cold / ff_hot with and without the nodesets. Without them,
+    ss_cold and ff_hot needed dynamic gmin stepping.
