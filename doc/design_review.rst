@@ -2128,9 +2128,9 @@ Noise analysis operating point (row 94)
     153.887 uV through its transient fallback, which the configuration
     switches off, so the run under signoff had stopped on "Too many
     iterations without convergence". With the nodesets on OP, ON, OUTP and
-    OUTN, the
-    operating point converged at the first attempt and the noise read
-    153.028 uV, the noise bench's figure at ss_cold in the same CI run. The
+    OUTN, the operating point converged at the first attempt and the noise
+    read 153.028 uV, the noise bench's figure at ss_cold in the same CI run.
+    The
     law levels from -40 to -20 dBm agree with the failed run's to six
     digits, and the no-input level reads 1.13768 against 1.13772 uV. The
     noise bench's decks of the same run read 183.399 / 153.028 / 196.237 uV
