@@ -77,6 +77,10 @@ echo "law_level power_dbm=-20 out_v=$&m20"
 * noise analysis saves nothing under it.
 delete all
 option sparse
+* Raise the pivot threshold from 1e-3, because the extracted VSS network holds resistors from
+* 1.9 mohm to 7.7e14 ohm, and at the default the noise analysis found no operating point on some
+* extractions (design review row 95).
+option pivrel=0.1
 noise v(outp, outn) vamp dec 20 1k 10meg
 setplot noise2
 let noise_v = onoise_total

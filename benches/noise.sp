@@ -15,6 +15,8 @@ Cloadn outn vss 1p
 .nodeset v(xdut.op)=0.375 v(xdut.on)=0.375 v(outp)=0.375 v(outn)=0.375
 * Use the sparse solver, because ngspice refuses a noise analysis under the configuration's KLU solver.
 .option sparse
+* Raise the pivot threshold, as the law bench does (design review row 95)
+.option pivrel=0.1
 
 .control
 * Integrate OUTP - OUTN from 1 kHz to 10 MHz

@@ -20,8 +20,8 @@ revision for speed, and rows 78 to 86 from the RF input's ground landings
 and the hold capacitors' return to them, rows 87 to 90 from running
 every row on the extracted top cell in CI, row 91 from a reading of the
 step bench's settling search after that, row 92 from a second CI run
-of the same design, row 93 from the README's claims at ff_hot, and row 94
-from the CI run of that change.
+of the same design, row 93 from the README's claims at ff_hot, and rows 94
+and 95 from the CI runs of that change.
 
 .. list-table::
    :header-rows: 1
@@ -1236,10 +1236,26 @@ from the CI run of that change.
        at one corner
      - The law and noise benches seed OP, ON and the outputs at 0.375 V, as
        the dc and psrr benches do. On that run's extraction the operating
-       point then converges at the first attempt, and the law levels
+       point then converges by dynamic gmin stepping, and the law levels
        agree with the failed run's (Runs).
      - The law and noise benches in every CI run, and Runs (Noise analysis
        operating point).
+     - exists
+   * - 95
+     - In the CI run of 434a622 the law bench's noise analysis found no
+       operating point at ff_hot, with the seeds of row 94, so square_law
+       gave no value there and signoff failed. The extracted VSS network
+       holds resistors from 1.9 mohm to 7.7e14 ohm, and on some extractions
+       every stepping method of the sparse solver fails at its default pivot
+       threshold of 1e-3.
+     - a failed CI run of a design that meets its rows; the noise floor lost
+       at one corner
+     - The law and noise benches raise the pivot threshold to 0.1. On 41
+       extractions at three corners no stepping method failed, against 7 of
+       253 runs at the default, and every figure read the same (Runs).
+     - The law and noise benches in every CI run, and Runs (Pivot threshold
+       of the noise analysis). That run's extraction was not kept, so its
+       own case was not run again.
      - exists
 
 Runs
@@ -2128,11 +2144,50 @@ Noise analysis operating point (row 94)
     153.887 uV through its transient fallback, which the configuration
     switches off, so the run under signoff had stopped on "Too many
     iterations without convergence". With the nodesets on OP, ON, OUTP and
-    OUTN, the operating point converged at the first attempt and the noise
-    read 153.028 uV, the noise bench's figure at ss_cold in the same CI run.
-    The
-    law levels from -40 to -20 dBm agree with the failed run's to six
-    digits, and the no-input level reads 1.13768 against 1.13772 uV. The
-    noise bench's decks of the same run read 183.399 / 153.028 / 196.237 uV
-    at tt / ss_cold / ff_hot with and without the nodesets. Without them,
-    ss_cold and ff_hot needed dynamic gmin stepping.
+    OUTN, the operating point converged by dynamic gmin stepping and the
+    noise read 153.028 uV, the noise bench's figure at ss_cold in the same
+    CI run. The law levels from -40 to -20 dBm agree with the failed run's
+    to six digits, and the no-input level reads 1.13768 against 1.13772 uV.
+    The noise bench's decks of the same run read 183.399 / 153.028 /
+    196.237 uV at tt / ss_cold / ff_hot with and without the nodesets. Each
+    of these operating points, with the nodesets or without, failed its
+    first Newton iteration and converged by dynamic gmin stepping.
+
+Pivot threshold of the noise analysis (row 95)
+    A copy of the project at 434a622 had the transient and its measures cut
+    from ``benches/law.sp``, which leaves the noise analysis and its
+    operating point. ``signoff sim signoff/meyer_detector.toml law --corner
+    C`` was run 8 times at each of tt, ss_cold and ff_hot in each of two
+    such copies. Each call extracts the top cell again, and the 48 runs
+    gave 38 different extractions. One run had failed stepping methods (tt:
+    dynamic and true gmin failed, source stepping converged and read
+    183.404 uV against 183.399 uV). No other run had a failed stepping
+    method.
+
+    The 38 extracted netlists and those of the CI runs of 83c8fdb, 97b817a
+    and 434a622, 41 in all, were then run by ``ngspice -b`` with signoff's
+    ``.spiceinit`` beside each deck. In every one of them VSS's network
+    holds 495 resistors over 1 Mohm, up to 7.7e14 ohm, beside others of 1.9
+    mohm, and 48 floating nets are tied to ground through 1e15 ohm. The table
+    gives the runs with a failed stepping method, and in brackets those
+    with no operating point at all.
+
+    ==========================  ===========  ===========  ==========
+    Deck, corner                Extractions  pivrel 1e-3  pivrel 0.1
+    ==========================  ===========  ===========  ==========
+    law as at 434a622, tt       41           1            0
+    law as at 434a622, ss_cold  41           not run      0
+    law as at 434a622, ff_hot   41           0            0
+    law, PB seed only, ss_cold  41           2 (2)        0
+    law, no seeds, ss_cold      41           3            0
+    law, no seeds, ff_hot       41           0            0
+    noise bench, each corner    8            not run      0
+    ==========================  ===========  ===========  ==========
+
+    The failures at 1e-3 fall on 6 of the 41 extractions, the one of the
+    83c8fdb run among them. In every one of these runs the first Newton
+    iteration failed, and the operating point came from the stepping. With
+    pivrel 0.1 every run read 183.399 / 153.028 / 196.237 uV at tt /
+    ss_cold / ff_hot, the figures of the CI runs. The extraction of the
+    failed CI run of 434a622 was not kept, and no run at ff_hot with the
+    seeds failed here at either threshold.

@@ -256,7 +256,7 @@ The benches in `benches/` are plain ngspice decks that signoff runs at the three
 
 `settle_us` is the time after which the output stays within 1 % of its step, with the final value averaged over the last 100 ns of the 2.2 us window. An output that never stays in the band, or whose last two 100 ns still differ by more than 0.1 % of the step, reads the window length, so a slow or ringing filter fails the 2 us row. `settle_half_pct_us` is the same time for a 0.5 % band, and `overshoot_pct` the overshoot past the final value, in percent of the step. They show the row's real margin, because overshoot moves the 1 % time: at ss_cold the filter overshoots least, so it reads the fastest 1 % time although its bandwidth is the lowest. The bench times the step up alone, because the detector's output follows the input power linearly and the step down settles as fast: on the schematic, the two differ by 0.003 us or less at every corner (design review, Runs). `studies/step_both.sp` holds both steps, and `studies/crossings.py` runs it in place of the bench. By 0.8 us the -30 dBm level before the step lies within 0.5 % of itself of its final value, 0.06 % of the step.
 
-Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels (the dc, psrr, law and noise benches also seed OP, ON, OUTP and OUTN at 0.375 V, without which some of their runs found no operating point), the configuration runs ngspice's KLU solver, and it switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. ngspice refuses a noise analysis under KLU, so the noise bench sets `.option sparse`, and the law bench switches to the sparse solver in its control block after the transient, which runs with KLU as before. The law bench's noise analysis needs an input source with an AC value, so the amplitude source carries `ac 1`, which the transient ignores. The zero-current copy runs from an operating point rather than with uic, because in an extracted netlist .ic reaches the other pieces of a net (NET__*) only without uic. Its supply current at t = 0 (`dead_start_ua`) must stay under a quarter of the 4 uA minimum, or the copy did not start from the zero-current state and `started` reads 0. The dead detector leaks 0.61 uA at ff_hot (design review, Runs). Each node of the startup deck has a 1 Tohm path to ground (`.option rshunt`), without which that operating point found no solution at ss_cold. Besides the locked rows, the configuration holds five rows of the project's own: `startup` (`started` at least 1 at every corner), `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB) and the stretch rows `return_loss`, `noise_uv` and `floor_dbm` (printed, no limit).
+Every bench that starts from an operating point sets `.nodeset v(xdut.pb)=0.66`, the middle of PB's live levels (the dc, psrr, law and noise benches also seed OP, ON, OUTP and OUTN at 0.375 V, without which some of their runs found no operating point), the configuration runs ngspice's KLU solver, and it switches off ngspice's transient fallback for a failed operating point (`optran 1 1 1 0 1u 0` under `[spice] init`). A failed operating point then stops the analysis with an error, which voids the run, instead of printing a figure from a state that the circuit never reaches. ngspice refuses a noise analysis under KLU, so the noise bench sets `.option sparse`, and the law bench switches to the sparse solver in its control block after the transient, which runs with KLU as before. Both raise the sparse solver's pivot threshold from its default of 1e-3 to 0.1 (`pivrel`), because VSS's extracted network holds resistors from 1.9 mohm to 7.7e14 ohm and at the default the noise analysis found no operating point on some extractions (design review, row 95). The law bench's noise analysis needs an input source with an AC value, so the amplitude source carries `ac 1`, which the transient ignores. The zero-current copy runs from an operating point rather than with uic, because in an extracted netlist .ic reaches the other pieces of a net (NET__*) only without uic. Its supply current at t = 0 (`dead_start_ua`) must stay under a quarter of the 4 uA minimum, or the copy did not start from the zero-current state and `started` reads 0. The dead detector leaks 0.61 uA at ff_hot (design review, Runs). Each node of the startup deck has a 1 Tohm path to ground (`.option rshunt`), without which that operating point found no solution at ss_cold. Besides the locked rows, the configuration holds five rows of the project's own: `startup` (`started` at least 1 at every corner), `psrr_mismatch` (every one of 30 mismatch samples at each corner at least 40 dB) and the stretch rows `return_loss`, `noise_uv` and `floor_dbm` (printed, no limit).
 
 `floor_dbm` is the input noise floor. The law bench fits out = K Vin^2 to its levels, where Vin^2 = 2 x 50 ohm x P, and `floor_dbm` is the available power P whose rectified output on that fit equals the rms noise of OUTP - OUTN from 1 kHz to 10 MHz at the same corner. The post script fails when the noise line is missing or unreadable, and when the floor lies above -20 dBm, where the law was not measured. It then prints neither figure, so the `square_law` row fails too.
 
