@@ -10,8 +10,8 @@ Cloadn outn vss 1p
 * Seed PB at its live level (0.64 to 0.69 V over the corners). From all nodes at zero, gmin and source
 * stepping both failed on an ss_cold mismatch sample, and a failed operating point stops the run with an error.
 .nodeset v(xdut.pb)=0.66
-* Seed OP, ON and the outputs too, as the law bench does, because the sparse solver's operating
-* point from PB alone needs gmin stepping at ss_cold and ff_hot and failed in the law bench.
+* Seed OP, ON and the outputs too, as the law bench does, whose noise analysis found no operating
+* point from PB alone in CI at ss_cold on one extraction of the top cell.
 .nodeset v(xdut.op)=0.375 v(xdut.on)=0.375 v(outp)=0.375 v(outn)=0.375
 * Use the sparse solver, because ngspice refuses a noise analysis under the configuration's KLU solver.
 .option sparse
